@@ -1,0 +1,63 @@
+"""Command line"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from .sizes import SizesError, load_sizes
+from .schematic import schematic
+
+
+def write_schematic(args):
+    sizes = load_sizes(args.sizes, args.cell)
+    text = schematic(args.cell, sizes, args.sizes_name)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"schematic: wrote {out}")
+
+
+def write_layout(args):
+    from .layout import build
+    build.main(args)
+
+
+def write_lef(args):
+    from . import lef
+    lef.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lullclock")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("schematic", help="write a cell's schematic from its template and sizes")
+    step.add_argument("cell")
+    step.add_argument("--sizes", default="sizes/chosen.toml")
+    step.add_argument("--sizes-name", default="sizes/chosen.toml", help="sizes file named in the header")
+    step.add_argument("-o", "--out", required=True)
+    step.set_defaults(run=write_schematic)
+
+    step = commands.add_parser("layout", help="draw a cell's layout from its schematic")
+    step.add_argument("cell")
+    step.add_argument("--schematic", required=True)
+    step.add_argument("-o", "--out", required=True)
+    step.add_argument("--report", help="write the generator's placement and routing summary here")
+    step.set_defaults(run=write_layout)
+
+    step = commands.add_parser("lef", help="write a LEF abstract from a layout")
+    step.add_argument("gds", nargs="+")
+    step.add_argument("-o", "--out-dir", required=True)
+    step.set_defaults(run=write_lef)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (SizesError, ValueError, OSError) as error:
+        print(f"lullclock {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
