@@ -9,18 +9,20 @@ RAIL_LI = 170
 # Wells and implants
 NWELL_Y = (1305, 2910)
 NWELL_PAST_SIDE = 190
-NSDM_Y = (-190, 1305)
-PSDM_Y = (1305, 2910)
+NSDM_Y = (-190, 1015)
+PSDM_Y = (1355, 2910)
 HVTP_Y = (1250, 2720)
 
 # Diffusion rows: n fingers hang from NDIFF_TOP, p fingers stand on PDIFF_BOTTOM.
-# NDIFF_TOP keeps 0.34 um from the nwell edge (difftap.9); NDIFF_BOTTOM and
-# PDIFF_TOP keep half of 0.27 um from the mirrored rows across the rails
-# (difftap.3); PDIFF_BOTTOM clears the gate-contact band (licon.14, npc).
-NDIFF_TOP = 965
-NDIFF_BOTTOM = 135
-PDIFF_BOTTOM = 1635
-PDIFF_TOP = 2585
+# The implant edges match the kit's so that tap cells abut (nsdm.1, psdm.1),
+# and NDIFF_TOP keeps the nsdm enclosure of 0.125 um under them. PDIFF_BOTTOM
+# keeps Magic's 0.235 um from the gate contacts (licon.9 with psdm.5a).
+# NDIFF_BOTTOM and PDIFF_TOP leave the 0.13 um poly end cap (poly.8) half of
+# the 0.21 um poly spacing (poly.2) to the mirrored row across the rail.
+NDIFF_TOP = 890
+NDIFF_BOTTOM = 235
+PDIFF_BOTTOM = 1680
+PDIFF_TOP = 2485
 
 # Finger widths accepted by the generator and the model bins
 FINGER_MIN = 420

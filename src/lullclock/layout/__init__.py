@@ -1,0 +1,1 @@
+"""gdstk layout generator for row cells"""
