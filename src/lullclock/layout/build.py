@@ -10,15 +10,13 @@ from . import place, route
 from .draw import draw
 from .netlist import read_circuit
 
-PLACEMENT_SEED = 1
+PLACEMENT_SEEDS = (1, 2, 3, 4)
+WIDENINGS = 8
 _EPOCH = datetime.datetime(2000, 1, 1)
-WIDENINGS = 12
 
 
-def generate(circuit, seed=PLACEMENT_SEED):
-    """Place and route a circuit, widening it where routing fails"""
-    slots = place.place(circuit, seed=seed)
-    report = [f"placement: {len(slots)} slots, seed {seed}"]
+def route_slots(slots, report):
+    """Route a placement, inserting empty slots where nets still clash"""
     for widening in range(WIDENINGS + 1):
         router = route.Router(slots)
         try:
@@ -29,12 +27,29 @@ def generate(circuit, seed=PLACEMENT_SEED):
             for _, column, _ in nodes:
                 counts[column // 2] = counts.get(column // 2, 0) + 1
             where = max(sorted(counts), key=lambda index: counts[index]) if counts else len(slots) // 2
-            report.append(f"routing failed ({error}); empty slot inserted at {where}")
+            report.append(f"  routing failed ({error}); empty slot inserted at {where}")
             slots = slots[:where] + [place.Slot()] + slots[where:]
             continue
-        report.append(f"routing: {len(routes)} nets in {iterations} iterations, {len(slots)} slots")
-        return slots, routes, router.pins, report
-    raise route.RouteError(f"{circuit.name}: no routing after {WIDENINGS} widenings")
+        report.append(f"  routed {len(routes)} nets in {iterations} iterations on {len(slots)} slots")
+        return slots, routes, router.pins
+    return None
+
+
+def generate(circuit, seeds=PLACEMENT_SEEDS):
+    """Place with each seed, route, and keep the narrowest cell"""
+    best = None
+    report = []
+    for seed in seeds:
+        slots = place.place(circuit, seed=seed)
+        report.append(f"seed {seed}: placed on {len(slots)} slots")
+        result = route_slots(slots, report)
+        if result and (best is None or len(result[0]) < len(best[0])):
+            best = result
+            chosen = seed
+    if best is None:
+        raise route.RouteError(f"{circuit.name}: no seed routes within {WIDENINGS} widenings")
+    report.append(f"chosen: seed {chosen}, {len(best[0])} slots")
+    return (*best, report)
 
 
 def build_cell(schematic_path, out_path):
@@ -53,9 +68,9 @@ def build_cell(schematic_path, out_path):
 
 def main(args):
     report = build_cell(args.schematic, args.out)
-    print(f"layout: {args.cell}: wrote {args.out} ({report[-len(report)]})")
     for line in report:
-        print(f"  {line}")
+        print(f"layout: {args.cell}: {line}")
+    print(f"layout: {args.cell}: wrote {args.out}")
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(

@@ -83,7 +83,14 @@ def pins(slots):
     return columns
 
 
+# Nets a column boundary carries before the annealer pays for crowding
+CROWD_FREE = 5
+CROWD_WEIGHT = 60
+SLOT_WEIGHT = 100
+
+
 def cost(slots):
+    """Weigh width, wire length and crowding at every column boundary"""
     columns = pins(slots)
     wire = 0
     crossing = [0] * (2 * len(slots) + 1)
@@ -94,8 +101,8 @@ def cost(slots):
         wire += high - low
         for column in range(low, high):
             crossing[column] += 1
-    density = max(crossing) if crossing else 0
-    return 100 * len(slots) + wire + 20 * max(0, density - 6)
+    crowd = sum(max(0, count - CROWD_FREE) for count in crossing)
+    return SLOT_WEIGHT * len(slots) + wire + CROWD_WEIGHT * crowd
 
 
 def initial_units(fingers):
