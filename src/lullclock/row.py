@@ -26,5 +26,8 @@ PDIFF_TOP = 2485
 
 # Finger widths accepted by the generator and the model bins
 FINGER_MIN = 420
-FINGER_MAX = {"n": NDIFF_TOP - NDIFF_BOTTOM, "p": PDIFF_TOP - PDIFF_BOTTOM}
 FINGER_STEP = 10
+FINGER_MAX = {
+    "n": (NDIFF_TOP - NDIFF_BOTTOM) // FINGER_STEP * FINGER_STEP,
+    "p": (PDIFF_TOP - PDIFF_BOTTOM) // FINGER_STEP * FINGER_STEP,
+}

@@ -103,6 +103,9 @@ def _transistor(words, where):
     if round(params["l"] * 1000) != 150:
         raise NetlistError(f"{where}: {instance} length {params['l']} um; the generator draws 0.15 um")
     width = round(params["w"] * 1000)
+    if abs(params["w"] * 1000 - width) > 1e-6 or width % row.FINGER_STEP:
+        raise NetlistError(f"{where}: {instance} finger width {params['w']} um is not on the "
+                           f"{row.FINGER_STEP / 1000} um step")
     fingers = params.get("m", 1)
     if fingers != int(fingers) or fingers < 1:
         raise NetlistError(f"{where}: {instance} m={fingers} is not a whole number")

@@ -1,0 +1,295 @@
+"""Layout generator tests"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from lullclock import row
+from lullclock.layout import build, place
+from lullclock.layout.netlist import NetlistError, parse_circuit, read_circuit
+
+CASES = Path(__file__).parent / "cases" / "generator"
+CELLS = ("inv_min", "inv_max", "inv_2finger", "nand2_a_wide", "nand2_b_wide")
+
+MODEL = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}
+BULK = {"n": "VNB", "p": "VPB"}
+
+# GDS layers of sky130A, and the unithd frame in nm
+DIFF = (65, 20)
+POLY = (66, 20)
+LI_LABEL = (67, 5)
+BOUNDARY = (235, 4)
+SITE = 460
+HEIGHT = 2720
+GATE_LENGTH = 150
+GRID = 5
+
+BUILD = "import sys\nfrom lullclock.layout.build import build_cell\nbuild_cell(sys.argv[1], sys.argv[2])\n"
+
+
+def device(kind, width=0.42, length=0.15, bulk=None, model=None, params=None):
+    """Return the bulk, model and parameters of one inverter device"""
+    params = params or f"w={width} l={length}"
+    return f"{bulk or BULK[kind]} {model or MODEL[kind]} {params}"
+
+
+def inverter(n=None, p=None, ends=True):
+    lines = [".subckt inv A VGND VNB VPB VPWR Y",
+             f"XN Y A VGND {n or device('n')}",
+             f"XP Y A VPWR {p or device('p')}"]
+    if ends:
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def refusals():
+    cases = []
+    for kind in "np":
+        narrow = (row.FINGER_MIN - row.FINGER_STEP) / 1000
+        wide = (row.FINGER_MAX[kind] + row.FINGER_STEP) / 1000
+        cases += [
+            (f"{kind} finger {narrow} um", {kind: device(kind, width=narrow)}, "outside"),
+            (f"{kind} finger {wide} um", {kind: device(kind, width=wide)}, "outside"),
+            (f"{kind} wrong bulk", {kind: device(kind, bulk=BULK["p" if kind == "n" else "n"])}, "bulk"),
+            (f"{kind} length 0.18 um", {kind: device(kind, length=0.18)}, "length"),
+        ]
+    cases += [
+        ("n model nfet_01v8_lvt", {"n": device("n", model="sky130_fd_pr__nfet_01v8_lvt")}, "nfet_01v8_lvt"),
+        ("p model pfet_01v8", {"p": device("p", model="sky130_fd_pr__pfet_01v8")}, "pfet_01v8"),
+        ("garbled value", {"n": device("n", params="w=0.4.2 l=0.15")}, "0.4.2"),
+        ("parameter without value", {"p": device("p", params="w=0.42 l")}, "'l'"),
+    ]
+    return [pytest.param(devices, word, id=label) for label, devices, word in cases]
+
+
+@pytest.mark.parametrize("kind", "np")
+def test_reader_accepts_each_end(kind):
+    for nm in (row.FINGER_MIN, row.FINGER_MAX[kind]):
+        print(f"read a {kind} finger of {nm / 1000} um")
+        circuit = parse_circuit(inverter(**{kind: device(kind, width=nm / 1000)}))
+        widths = {transistor.kind: transistor.width for transistor in circuit.transistors}
+        assert widths[kind] == nm
+
+
+@pytest.mark.parametrize("devices, word", refusals())
+def test_reader_refuses_device(devices, word):
+    text = inverter(**devices)
+    with pytest.raises(NetlistError) as caught:
+        parse_circuit(text, "case.sp")
+    print(f"refused: {caught.value}")
+    assert word in str(caught.value)
+    assert str(caught.value).startswith("case.sp: ")
+
+
+def test_reader_refuses_missing_ends():
+    print("read a subcircuit without .ends")
+    with pytest.raises(NetlistError, match="no complete .subckt") as caught:
+        parse_circuit(inverter(ends=False), "case.sp")
+    print(f"refused: {caught.value}")
+
+
+def test_reader_refuses_two_subcircuits():
+    print("read two subcircuits")
+    with pytest.raises(NetlistError, match="second .subckt") as caught:
+        parse_circuit(inverter() + inverter(), "case.sp")
+    print(f"refused: {caught.value}")
+
+
+def test_reader_refuses_missing_file(tmp_path):
+    path = tmp_path / "absent.sp"
+    print(f"read {path.name}")
+    with pytest.raises(NetlistError, match=re.escape(str(path))) as caught:
+        read_circuit(path)
+    print(f"refused: {caught.value}")
+
+
+def test_reader_refuses_width_off_grid():
+    # Expect a refusal rather than a snap, since a snapped finger would fail LVS against the schematic
+    print("read an n finger of 0.423 um, off the 5 nm grid")
+    with pytest.raises(NetlistError, match="case.sp"):
+        parse_circuit(inverter(n=device("n", width=0.423)), "case.sp")
+
+
+def test_cases_sit_at_row_limits():
+    print("check the end cases against row.py")
+    for transistor in read_circuit(CASES / "inv_min.sp").transistors:
+        assert transistor.width == row.FINGER_MIN, transistor.name
+    for transistor in read_circuit(CASES / "inv_max.sp").transistors:
+        assert transistor.width == row.FINGER_MAX[transistor.kind], (
+            f"{transistor.name}: update inv_max.sp to row.FINGER_MAX")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Build every case twice in parallel processes"""
+    root = tmp_path_factory.mktemp("generator")
+    start = time.monotonic()
+
+    # run each twice with different hash seeds, so that set order leaking into the layout shows
+    jobs = {}
+    for run in (1, 2):
+        env = dict(os.environ, PYTHONHASHSEED=str(run))
+        for name in CELLS:
+            out = root / f"run{run}" / f"{name}.gds"
+            jobs[name, run] = subprocess.Popen(
+                [sys.executable, "-c", BUILD, str(CASES / f"{name}.sp"), str(out)],
+                env=env, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+
+    # collect the results
+    results = {}
+    for key, job in jobs.items():
+        _, errors = job.communicate()
+        results[key] = (job.returncode, errors)
+    print(f"built {len(CELLS)} cases twice in {time.monotonic() - start:.1f} s")
+    return root, results
+
+
+def gds(runs, name, run=1):
+    root, results = runs
+    code, errors = results[name, run]
+    assert code == 0, f"{name}: generator failed\n{errors}"
+    return root / f"run{run}" / f"{name}.gds"
+
+
+class Drawn:
+    """A generated GDS read back with KLayout"""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def labels(self, layer):
+        index = self.layout.find_layer(*layer)
+        return {shape.text.string: shape.text.x for shape in self.cell.shapes(index).each() if shape.is_text()}
+
+    def channels(self):
+        """Return each gate's channel, the diffusion under poly, by kind and left to right"""
+        result = {"n": [], "p": []}
+        for polygon in (self.region(DIFF) & self.region(POLY)).each():
+            assert polygon.is_box(), f"channel is not a rectangle: {polygon}"
+            box = polygon.bbox()
+            result[kind_at(box)].append(box)
+        return {kind: sorted(boxes, key=lambda box: box.left) for kind, boxes in result.items()}
+
+
+def kind_at(box):
+    return "n" if box.center().y < row.NWELL_Y[0] else "p"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_gds_written(runs, name):
+    path = gds(runs, name)
+    print(f"{name}: {path.stat().st_size} bytes")
+    assert Drawn(path).cell.name == read_circuit(CASES / f"{name}.sp").name
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_deterministic(runs, name):
+    first, second = gds(runs, name, 1), gds(runs, name, 2)
+    print(f"{name}: compare two runs")
+    assert first.read_bytes() == second.read_bytes()
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_boundary(runs, name):
+    boxes = list(Drawn(gds(runs, name)).region(BOUNDARY).each())
+    assert len(boxes) == 1
+    box = boxes[0].bbox()
+    print(f"{name}: boundary {box.width() / 1000} x {box.height() / 1000} um")
+    assert (box.left, box.bottom) == (0, 0)
+    assert box.width() % SITE == 0
+    assert box.height() == HEIGHT
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_finger_widths(runs, name):
+    drawn = Drawn(gds(runs, name))
+    channels = drawn.channels()
+    for kind in "np":
+        expected = sorted(transistor.width
+                          for transistor in read_circuit(CASES / f"{name}.sp").transistors
+                          if transistor.kind == kind
+                          for _ in range(transistor.fingers))
+        drawn_widths = sorted(box.height() for box in channels[kind])
+        print(f"{name}: {kind} fingers {drawn_widths} nm, schematic {expected} nm")
+        assert drawn_widths == expected
+        assert all(box.width() == GATE_LENGTH for box in channels[kind])
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_diffusion_inside_row(runs, name):
+    drawn = Drawn(gds(runs, name))
+    width = drawn.region(BOUNDARY).bbox().width()
+    limits = {"n": (row.NDIFF_BOTTOM, row.NDIFF_TOP), "p": (row.PDIFF_BOTTOM, row.PDIFF_TOP)}
+    for polygon in drawn.region(DIFF).each():
+        box = polygon.bbox()
+        low, high = limits[kind_at(box)]
+        print(f"{name}: {kind_at(box)} diffusion y {box.bottom} to {box.top} nm, row {low} to {high} nm")
+        assert low <= box.bottom and box.top <= high
+        assert 0 <= box.left and box.right <= width
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_on_manufacturing_grid(runs, name):
+    drawn = Drawn(gds(runs, name))
+    print(f"{name}: check every vertex is on the {GRID} nm grid")
+    for index in drawn.layout.layer_indexes():
+        for shape in drawn.cell.shapes(index).each():
+            points = [shape.text.trans.disp] if shape.is_text() else list(shape.polygon.each_point_hull())
+            for point in points:
+                assert point.x % GRID == 0 and point.y % GRID == 0, f"{shape} is off grid"
+
+
+def test_shared_diffusion_in_both_orders(runs):
+    orders = {}
+    for name in ("nand2_a_wide", "nand2_b_wide"):
+        drawn = Drawn(gds(runs, name))
+        widths = {transistor.name: transistor.width for transistor in read_circuit(CASES / f"{name}.sp").transistors}
+        gate_x = drawn.labels(LI_LABEL)
+
+        # find each device by its gate's pin label
+        for kind, boxes in drawn.channels().items():
+            assert len(boxes) == 2
+            for box in boxes:
+                gate = next(port for port in "AB" if box.left <= gate_x[port] <= box.right)
+                assert box.height() == widths[f"{kind.upper()}{gate}"], f"{name}: {kind}fet of {gate}"
+            orders[name, kind] = [box.height() for box in boxes]
+            print(f"{name}: {kind} fingers left to right {orders[name, kind]} nm")
+
+        # check each row is one island through the shared contact
+        for kind in "np":
+            islands = [polygon for polygon in drawn.region(DIFF).each() if kind_at(polygon.bbox()) == kind]
+            assert len(islands) == 1, f"{name}: {kind} diffusion in {len(islands)} pieces"
+
+    # check the two cases put the wider finger on each side
+    for kind in "np":
+        first, second = orders["nand2_a_wide", kind], orders["nand2_b_wide", kind]
+        assert first[0] != first[1]
+        assert second == first[::-1], f"{kind} row: the cases don't cover both orders"
+
+
+def test_generate_keeps_narrowest_seed(monkeypatch):
+    circuit = read_circuit(CASES / "inv_min.sp")
+    fingers = {finger.kind: finger for finger in place.fingers_of(circuit)}
+    narrow = [place.Slot(n=fingers["n"], p=fingers["p"])]
+    wide = narrow + [place.Slot()]
+
+    # place seed 1 one slot wider than seed 2
+    monkeypatch.setattr(place, "place", lambda circuit, seed: wide if seed == 1 else narrow)
+    for seeds in ((1, 2), (2, 1)):
+        slots, _, _, report = build.generate(circuit, seeds=seeds)
+        print(f"seeds {seeds}: {report[-1]}")
+        assert len(slots) == 1
