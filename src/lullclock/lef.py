@@ -6,21 +6,22 @@ from pathlib import Path
 import klayout.db as db
 
 from . import row
+from .layout import tech
 from .topology import SUPPLIES, template
 
 # GDS layers of the generated cells
 LAYERS = {
-    "boundary": (235, 4),
-    "nwell": (64, 20),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "li1_label": (67, 5),
-    "met1_label": (68, 5),
-    "nwell_label": (64, 5),
-    "pwell_label": (64, 59),
+    "boundary": tech.BOUNDARY,
+    "nwell": tech.NWELL,
+    "li1": tech.LI,
+    "mcon": tech.MCON,
+    "met1": tech.MET1,
+    "via": tech.VIA,
+    "met2": tech.MET2,
+    "li1_label": tech.LI_LABEL,
+    "met1_label": tech.MET1_LABEL,
+    "nwell_label": tech.NWELL_LABEL,
+    "pwell_label": tech.PWELL_LABEL,
 }
 METALS = ("li1", "met1", "met2")
 CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}

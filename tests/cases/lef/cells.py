@@ -2,24 +2,12 @@
 
 import gdstk
 
+from lullclock.lef import LAYERS
+from lullclock.layout import tech
+
 HEIGHT = 2720
 
-LAYER = {
-    "boundary": (235, 4),
-    "nwell": (64, 20),
-    "diff": (65, 20),
-    "poly": (66, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "li1_label": (67, 5),
-    "met1_label": (68, 5),
-    "nwell_label": (64, 5),
-    "pwell_label": (64, 59),
-}
+LAYER = {**LAYERS, "diff": tech.DIFF, "poly": tech.POLY, "licon": tech.LICON}
 
 # Output net in nm: two li1 bars joined by met1 pads and a met2 jog
 OUTPUT_NET = {
