@@ -10,10 +10,15 @@ sky130_fd_sc_hd cells, and is judged after extraction.
 
 | cell | function | ports | area | kit counterpart |
 | --- | --- | --- | --- | --- |
-| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | AREA_SAFF um2 | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 25.02 um2 (9.20 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
 
-The areas are signoff's `area_um2` figure (cell boundary) from RUN_AREA.
-The inverters, buffers and clock buffers of the plan are not drawn yet; signoff/pending lists them.
+The area is signoff's `lullclock__saff_1.area_um2` figure, the cell
+boundary, from the `.ci/run` run of the CI section below. It misses the
+specification's limit of dfxtp_1's area, and signoff/pending holds that row.
+signoff's saff_area row itself reads 30.66 um2, because it measures the
+bounding box of all layers, nwell and rail overhang included.
+The inverters, buffers and clock buffers of the plan are not drawn yet, and
+signoff/pending lists them.
 
 ### The flip-flop
 
@@ -84,9 +89,39 @@ congestion. It keeps the narrowest of four placements that route.
 each item that fails now with its reason, and every cell, bench and fault of
 the plan that is not built yet. CI prints that list.
 
+These are the figures of the flip-flop's benches after extraction, with rc
+parasitics, from the same CI run.
+
+| row | bench | limit | tt 1.80 V 25 C | ss 1.60 V 100 C |
+| --- | --- | --- | --- | --- |
+| counter | benches/counter.sp | 0 states wrong | 0 | 0 |
+| saff_transistors | saff_devices | 25 | 25 | 25 |
+| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.968 | 0.970 |
+| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.031 | 1.036 |
+| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0034 | 0.0028 |
+| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.049 | 0.035 |
+
+Before layout, `python -m lullclock.prelayout` proves that the widths in
+sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
+and ff and the skewed fs and sf. reports/starting_widths.md holds its
+levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
+one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
+the glitch bench after extraction: `signoff sim signoff/lullclock.toml glitch
+--corner tt` prints 4.9% with one inv_1 and 3.1% with four. Both put the
+lighter load's excursion higher, by the same order.
+
 ## CI
 
 `.ci/run` installs the package in a virtual environment, rebuilds every view,
 runs `make test` and runs sign-off whole. Its stage times on this machine:
 
-STAGE_TIMES
+| stage | time |
+| --- | --- |
+| install | 27 s |
+| build (schematic, layout, LEF) | 39 s |
+| test (`make test`, 123 tests) | 105 s |
+| signoff (whole, with the benches) | 256 s |
+| total | 427 s |
+
+These times are one run of `.ci/run` on a clean clone with HOME empty,
+limited to two of this machine's eight cores with `taskset -c 0,1`.
