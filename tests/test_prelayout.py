@@ -1,6 +1,5 @@
 """Pre-layout bench parser and checker tests"""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -92,7 +91,6 @@ def test_error_exit_refused():
     refused(text, ["final_time"], "exited with 1", "something broke", returncode=1)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_timestep_too_small_refused(tmp_path):
     print("committed deck that stops with Timestep too small")
     deck = (CASES / "timestep_too_small.cir").read_text()

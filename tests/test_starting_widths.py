@@ -1,7 +1,5 @@
 """Starting widths of the flip-flop write and hold at every corner"""
 
-import os
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,12 +12,8 @@ from lullclock.sizes import Size
 CHOSEN = Path(__file__).parents[1] / "sizes" / "chosen.toml"
 
 # Keeper PMOS that the write of a 0 can't overpower at sf 1.60 V 100 C
-STRONG_KEEPER = Size(4, 0.95)
+STRONG_KEEPER = Size(5, 0.76)
 WEAK_WRITE = Corner("sf", 1.60, 100)
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                                reason="needs ngspice and PDK_ROOT")
-
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):

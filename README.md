@@ -108,7 +108,7 @@ levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
 one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
 the glitch bench after extraction: `signoff sim signoff/lullclock.toml glitch
 --corner tt` prints 4.9% with one inv_1 and 3.1% with four. Both put the
-lighter load's excursion higher, by the same order.
+the lighter load's excursion higher.
 
 ## CI
 
