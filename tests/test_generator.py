@@ -214,6 +214,17 @@ def test_boundary(runs, name):
     assert box.height() == HEIGHT
 
 
+# Widths by hand: 0.24 um margins, 0.48 um a slot, rounded up to 0.46 um sites
+HAND_WIDTHS = {"inv_min": 1380, "inv_max": 1380, "inv_2finger": 1840}
+
+
+@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
+def test_width_by_hand(runs, name):
+    box = Drawn(gds(runs, name)).region(BOUNDARY).bbox()
+    print(f"{name}: {box.width()} nm drawn, {HAND_WIDTHS[name]} nm by hand")
+    assert box.width() == HAND_WIDTHS[name]
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_finger_widths(runs, name):
     drawn = Drawn(gds(runs, name))
