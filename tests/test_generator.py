@@ -214,15 +214,15 @@ def test_boundary(runs, name):
     assert box.height() == HEIGHT
 
 
-# Widths by hand: 0.24 um margins, 0.48 um a slot, rounded up to 0.46 um sites
-HAND_WIDTHS = {"inv_min": 1380, "inv_max": 1380, "inv_2finger": 1840}
+# Widths from the slot count: 0.24 um margins, 0.48 um a slot, rounded up to 0.46 um sites
+COUNTED_WIDTHS = {"inv_min": 1380, "inv_max": 1380, "inv_2finger": 1840}
 
 
-@pytest.mark.parametrize("name", sorted(HAND_WIDTHS))
-def test_width_by_hand(runs, name):
+@pytest.mark.parametrize("name", sorted(COUNTED_WIDTHS))
+def test_width_from_slot_count(runs, name):
     box = Drawn(gds(runs, name)).region(BOUNDARY).bbox()
-    print(f"{name}: {box.width()} nm drawn, {HAND_WIDTHS[name]} nm by hand")
-    assert box.width() == HAND_WIDTHS[name]
+    print(f"{name}: {box.width()} nm drawn, {COUNTED_WIDTHS[name]} nm from the slot count")
+    assert box.width() == COUNTED_WIDTHS[name]
 
 
 @pytest.mark.parametrize("name", CELLS)
