@@ -11,8 +11,10 @@ from .netlist import SUPPLY_NETS
 M1, M2 = 0, 1
 LAYER_COST = {M1: 1.0, M2: 1.3}
 VIA_COST = 2.0
-HIST = 1.0
-GROW = 1.15
+
+# Negotiation: history added to a clashing node, and growth of the clash price per pass
+HISTORY_STEP = 1.0
+PRESSURE_GROWTH = 1.15
 
 
 class RouteError(RuntimeError):
@@ -134,7 +136,6 @@ class Router:
         tree = set()
         sources = list(first.access)
         waiting = list(pins[1:])
-        joined = {id(first): None}
         while waiting:
             targets = {}
             for pin in waiting:
@@ -156,9 +157,6 @@ class Router:
                 if hit:
                     route.contacts.add(hit[0])
                     waiting.remove(pin)
-                    joined[id(pin)] = hit[0]
-        if not tree:
-            tree = {first.access[0]}
         return route
 
     def search(self, net, sources, targets, route, pressure):
@@ -247,9 +245,9 @@ class Router:
             if not nodes and not vias:
                 return routes, iteration + 1
             for node in nodes:
-                self.history[node] += HIST
+                self.history[node] += HISTORY_STEP
             for via in vias:
-                self.via_history[via] += HIST
-            pressure *= GROW
+                self.via_history[via] += HISTORY_STEP
+            pressure *= PRESSURE_GROWTH
         raise RouteError(f"{len(nodes)} grid nodes and {len(vias)} vias still shared after "
                          f"{self.iterations} iterations")
