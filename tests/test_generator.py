@@ -84,7 +84,7 @@ def test_reader_refuses_device(devices, word):
         parse_circuit(text, "case.sp")
     print(f"refused: {caught.value}")
     assert word in str(caught.value)
-    assert str(caught.value).startswith("case.sp: ")
+    assert str(caught.value).startswith("case.sp:")
 
 
 def test_reader_refuses_missing_ends():

@@ -1,9 +1,11 @@
 """Schematic reader for the layout generator"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import row
+from ..spice import SpiceError, read_text, statements
 
 KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8_hvt": "p"}
 SUPPLY_NETS = {"VPWR", "VGND"}
@@ -34,30 +36,25 @@ class Circuit:
 
 def _value(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise NetlistError(f"{where}: can't read the value {text!r}") from None
+    if not math.isfinite(value):
+        raise NetlistError(f"{where}: the value {text!r} is not a finite number")
+    return value
 
 
 def parse_circuit(text, source="schematic"):
     """Read the one subcircuit of a generated schematic"""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{source}: continuation line before any statement")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    try:
+        found = statements(text, source)
+    except SpiceError as error:
+        raise NetlistError(str(error)) from None
 
     name, ports, transistors, closed = None, None, [], False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
+    for statement in found:
+        words, where = statement.words, statement.where
         keyword = words[0].lower()
-        where = f"{source}: statement {number}"
         if keyword == ".subckt":
             if name is not None:
                 raise NetlistError(f"{where}: a second .subckt; one cell per schematic")
@@ -71,7 +68,7 @@ def parse_circuit(text, source="schematic"):
         elif keyword.startswith("x"):
             if name is None or closed:
                 raise NetlistError(f"{where}: device outside the subcircuit")
-            transistors.append(_transistor(words, where))
+            transistors.append(_transistor(list(words), where))
         else:
             raise NetlistError(f"{where}: unexpected statement {words[0]!r}")
 
@@ -131,7 +128,7 @@ def _check_nets(name, ports, transistors, source):
 def read_circuit(path):
     path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: can't read: {error.strerror}") from None
+        text = read_text(path)
+    except SpiceError as error:
+        raise NetlistError(str(error)) from None
     return parse_circuit(text, str(path))
