@@ -2,22 +2,19 @@
 
 import argparse
 import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import deck
+from .deck import KIT, close_block, open_block, pdk_root
+from .ngspice import Analysis, SimulationError, simulate
 from .schematic import schematic
 from .sizes import SizesError, load_sizes
 
 CELL = "lullclock__saff_1"
-KIT = "sky130_fd_sc_hd"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LATCH = ("P5", "N8", "PI1", "NI1", "PI2", "NI2", "PI3", "NI3", "N5")
 
 # Levels within this share of VDD of their rail pass
@@ -37,23 +34,9 @@ LOW_CHECK = 0.25
 D_CHANGE = 0.30
 
 WORKERS = 4
-BEGIN = "prelayout measures begin"
-END = "prelayout measures end"
 
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE_LINE = re.compile(rf"(\w+)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?")
 NET_NAMES = {"q": "Q", "qn": "Q_N"}
 EDGE_NAMES = {"rise": "rising", "fall": "falling"}
-
-
-class SimulationError(RuntimeError):
-    """An ngspice run that gave no usable figures"""
 
 
 @dataclass(frozen=True)
@@ -153,8 +136,9 @@ class Bench:
                         windows.append(Window(name, net, start, end, rail, level, edge))
         return windows
 
-    def names(self):
-        return ["final_time"] + [check.name for check in self.checks()] + [window.name for window in self.windows()]
+    def analysis(self):
+        measures = [check.name for check in self.checks()] + [window.name for window in self.windows()]
+        return Analysis("prelayout", self.stop, tuple(measures))
 
     def d_points(self):
         """PWL of the D source: each hold's level, changed late in the low phase before it"""
@@ -170,9 +154,8 @@ class Bench:
         vdd = corner.vdd
         lines = [
             f"* {CELL} pre-layout write and hold, {self.name}",
-            f".lib {pdk_root}/{MODELS} {corner.process}",
-            f".include {pdk_root}/{KIT_NETLIST}",
-            f".temp {corner.temperature:g}",
+            *deck.models(pdk_root, corner.process, corner.temperature),
+            f".include {deck.kit_netlist(pdk_root)}",
             "",
             schematic(CELL, sizes).rstrip(),
             "",
@@ -199,25 +182,26 @@ class Bench:
             "",
             ".control",
             f"tran {STEP:.6g} {self.stop:.6g} 0 {STEP:.6g}",
-            f"echo \"{BEGIN}\"",
-            "let final_time = time[length(time) - 1]",
-            "print final_time",
+            *open_block("prelayout"),
         ]
         lines += [f"meas tran {check.name} find v({check.net}) at={check.time:.6g}" for check in self.checks()]
         for window in self.windows():
             extreme = "min" if window.rail else "max"
             lines.append(f"meas tran {window.name} {extreme} v({window.net}) "
                          f"from={window.start:.6g} to={window.end:.6g}")
-        lines += [f"echo \"{END}\"", ".endc", ".end"]
+        lines += [*close_block("prelayout"), ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+
+KIT_SCALE = Analysis("kit_scale", 100e-12, ("kit_current", "um_current"))
 
 
 def kit_scale_deck(pdk_root):
     """Deck that compares the kit inv_1's NMOS, written w=650000u, with the same device written in um"""
     return "\n".join([
         "* kit width scale",
-        f".lib {pdk_root}/{MODELS} tt",
-        f".include {pdk_root}/{KIT_NETLIST}",
+        *deck.models(pdk_root, "tt", 25),
+        f".include {deck.kit_netlist(pdk_root)}",
         "vdd vdd 0 1.8",
         "va a 0 1.8",
         "vkit ykit 0 0.9",
@@ -226,107 +210,18 @@ def kit_scale_deck(pdk_root):
         "xum yum a 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
         ".control",
         "tran 10p 100p",
-        f"echo \"{BEGIN}\"",
-        "let final_time = time[length(time) - 1]",
-        "print final_time",
+        *open_block("kit_scale"),
         "meas tran kit_current find i(vkit) at=50p",
         "meas tran um_current find i(vum) at=50p",
-        f"echo \"{END}\"",
+        *close_block("kit_scale"),
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    for part in (MODELS, KIT_NETLIST):
-        if not (Path(root) / part).is_file():
-            raise SimulationError(f"PDK_ROOT={root} has no {part}")
-    return root
-
-
-def ngspice_says(text):
-    """Pick the lines of ngspice's output that explain a failure"""
-    keys = ("error", "too small", "abort", "failed", "cannot", "could not", "not found", "no such")
-    lines = [line.strip() for line in text.splitlines() if any(key in line.lower() for key in keys)]
-    return "; ".join(dict.fromkeys(lines)) or "ngspice printed no error"
-
-
-def measure_block(output):
-    lines = [line.strip() for line in output.splitlines()]
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
-        raise SimulationError(f"no whole measure block in the output ({ngspice_says(output)})")
-    return lines[lines.index(BEGIN) + 1:lines.index(END)]
-
-
-def parse_measures(output, names):
-    """Read every asked measure from the block, refusing any other line"""
-    values = {}
-    for line in measure_block(output):
-        if not line:
-            continue
-        match = MEASURE_LINE.fullmatch(line)
-        if not match:
-            raise SimulationError(f"unparsed measure output {line!r} ({ngspice_says(output)})")
-        name, value = match.group(1), float(match.group(2))
-        if name not in names:
-            raise SimulationError(f"measure {name} was not asked for")
-        if name in values:
-            raise SimulationError(f"measure {name} printed twice")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SimulationError(f"missing measures {', '.join(missing)} ({ngspice_says(output)})")
-    return values
-
-
-def final_time(output):
-    """Final time of the analysis, or None where the block doesn't print it"""
-    for line in measure_block(output):
-        match = MEASURE_LINE.fullmatch(line)
-        if match and match.group(1) == "final_time":
-            return float(match.group(2))
-    return None
-
-
-def check_run(output, returncode, names, stop):
-    """Return the measures of a run that reached its stop time and printed them all"""
-    reached = final_time(output)
-    if reached is not None and reached < stop * (1 - 1e-9):
-        raise SimulationError(f"transient stopped at {reached:.4g} s of {stop:.4g} s ({ngspice_says(output)})")
-    if returncode != 0:
-        raise SimulationError(f"ngspice exited with {returncode} ({ngspice_says(output)})")
-    return parse_measures(output, names)
-
-
-def simulate(deck, folder, names, stop):
-    """Run one deck in batch mode in its own folder and return its measures"""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimulationError("ngspice not found on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Load the kit's ngspice settings and one thread from the run folder
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.cir").write_text(deck)
-    try:
-        done = subprocess.run([ngspice, "-b", "bench.cir"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise SimulationError(f"{folder}: can't start {ngspice}: {error}") from None
-    output = done.stdout + "\n" + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    try:
-        return check_run(output, done.returncode, names, stop)
-    except SimulationError as error:
-        raise SimulationError(f"{folder}: {error}") from None
-
-
 def check_kit_scale(folder, root):
     """Refuse a kit netlist whose u-suffixed widths don't read as um"""
-    values = simulate(kit_scale_deck(root), folder, ["final_time", "kit_current", "um_current"], 100e-12)
+    values = simulate(kit_scale_deck(root), folder, [KIT_SCALE])
     kit, um = values["kit_current"], values["um_current"]
     if not um or abs(kit - um) > 1e-6 * abs(um):
         raise SimulationError(f"kit inv_1 NMOS draws {kit:.4g} A against {um:.4g} A for w=0.65 l=0.15")
@@ -397,7 +292,7 @@ def default_workers():
 
 
 def run_bench(bench, sizes, folder, root):
-    values = simulate(bench.deck(sizes, root), Path(folder) / bench.name, bench.names(), bench.stop)
+    values = simulate(bench.deck(sizes, root), Path(folder) / bench.name, [bench.analysis()])
     return judge(bench, values)
 
 

@@ -10,11 +10,11 @@ b1 x 0 i = v(x) > 0.5 ? 2 : 0
 
 .control
 tran 10p 10n
-echo "prelayout measures begin"
-let final_time = time[length(time) - 1]
-print final_time
+echo "lullclock early begin"
+let early_final_time = time[length(time) - 1]
+print early_final_time
 meas tran x_early find v(x) at=2n
 meas tran x_late find v(x) at=8n
-echo "prelayout measures end"
+echo "lullclock early end"
 .endc
 .end
