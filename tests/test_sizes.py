@@ -84,6 +84,12 @@ def test_bad_fingers_refused(fingers):
     refused(with_size("N1", fingers=fingers), f"{CELL}.N1", "fingers")
 
 
+@pytest.mark.parametrize("width", [float("inf"), float("nan")])
+def test_width_not_finite_refused(width):
+    print(f"N1 with width = {width}")
+    refused(with_size("N1", width=width), f"{CELL}.N1", "width")
+
+
 def test_missing_file_refused(tmp_path):
     path = tmp_path / "absent.toml"
     print(f"load {path.name}")
@@ -100,6 +106,16 @@ def test_garbled_file_refused(tmp_path):
         load_sizes(path, CELL)
     print(f"  refused: {caught.value}")
     assert "TOML" in str(caught.value)
+
+
+def test_binary_file_refused(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(b"\x00\x02\x89\xff")
+    print(f"load {path.name}")
+    with pytest.raises(SizesError, match=re.escape(str(path))) as caught:
+        load_sizes(path, CELL)
+    print(f"  refused: {caught.value}")
+    assert "UTF-8" in str(caught.value)
 
 
 def test_missing_device_refused():

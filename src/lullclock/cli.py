@@ -4,8 +4,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from .sizes import SizesError, load_sizes
+from .layout.route import RouteError
 from .schematic import schematic
+from .sizes import load_sizes
+from .topology import TopologyError
+
+# Errors that end a command with one line. SizesError, NetlistError, DrawError
+# and LefError are ValueErrors, as are bad numbers and text in hand-edited
+# files, and w=inf in a schematic raises OverflowError.
+ERRORS = (TopologyError, RouteError, ValueError, OverflowError, OSError)
 
 
 def write_schematic(args):
@@ -53,8 +60,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (SizesError, ValueError, OSError) as error:
-        print(f"lullclock {args.command}: {error}", file=sys.stderr)
+    except ERRORS as error:
+        # report on one line
+        message = " ".join(str(error).split())
+        print(f"lullclock {args.command}: {message}", file=sys.stderr)
         return 1
     return 0
 

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from . import row
 from .layout import tech
-from .topology import SUPPLIES, template
+from .topology import SUPPLIES, TopologyError, template
 
 # GDS layers of the generated cells
 LAYERS = {
@@ -343,7 +343,7 @@ def directions_of(cell_name):
     """Return the port directions of a cell from its topology template"""
     try:
         topology = template(cell_name)
-    except KeyError:
+    except TopologyError:
         raise LefError(f"{cell_name}: no topology template, so its port directions are unknown") from None
     directions = {name: "INPUT" for name in topology.inputs}
     directions.update({name: "OUTPUT" for name in topology.outputs})

@@ -1,5 +1,6 @@
 """Device sizes: fingers times finger width"""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,7 +32,7 @@ def check_size(cell, device, size):
     where = f"{cell}.{device.name}"
     if not isinstance(size.fingers, int) or isinstance(size.fingers, bool) or size.fingers < 1:
         raise SizesError(f"{where}: fingers must be a whole number of at least 1, not {size.fingers!r}")
-    if not isinstance(size.width, (int, float)) or isinstance(size.width, bool):
+    if not isinstance(size.width, (int, float)) or isinstance(size.width, bool) or not math.isfinite(size.width):
         raise SizesError(f"{where}: width must be a number of um, not {size.width!r}")
     nm = size.width * 1000
     if abs(nm - round(nm)) > 1e-6 or round(nm) % row.FINGER_STEP:
@@ -77,6 +78,8 @@ def load_sizes(path, cell):
         text = path.read_text()
     except OSError as error:
         raise SizesError(f"{path}: can't read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise SizesError(f"{path}: not a UTF-8 text file") from None
     return parse_sizes(text, cell, str(path))
 
 

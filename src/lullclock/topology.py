@@ -5,6 +5,14 @@ from dataclasses import dataclass
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
+class TopologyError(KeyError):
+    """A cell or device that no topology template holds"""
+
+    # Print the message bare, since KeyError quotes it
+    def __str__(self):
+        return str(self.args[0]) if self.args else ""
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -31,7 +39,7 @@ class Template:
         for device in self.devices:
             if device.name == name:
                 return device
-        raise KeyError(f"{self.cell} has no device {name}")
+        raise TopologyError(f"{self.cell} has no device {name}")
 
 
 def _n(name, drain, gate, source):
@@ -98,4 +106,4 @@ def template(cell):
     try:
         return TEMPLATES[cell]
     except KeyError:
-        raise KeyError(f"no topology template for {cell}") from None
+        raise TopologyError(f"no topology template for {cell}") from None

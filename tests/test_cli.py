@@ -1,0 +1,60 @@
+"""Command line tests"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+from lullclock import cli
+from lullclock.layout import build, route
+
+CELL = "lullclock__saff_1"
+CHOSEN = Path(__file__).parents[1] / "sizes" / "chosen.toml"
+INVERTER = Path(__file__).parent / "cases" / "generator" / "inv_min.sp"
+
+
+def run(*argv):
+    """Run lullclock in its own process and return its exit code and stderr"""
+    words = [str(word) for word in argv]
+    print(f"run lullclock {' '.join(words)}")
+    done = subprocess.run([sys.executable, "-m", "lullclock.cli", *words], capture_output=True, text=True)
+    return done.returncode, done.stderr
+
+
+def check_refusal(code, stderr, *words):
+    """Check for a non-zero exit and one line on stderr that names each word"""
+    print(f"  exit {code}: {stderr.strip()}")
+    assert code != 0
+    assert "Traceback" not in stderr
+    lines = stderr.splitlines()
+    assert len(lines) == 1, f"{len(lines)} lines on stderr"
+    for word in words:
+        assert word in lines[0], f"{word!r} not named in: {lines[0]}"
+
+
+def test_unknown_cell(tmp_path):
+    out = tmp_path / "nosuch.spice"
+    check_refusal(*run("schematic", "nosuch", "--sizes", CHOSEN, "-o", out), "nosuch")
+    assert not out.exists()
+
+
+def test_missing_schematic(tmp_path):
+    schematic = tmp_path / "absent.spice"
+    check_refusal(*run("layout", CELL, "--schematic", schematic, "-o", tmp_path / "absent.gds"), str(schematic))
+
+
+def test_garbled_sizes(tmp_path):
+    sizes = tmp_path / "garbled.toml"
+    sizes.write_text(f"[{CELL}\nN1 = {{ fingers = 1, width = \n")
+    check_refusal(*run("schematic", CELL, "--sizes", sizes, "-o", tmp_path / "garbled.spice"), str(sizes))
+
+
+def test_routing_failure(tmp_path, monkeypatch, capsys):
+    def fail(circuit):
+        raise route.RouteError(f"{circuit.name}: no seed routes within {build.WIDENINGS} widenings")
+
+    # fail the router at once instead of routing
+    monkeypatch.setattr(build, "generate", fail)
+    code = cli.main(["layout", "inv_min", "--schematic", str(INVERTER), "-o", str(tmp_path / "inv_min.gds")])
+    stderr = capsys.readouterr().err
+    print("run lullclock layout inv_min with a router that fails")
+    check_refusal(code, stderr, "inv_min", "no seed routes")
