@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from lullclock import row
-from lullclock.layout import build, place
+from lullclock.layout import build, draw, place
 from lullclock.layout.netlist import NetlistError, parse_circuit, read_circuit
 
 CASES = Path(__file__).parent / "cases" / "generator"
@@ -123,6 +123,13 @@ def test_cases_sit_at_row_limits():
     for transistor in read_circuit(CASES / "inv_max.sp").transistors:
         assert transistor.width == row.FINGER_MAX[transistor.kind], (
             f"{transistor.name}: update inv_max.sp to row.FINGER_MAX")
+
+
+def test_snap_rounds_halves_up():
+    cases = {2.5: 5, 7.5: 10, 12.5: 15, -2.5: 0, -7.5: -5, -12.5: -10, 2.4: 0, -2.6: -5, 0: 0}
+    for value, snapped in cases.items():
+        print(f"snap {value} nm to {draw.snap(value)} nm")
+        assert draw.snap(value) == snapped
 
 
 @pytest.fixture(scope="module")

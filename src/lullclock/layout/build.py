@@ -1,18 +1,21 @@
 """Layout generator entry point"""
 
-from pathlib import Path
-
 import datetime
+from pathlib import Path
 
 import gdstk
 
+from .. import row
 from . import place, route
 from .draw import draw
 from .netlist import read_circuit
 
 PLACEMENT_SEEDS = (1, 2, 3, 4)
 WIDENINGS = 8
-_EPOCH = datetime.datetime(2000, 1, 1)
+
+# Stamp every GDS with one fixed date, so that a rebuilt GDS is byte-identical
+# and the committed LEF and the rebuilt-view check stay stable
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 def route_slots(slots, report):
@@ -60,8 +63,11 @@ def build_cell(schematic_path, out_path):
     library.add(cell)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out_path, timestamp=_EPOCH)
-    report.append(f"width: {width / 1000:.2f} um, area {width * 2.72 / 1000:.2f} um2")
+
+    # Open the file in Python first, since gdstk names no path and prints a line of its own when it can't
+    out_path.open("wb").close()
+    library.write_gds(out_path, timestamp=GDS_TIMESTAMP)
+    report.append(f"width: {width / 1000:.2f} um, area {width * row.HEIGHT / 1e6:.2f} um2")
     report += place.describe(slots)
     return report
 

@@ -1,5 +1,7 @@
 """Cell drawing with gdstk"""
 
+import math
+
 import gdstk
 
 from .. import row
@@ -12,8 +14,15 @@ class DrawError(ValueError):
     """A placement that the row can't hold"""
 
 
-def _snap(value):
-    return int(round(value / 5.0)) * 5
+# Manufacturing grid, nm
+GRID = 5
+
+
+def snap(value):
+    """Round nm to the manufacturing grid"""
+    # Round halves up in both signs, not to even as round() does, so that
+    # snap(x - 2.5) is always x rounded down to the grid
+    return math.floor(value / GRID + 0.5) * GRID
 
 
 class Canvas:
@@ -42,7 +51,7 @@ class Frame:
         span = 2 * tech.EDGE + 2 * tech.COLUMN * len(slots)
         sites = -(-span // row.SITE)
         self.width = sites * row.SITE
-        self.x0 = tech.EDGE + _snap((self.width - span) / 2 - 2.5)
+        self.x0 = tech.EDGE + snap((self.width - span) / 2 - 2.5)
 
     def x(self, column):
         return self.x0 + tech.COLUMN * column
@@ -87,7 +96,7 @@ def licon_rows(kind, net, low, high):
         raise DrawError(f"{kind} diffusion of {net} from {low} to {high} nm has no room for a licon")
     count = (span - tech.CONTACT) // tech.CONTACT_PITCH + 1
     used = tech.CONTACT + tech.CONTACT_PITCH * (count - 1)
-    start = bottom + _snap((span - used) / 2 - 2.5)
+    start = bottom + snap((span - used) / 2 - 2.5)
     return [start + tech.CONTACT // 2 + tech.CONTACT_PITCH * k for k in range(count)]
 
 
