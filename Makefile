@@ -59,7 +59,7 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 test: install
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -v
 
 clean:
 	rm -rf build

@@ -35,6 +35,73 @@ the keeper while a 1 is written. The flip-flop has no reset. Its devices are
 nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, each sized as fingers times a
 finger width in sizes/chosen.toml.
 
+## Energy bench
+
+The step bench measures one flip-flop, and signoff runs it as the saff_energy
+bench on lullclock__saff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, both as
+`signoff extract` gives them, in one run. The sizing loop will call the same
+code, `lullclock.step`, for each step.
+
+| part | set-up |
+| --- | --- |
+| clock | 100 MHz, through the kit's clkbuf_1 on a supply of its own |
+| data | through the kit's buf_1 on a supply of its own, changed a quarter period before the edge that takes it |
+| load | four kit inv_1 inputs on Q, on a supply that is not counted |
+| start | .ic Q = 0 (and Q_N = VDD where there is one), then 2 warm-up cycles |
+| time step | at most 10 ps, Gear integration, reltol 1e-4, KLU |
+
+| figure | definition |
+| --- | --- |
+| energy_0 | energy per cycle from the cell's VPWR and both driver supplies over 16 cycles, mean of D held low and D held high, in fJ |
+| energy_50 | the same with D changing every second cycle |
+| energy_100 | the same with D changing every cycle |
+| clk_q | CLK 50% to Q 50% at the cell's pins, the larger of rising and falling Q, in ps |
+| setup | smallest D-to-CLK offset at the pins at which Q is right and clk_q within 10% of its long-setup value, the larger of rising and falling D, in ps |
+| hold | earliest D change after CLK by the same rule, in ps |
+| area | from the LEF's SIZE, which the layout's boundary sets, in um2 |
+
+Q is read after every clock edge of the energy runs, and a wrong level stops
+the bench with an error. Setup and hold are each found by halving a source
+offset window of -512 to 512 ps ten times, to 1 ps, after checking that the
+window's low end fails and its high end passes. Each cell runs in one ngspice
+session with one thread, and the two cells run in parallel.
+
+These figures are from the whole `signoff run` inside the `.ci/run` run of
+the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.log).
+
+| figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
+| --- | --- | --- | --- | --- | --- | --- |
+| energy_0 (fJ) | 87.59 | 65.89 | 1.329 | 69.33 | 52.61 | 1.318 |
+| energy_50 (fJ) | 119.26 | 98.24 | 1.214 | 96.02 | 78.25 | 1.227 |
+| energy_100 (fJ) | 150.93 | 130.54 | 1.156 | 122.72 | 103.83 | 1.182 |
+| clk_q rising Q (ps) | 362.0 | 359.2 | | 601.8 | 577.5 | |
+| clk_q falling Q (ps) | 558.4 | 340.5 | | 1009.2 | 569.6 | |
+| setup (ps) | 1.3 | 103.8 | | -2.2 | 194.7 | |
+| hold (ps) | 281.8 | -32.0 | | 473.4 | -44.9 | |
+| setup + clk_q (ps) | 559.7 | 463.0 | 1.209 | 1007.0 | 772.2 | 1.304 |
+| area (um2) | 25.02 | 20.02 | | 25.02 | 20.02 | |
+
+The flip-flop misses every energy row and the d-to-q row of the
+specification, and signoff/pending lists each with its value. Its skew
+tolerance, the smaller clock-to-Q less the larger hold, is 80 ps at tt.
+
+To run the bench alone at one corner:
+
+    signoff sim signoff/lullclock.toml saff_energy --corner tt
+
+Both corners of the bench alone took 178 s on two cores
+(`taskset -c 0,1 signoff sim signoff/lullclock.toml saff_energy`, run on
+this machine), against the 6 minutes that the bench may take.
+
+tests/test_step_checks.py checks the bench on the flip-flop's schematic
+against other calculations.
+
+| figure | second calculation | tolerance |
+| --- | --- | --- |
+| energy | 10 fF on the data driver's output adds C VDD^2 for every full swing of D | 5% |
+| clock-to-Q | the crossings read in Python from a waveform saved at a 2 ps step | 2% or 2 ps |
+| setup and hold | a plain sweep of eleven offsets 2 ps apart around the result, each a copy of the bench in one transient, for falling D | 3 ps |
+
 ## Set-up
 
 You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout and
@@ -59,6 +126,7 @@ Run the tests:
 | promote | `make views` | copies the built views over cells/ and lef/ |
 | extraction | `make extract` | build/extracted/CELL.spice |
 | sign-off | `make signoff` | build/signoff/lullclock/report.json |
+| energy bench | `signoff sim signoff/lullclock.toml saff_energy` | the saff_energy figures at tt and ss |
 
 `make views` is the only step that writes the committed views. Sign-off's
 rebuilt check compares them with build/views/, so a stale committed view
@@ -100,6 +168,13 @@ parasitics, from the same CI run.
 | first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.031 | 1.036 |
 | hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0034 | 0.0028 |
 | output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.049 | 0.035 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.214 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.329 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.156 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.209 | 1.304 |
+
+saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
+that gates nothing.
 
 Before layout, `python -m lullclock.prelayout` proves that the widths in
 sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
@@ -108,7 +183,7 @@ levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
 one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
 the glitch bench after extraction: `signoff sim signoff/lullclock.toml glitch
 --corner tt` prints 4.9% with one inv_1 and 3.1% with four. Both put the
-the lighter load's excursion higher.
+lighter load's excursion higher.
 
 ## CI
 
