@@ -1,11 +1,141 @@
-Design review
-=============
+The latch and its design review
+===============================
 
-This table keeps the faults found in the lullclock plan before design work, each
-with a worked failing case, the fix the project took, and the test or run that
-covers it. Rows R1 to R13 come from the first review of the plan. Rows R14 to R18
-come from a second review of the plan and the specification. A row whose test is
-not built yet says so and names the part that brings it.
+This page describes the storage latch of lullclock__saff_1, the hazards that
+come with it, and the faults that the design review of the plan found, each
+with its fix and the test or bench that covers it. Read it before you change
+the flip-flop's topology, its sizes or a bench that proves it.
+
+The latch
+---------
+
+lullclock__saff_1 is the single-ended-latch sense-amplifier flip-flop of
+"Power and Area Efficient Sense Amplifier Based Flip Flop with Wide Voltage
+and Temperature Upholding for Portable IoT Applications", Section 3. On the
+rising clock edge its sensing stage pulls SB or RB low, chosen by D, and the
+completion NAND2 raises X once the stage has resolved. The latch takes the
+result from SB.
+
+The cell has 25 transistors, which leaves no room for an output buffer. Q is
+therefore the latch node C itself, and the load you put on Q sits on the
+storage node. The write and the keeper are sized with four kit inv_1 inputs
+on Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 50
+
+   * - devices
+     - gate
+     - between
+     - purpose
+   * - P5
+     - SB
+     - VPWR and Q
+     - writes a 1
+   * - N8
+     - X
+     - S and Q
+     - passes S onto Q while X is high
+   * - INV1 (PI1, NI1)
+     - SB
+     - drives S
+     - makes S the complement of SB
+   * - INV2 (PI2, NI2)
+     - Q
+     - drives Q_N
+     - drives Q_N from Q
+   * - INV3 (PI3, NI3)
+     - Q_N
+     - drives Q, NI3 through K
+     - the keeper, which holds Q while X is low
+   * - N5
+     - SB
+     - K and VGND
+     - sits in series with the keeper's NMOS
+
+Neither paper places N5. Its wiring is the project's own choice, and the
+reason is written in the topology template and in the generated schematic's
+header.
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+Q follows S while X is high, and INV2 and INV3 hold it while X is low. While
+CLK is low SB is precharged high, so N5 conducts and the keeper holds a stored
+0 statically. Every storage node is static in both clock phases, because a
+gated clock can stay low for as long as the margin bench's 0.5 ms.
+
+To write a 1, SB falls. N5 then releases the keeper's pull-down, and P5
+charges Q against nothing but Q's load, so the write of a 1 is not ratioed.
+Before layout a 0.42 um P5 wrote a 1 with four inv_1 inputs on Q at tt, ss
+1.60 V -40 C, fs 1.60 V -40 C and ff 1.95 V -40 C.
+
+To write a 0, SB stays high and S is low. N8 and INV1's NMOS pull Q down in
+series against the keeper's PMOS, so this write is the ratioed one, and it
+sets the falling clock-to-Q. signoff runs the saff_energy bench
+(signoff/lullclock.toml), which measures this clock-to-Q and the energy per
+cycle of the flip-flop and of the kit's sky130_fd_sc_hd__dfxtp_1 on the same
+bench. tests/test_step_checks.py compares the bench's energy with a hand
+C VDD^2 calculation, its clock-to-Q with a second simulation read from the
+waveform, and its setup and hold searches with a plain sweep of offsets.
+
+Known hazards
+~~~~~~~~~~~~~
+
+Five hazards come with this latch. Each is held by a bench or a test, and the
+review row in the last column records it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 47 27 8
+
+   * - hazard
+     - failing case
+     - held by
+     - row
+   * - X and S race
+     - When D = 1, X and S both rise one gate delay after SB falls. If X wins,
+       N8 briefly passes the old S, which is low, onto Q, and Q can glitch
+       even when it should hold high. A glitch on Q is fatal in a ripple
+       divider, where Q clocks the next stage.
+     - The glitch bench, with one and with four inv_1 inputs on Q.
+     - R18
+   * - ratioed write at sf
+     - At sf (slow NMOS, fast PMOS) N8 and INV1's NMOS are weakest against the
+       keeper's PMOS. At sf 100 C the keeper PMOS still loses at 2.6 times its
+       width and wins at 3.1 times.
+     - tests/test_starting_widths.py at sf -40 C and 100 C, and its
+       test_strong_keeper_fails.
+     - R15
+   * - keeper at ff
+     - At ff the keeper is weakest against a glitch, and it must still hold Q.
+     - tests/test_starting_widths.py at ff 1.95 V -40 C, and the ff glitch
+       rows of reports/starting_widths.md.
+     - R10
+   * - unset keeper pair
+     - An operating point with nothing to guide it puts the keeper pair at its
+       metastable point, Q = Q_N = 0.78 V at tt, drawing 11.8 uA instead of
+       7.7 pA.
+     - Every bench starts from a written state, with .ic and without uic.
+     - R12
+   * - counter without reset
+     - The 3-bit counter of "Design and Analysis of High Performance Frequency
+       Divider in 32 nm CMOS Technology for Biomedical Applications", Section
+       2.4, has no reset. Started from an operating point, one stage sat
+       mid-rail at 0.82 V, so the first count is undefined.
+     - The counter bench, which sets each stage with .ic on Q and Q_N.
+     - R2
+
+Design review
+-------------
+
+The table keeps the faults found in the lullclock plan before design work,
+each with a worked failing case, the fix the project took, and the test or
+bench that covers it. Rows R1 to R13 come from the first review of the plan.
+Rows R14 to R18 come from a second review of the plan and the specification.
+A row whose test is not built yet says so and names the part that will carry
+it, and signoff/pending lists that part.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +154,9 @@ not built yet says so and names the part that brings it.
      - dont_touch on every lullclock instance before floorplan, and the kit's inv,
        buf, clkbuf, dfxtp and dfxbp cells in DONT_USE_CELLS, because the platform
        swaps cells of equal footprint.
-     - Not built yet. The routed-block issue brings the block, its instance count
-       test on 6_final.odb and signoff's routed check.
+     - Not built yet. The routed block, lullclock_demo, will carry an instance
+       count test on its 6_final.odb and signoff's routed check, and
+       signoff/pending lists it.
    * - R2
      - The ripple counter has no reset. Started from an operating point, one stage
        sat mid-rail, and with Q clocking the next stage the circuit counts down.
@@ -40,8 +171,8 @@ not built yet says so and names the part that brings it.
      - medium
      - Views are built into build/views/. ``make views`` alone copies them over
        cells/ and lef/.
-     - signoff's rebuilt check on cells/ and lef/ in every CI run. Liberty and
-       Verilog join it with the characterisation issue.
+     - signoff's rebuilt check on cells/ and lef/ in every CI run. The Liberty
+       and Verilog views join it when the Liberty characterisation writes them.
    * - R4
      - Q is the latch node C. With four inv_1 inputs on Q, the paper's width ratios
        were reported to leave a written 1 at 0.57 V.
@@ -49,36 +180,42 @@ not built yet says so and names the part that brings it.
      - Q = C is stated in the template, and the starting widths are a set proved to
        write and hold both levels with that load. With N5 gated by SB a written 1
        is not ratioed, and the proof found no corner where it fails (see R15).
-     - tests/test_starting_widths.py at eight corners before layout, and the
-       counter bench after extraction.
+     - tests/test_starting_widths.py (test_corner_writes_and_holds) at eight
+       corners before layout. After extraction, the counter bench, and the
+       saff_energy bench, which reads Q after every clock edge of its energy
+       runs with four inv_1 inputs on Q at tt and ss and stops on a wrong level
+       (tests/test_step.py, test_wrong_q_in_an_energy_run_refused).
    * - R5
      - N5 appears only in the paper's width table, and no text places it.
      - low
      - N5 sits in series with the keeper's NMOS and is gated by SB. The reason is in
        the topology template and in the generated schematic's header.
-     - The saff_transistors row (saff_devices bench, 25 devices) and LVS.
+     - The saff_transistors row (saff_devices bench, 25 devices), LVS, and
+       tests/test_schematic.py (test_twenty_five_devices).
    * - R6
-     - lclayout 0.0.18 failed or varied on most cells of the plan: open outputs
-       after a logged success, three different layouts from one placement, no
-       placement for the largest drives.
+     - lclayout 0.0.18 failed or varied on most cells of the plan. It left
+       outputs open after a logged success, drew three different layouts from
+       one placement, and placed nothing for the largest drives.
      - high
      - lclayout draws a cell only where three trial runs all match and give equal
        GDS. The flip-flop is drawn by the project's gdstk generator.
-     - The flip-flop: signoff's lvs and rebuilt checks on its LEF. The trial
-       (``make lclayout-trial``) comes with the feeding-cells issue.
+     - For the flip-flop, signoff's lvs and rebuilt checks on its LEF. The
+       lclayout trial (``make lclayout-trial``) is not built yet, and
+       signoff/pending lists it.
    * - R7
      - The planted-fault test could end with no feasible candidate on a clean copy,
        because random widths were infeasible 40 to 80% of the time.
      - high
      - The committed widths are enqueued as the first trial, and the test fails
        loudly when nothing is chosen.
-     - Not built yet. The sizing loop and its planted fault are on the pending
-       list.
+     - Not built yet. The sizing loop and its planted fault will carry it, and
+       signoff/pending lists both.
    * - R8
      - Two workers seeded alike on one study drew identical widths.
      - high
      - Worker k seeds its sampler with the run's seed plus k.
-     - Not built yet, with the sizing loop.
+     - Not built yet. The sizing loop will carry it, and signoff/pending lists
+       the loop.
    * - R9
      - The serial fault stage pushed the CI budget to the 60 minute limit.
      - medium
@@ -92,7 +229,8 @@ not built yet says so and names the part that brings it.
      - The starting widths are proved at ss 1.60 V -40 C and ff 1.95 V -40 C
        besides tt and ss 1.60 V 100 C. The loop's final re-check takes the same
        corners when it is built.
-     - tests/test_starting_widths.py. The loop re-check is not built yet.
+     - tests/test_starting_widths.py. The loop's re-check is not built yet, and
+       signoff/pending lists its corners.
    * - R11
      - An nfet folded in two at 0.66 to 0.83 um has fingers under 0.42 um, which no
        model bin accepts.
@@ -100,24 +238,34 @@ not built yet says so and names the part that brings it.
      - Each device is fingers times a finger width. The width is refused below
        0.42 um and above the generator's row limit, 0.65 um for n and 0.80 um for p,
        which the poly end caps and the kit's implant edges set.
-     - tests/test_sizes.py and tests/test_generator.py, at both ends of each range
-       and one step past them.
+     - tests/test_sizes.py (test_finger_at_each_end_accepted,
+       test_finger_past_each_end_refused) and tests/test_generator.py
+       (test_reader_accepts_each_end, test_reader_refuses_device), at both ends
+       of each range and one step past them.
    * - R12
      - An operating point of an unset keeper pair sits at its metastable point and
        draws a million times the leakage.
      - medium
      - Benches start from .ic states. Leakage will come from operating points with
        .nodeset, refusing any storage node between 10% and 90% of VDD.
-     - The pre-layout and signoff benches start from .ic. The leakage reader and its
-       mid-rail test come with the characterisation issue.
+     - The pre-layout and signoff benches start from .ic, and
+       tests/test_prelayout.py (test_deck_starts_from_a_written_state) checks
+       the pre-layout deck. The leakage reader and its mid-rail test are not
+       built yet. The Liberty characterisation will carry them, and
+       signoff/pending lists it.
    * - R13
      - A step whose tool failed was scored as an infeasible design, so a broken
        set-up looked like an empty design space.
      - medium
      - Tool failures stop the run with an error. Only design failures are
        infeasible.
-     - The pre-layout runner fails on a missing ngspice (tests/test_prelayout.py).
-       The loop's own tests come with the sizing loop.
+     - The runner raises a tool error of its own when ngspice is missing
+       (tests/test_ngspice.py and tests/test_step.py,
+       test_missing_ngspice_is_a_tool_error; tests/test_prelayout.py,
+       test_missing_ngspice_refused). The step bench stops with an error on a
+       missing or garbled netlist and on an analysis that stopped early
+       (tests/test_step.py). The loop's own tests are not built yet. The sizing
+       loop will carry them, and signoff/pending lists it.
    * - R14
      - Q is the storage node, and the write of a 0 into a heavily loaded Q needs CLK
        high long enough. A short CLK high pulse can lose the captured value, and a
@@ -126,8 +274,8 @@ not built yet says so and names the part that brings it.
      - Characterise the minimum CLK high and low widths at Q's largest Liberty load,
        for both data values at tt and ss, and write them as min_pulse_width with
        that load as Q's max_capacitance.
-     - Not built yet. The characterisation issue brings it, and the pending list
-       holds the rule.
+     - Not built yet. The Liberty characterisation will carry it, and
+       signoff/pending lists it.
    * - R15
      - At fs the write of a 1 through P5 and at sf the write of a 0 through N8 and
        INV1 are weakest, and the plan checked neither skewed corner.
@@ -137,8 +285,9 @@ not built yet says so and names the part that brings it.
        1 is not ratioed here, because N5 releases the keeper's pull-down. The write
        of a 0 is weakest at sf 100 C, where the keeper PMOS still loses at 2.6 times
        its width and wins at 3.1 times.
-     - tests/test_starting_widths.py, which also checks that an oversized keeper
-       fails at sf 100 C. The loop's re-check is not built yet.
+     - tests/test_starting_widths.py, whose test_strong_keeper_fails also checks
+       that an oversized keeper fails at sf 100 C. The loop's re-check is not
+       built yet.
    * - R16
      - The area limit of 20.02 um2 is 16 sites. One n row of 14 gates with the
        N5 wiring chosen needs at least three diffusion breaks, so the cell can't fit
@@ -147,7 +296,7 @@ not built yet says so and names the part that brings it.
      - None yet. The generator draws the flip-flop in 18 slots, 9.20 um or 25.02
        um2. Meeting the limit needs tighter pitches and branched diffusion, a
        redesign of the generator.
-     - signoff's saff_area row, which fails and stands on the pending list.
+     - signoff's saff_area row, which fails and stands on signoff/pending.
    * - R17
      - INV2 drives Q_N from Q itself, so Q_N switches only after Q's whole load has
        moved. A CLK to Q_N table taken with Q lightly loaded is optimistic when Q
@@ -155,8 +304,8 @@ not built yet says so and names the part that brings it.
      - medium
      - Model Q_N in Liberty with an arc from Q, so that Q's load and slew count, and
        check it once against simulation at Q's smallest and largest loads.
-     - Not built yet. The characterisation issue brings it, and the pending list
-       holds the rule.
+     - Not built yet. The Liberty characterisation will carry it, and
+       signoff/pending lists it.
    * - R18
      - With D and Q held high, a lighter Q load gives a deeper dip on Q at the clock
        edges, and a bench loaded with four inv_1 inputs hides the worst case.
