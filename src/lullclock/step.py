@@ -39,7 +39,7 @@ LEVEL = 0.10
 # A capture is in time while clock-to-Q is within this share of its long-setup value
 PUSHOUT = 0.10
 
-# Source offsets searched for setup and hold; ten halvings of 1024 ps end at 1 ps
+# Search source offsets from -512 to 512 ps, ten halvings down to 1 ps
 WINDOW = (-512e-12, 512e-12)
 SEARCH_STEPS = 10
 
@@ -334,7 +334,7 @@ class StepBench:
                       f"alter @vd[pulse] = [ {old} {new} {number(edge(1) - LONG - SLEW / 2)} {slew} {slew} "
                       f"$&width {long} ]"]
         after = number(edge(1) - LONG)
-        right = f"{name}_q > {number((1 - LEVEL) * vdd)}" if value else f"{name}_q < {number(LEVEL * vdd)}"
+        right = f"{name}_q >= {number((1 - LEVEL) * vdd)}" if value else f"{name}_q <= {number(LEVEL * vdd)}"
         lines += [
             self.tran(edge(1) + 0.5 * PERIOD),
             *open_block(name),

@@ -81,6 +81,11 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 | setup + clk_q (ps) | 559.7 | 463.0 | 1.209 | 1007.0 | 772.2 | 1.304 |
 | area (um2) | 25.02 | 20.02 | | 25.02 | 20.02 | |
 
+signoff extracts lullclock__saff_1 with resistances and capacitances, as
+the library asks, and the kit's dfxtp_1 with capacitances only, its default
+for a kit cell. Its help reports capacitance-only extraction 9 to 14% faster
+on a sky130 gate, so the timing comparison leans toward the kit's cell.
+
 The flip-flop misses every energy row and the d-to-q row of the
 specification, and signoff/pending lists each with its value. Its skew
 tolerance, the smaller clock-to-Q less the larger hold, is 80 ps at tt.
@@ -193,10 +198,10 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 | stage | time |
 | --- | --- |
 | install | 27 s |
-| build (schematic, layout, LEF) | 39 s |
-| test (`make test`, 123 tests) | 105 s |
-| signoff (whole, with the benches) | 256 s |
-| total | 427 s |
+| build (schematic, layout, LEF) | 44 s |
+| test (`make test`, 182 tests) | 250 s |
+| signoff (whole, with the benches) | 435 s |
+| total | 756 s |
 
 These times are one run of `.ci/run` on a clean clone with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`.
