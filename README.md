@@ -203,5 +203,5 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 | signoff (whole, with the benches) | 435 s |
 | total | 756 s |
 
-These times are one run of `.ci/run` on a clean clone with HOME empty,
+These times are one run of `.ci/run` on a clean clone of commit 29780f2 with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`.
