@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lullclock import step
+from lullclock import deck, step
 from lullclock.ngspice import SimulationError, ToolError
 from lullclock.spice import SpiceError
 from lullclock.step import (LEVEL, PUSHOUT, SEARCH_STEPS, WINDOW, Figures, Search, StepBench, WrongOutput,
@@ -21,7 +21,7 @@ CLOCK_TO_Q = 300e-12
 
 
 def kit_netlist():
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return deck.kit_netlist(deck.pdk_root())
 
 
 @pytest.fixture(scope="module")
@@ -220,8 +220,7 @@ def test_cell_with_a_port_the_bench_cannot_drive_refused():
 def test_early_stop_refused(tmp_path):
     print("energy run with a fixture that makes ngspice give up at 5 ns")
     fixture = (CASES / "timestep_too_small.sp").read_text().splitlines()
-    root = os.environ["PDK_ROOT"]
-    bench = StepBench(CELL, [SCHEMATIC, kit_netlist()], step.models(root, "tt", 25), VDD, fixture)
+    bench = StepBench(CELL, [SCHEMATIC, kit_netlist()], step.models(deck.pdk_root(), "tt", 25), VDD, fixture)
     with pytest.raises(SimulationError) as caught:
         bench.run(tmp_path / "run", patterns=step.PATTERNS[:1], searches=())
     message = str(caught.value)

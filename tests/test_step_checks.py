@@ -1,13 +1,12 @@
 """Step bench figures against a hand calculation and a second simulation"""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from lullclock import step
-from lullclock.deck import close_block, open_block
+from lullclock.deck import close_block, kit_netlist, open_block, pdk_root
 from lullclock.ngspice import Analysis, simulate
 from lullclock.step import PATTERNS, StepBench
 
@@ -22,9 +21,8 @@ D_CYCLES = {"low": 0, "high": 0, "half": 4, "full": 8}
 
 
 def bench(fixture=()):
-    root = os.environ["PDK_ROOT"]
-    kit = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    return StepBench(CELL, [SCHEMATIC, kit], step.models(root, "tt", 25), VDD, fixture)
+    root = pdk_root()
+    return StepBench(CELL, [SCHEMATIC, kit_netlist(root)], step.models(root, "tt", 25), VDD, fixture)
 
 
 def read_raw(path):
@@ -213,7 +211,7 @@ def test_search_agrees_with_a_plain_sweep(searches, search):
     def capture(index, kind):
         clock = crossing(times, wave[f"v(clk{index})"], VDD / 2, after, rising=True)
         q = value_at(times, wave[f"v(q{index})"], step.edge(1) + step.CAPTURE_READ)
-        right = q >= (1 - step.LEVEL) * VDD if search.value else q <= step.LEVEL * VDD
+        right = step.level_right(search.value, q, VDD)
         q_cross = crossing(times, wave[f"v(q{index})"], VDD / 2, after) if right else 0.0
         # Skip the hold copies' first D edge, a quarter period before the clock
         data_after = 0.0 if kind == "setup" else step.edge(1) - step.LONG / 2

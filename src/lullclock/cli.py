@@ -10,9 +10,8 @@ from .sizes import load_sizes
 from .topology import TopologyError
 
 # Errors that end a command with one line. SizesError, NetlistError, DrawError
-# and LefError are ValueErrors, as are bad numbers and text in hand-edited
-# files, and w=inf in a schematic raises OverflowError.
-ERRORS = (TopologyError, RouteError, ValueError, OverflowError, OSError)
+# and LefError are ValueErrors, as are bad numbers and text in hand-edited files.
+ERRORS = (TopologyError, RouteError, ValueError, OSError)
 
 
 def write_schematic(args):

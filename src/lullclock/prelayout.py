@@ -8,8 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck
-from .deck import KIT, close_block, open_block, pdk_root
+from .deck import KIT, close_block, kit_netlist, models, open_block, pdk_root
 from .ngspice import Analysis, SimulationError, simulate
 from .schematic import schematic
 from .sizes import SizesError, load_sizes
@@ -154,8 +153,8 @@ class Bench:
         vdd = corner.vdd
         lines = [
             f"* {CELL} pre-layout write and hold, {self.name}",
-            *deck.models(pdk_root, corner.process, corner.temperature),
-            f".include {deck.kit_netlist(pdk_root)}",
+            *models(pdk_root, corner.process, corner.temperature),
+            f".include {kit_netlist(pdk_root)}",
             "",
             schematic(CELL, sizes).rstrip(),
             "",
@@ -200,8 +199,8 @@ def kit_scale_deck(pdk_root):
     """Deck that compares the kit inv_1's NMOS, written w=650000u, with the same device written in um"""
     return "\n".join([
         "* kit width scale",
-        *deck.models(pdk_root, "tt", 25),
-        f".include {deck.kit_netlist(pdk_root)}",
+        *models(pdk_root, "tt", 25),
+        f".include {kit_netlist(pdk_root)}",
         "vdd vdd 0 1.8",
         "va a 0 1.8",
         "vkit ykit 0 0.9",

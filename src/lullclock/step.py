@@ -117,10 +117,14 @@ def short_name(cell):
     return cell.rsplit("__", 1)[-1]
 
 
+def level_right(bit, volts, vdd):
+    """Q is right within LEVEL of the rail of its bit"""
+    return volts >= (1 - LEVEL) * vdd if bit else volts <= LEVEL * vdd
+
+
 def judge_capture(value, q, clock, q_cross, limit, vdd):
     """A capture passes when Q is right and its clock-to-Q is within the limit"""
-    right = q >= (1 - LEVEL) * vdd if value else q <= LEVEL * vdd
-    return right and q_cross - clock <= limit
+    return level_right(value, q, vdd) and q_cross - clock <= limit
 
 
 @dataclass(frozen=True)
@@ -396,8 +400,7 @@ class StepBench:
         for index in range(WARMUP + CYCLES):
             bit = pattern.bit(index)
             volts = values[f"{name}_q_{index}"]
-            right = volts >= (1 - LEVEL) * self.vdd if bit else volts <= LEVEL * self.vdd
-            if not right:
+            if not level_right(bit, volts, self.vdd):
                 raise WrongOutput(f"{self.cell}: {name}: Q = {volts:.3f} V after edge {index}, which writes {bit}")
 
     def clock_to_q(self, values):
