@@ -331,12 +331,14 @@ it, and signoff/pending lists that part.
      - In the row template li1 has no horizontal room, so li1 and met1 alone can't
        route the flip-flop, and a count-bounded failure becomes the slowest case.
      - high
-     - Not fixed yet. Gate contacts at several heights with diffusion contacts
-       stopped short of them are drawn on the branch layout-li1-met1, whose router
-       routes small cells but not yet the flip-flop. The committed generator still
-       draws met2.
-     - Not built yet. signoff/pending lists the li1 and met1 layout, its speed
-       and its wiring budget.
+     - The generator routes on poly, li1 and met1. Each gate's poly leaves its
+       diffusion at the nearest free level and the router places the gate
+       contacts, so poly carries gate nets in the band between the rows, and a
+       failed routing widens the cell before the column where most elements
+       clash, at most eight times. The LEF writer refuses via and met2.
+     - signoff's drc, lvs and lef checks on the drawn flip-flop;
+       tests/test_lef.py plants a met2 wire, which the writer must refuse.
+       The width and the layout time stand on signoff/pending.
    * - R21
      - The LEF writer put a pin net's own met1 into OBS, so the block router found
        no access point for CLK, D and Q_N of the first flip-flop.
@@ -354,8 +356,9 @@ it, and signoff/pending lists that part.
      - medium
      - Each net's weight is the step bench's extra energy per cycle per fF added
        to it, measured on the schematic at 0%, 50% and 100% activity and kept in
-       src/lullclock/layout/weights.toml. The committed placer does not use it
-       yet.
+       src/lullclock/layout/weights.toml. The placer weighs each net's span by
+       its 50% weight, and the router each net's wire.
      - tests/test_weights.py compares the table with a fresh measurement, checks D
        and CLK against their hand values (VDD^2 per rise) and checks linearity
-       at 4 fF. Its use in placement is not built and stands on signoff/pending.
+       at 4 fF. reports/wiring_saff_1.md gives each net's drawn capacitance
+       beside its weight.

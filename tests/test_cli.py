@@ -39,7 +39,7 @@ def test_garbled_sizes(tmp_path):
 
 
 def test_routing_failure(tmp_path, monkeypatch, capsys):
-    def fail(circuit):
+    def fail(circuit, **options):
         raise route.RouteError(f"{circuit.name}: no seed routes within {build.WIDENINGS} widenings")
 
     # fail the router at once instead of routing

@@ -6,12 +6,14 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
 from lullclock import row
 from lullclock.layout import build, draw, place
+from lullclock.layout.frame import Rect
 from lullclock.layout.netlist import NetlistError, parse_circuit, read_circuit
 
 CASES = Path(__file__).parent / "cases" / "generator"
@@ -23,6 +25,8 @@ BULK = {"n": "VNB", "p": "VPB"}
 # GDS layers of sky130A, and the unithd frame in nm
 DIFF = (65, 20)
 POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
 LI_LABEL = (67, 5)
 BOUNDARY = (235, 4)
 SITE = 460
@@ -125,13 +129,6 @@ def test_cases_sit_at_row_limits():
             f"{transistor.name}: update inv_max.sp to row.FINGER_MAX")
 
 
-def test_snap_rounds_halves_up():
-    cases = {2.5: 5, 7.5: 10, 12.5: 15, -2.5: 0, -7.5: -5, -12.5: -10, 2.4: 0, -2.6: -5, 0: 0}
-    for value, snapped in cases.items():
-        print(f"snap {value} nm to {draw.snap(value)} nm")
-        assert draw.snap(value) == snapped
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Build every case twice in parallel processes"""
@@ -180,7 +177,17 @@ class Drawn:
 
     def labels(self, layer):
         index = self.layout.find_layer(*layer)
-        return {shape.text.string: shape.text.x for shape in self.cell.shapes(index).each() if shape.is_text()}
+        return {shape.text.string: shape.text.position() for shape in self.cell.shapes(index).each()
+                if shape.is_text()}
+
+    def gate_port(self, channel):
+        """Follow a channel's poly through its gate contacts to the li1 that carries a port label"""
+        poly = self.region(POLY).interacting(db.Region(channel))
+        li = self.region(LI).interacting(self.region(LICON) & poly)
+        found = [name for name, point in self.labels(LI_LABEL).items()
+                 if li.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()]
+        assert len(found) == 1, f"channel {channel} reaches ports {found}"
+        return found[0]
 
     def channels(self):
         """Return each gate's channel, the diffusion under poly, by kind and left to right"""
@@ -221,14 +228,15 @@ def test_boundary(runs, name):
     assert box.height() == HEIGHT
 
 
-# Widths from the slot count: 0.24 um margins, 0.48 um a slot, rounded up to 0.46 um sites
-COUNTED_WIDTHS = {"inv_min": 1380, "inv_max": 1380, "inv_2finger": 1840}
+# Widths from the gate pitches: 0.475 um from each side to the outer gate, 0.43 um
+# between two gates that share a contact, rounded up to 0.46 um sites
+COUNTED_WIDTHS = {"inv_min": 1380, "inv_max": 1380, "inv_2finger": 1380}
 
 
 @pytest.mark.parametrize("name", sorted(COUNTED_WIDTHS))
-def test_width_from_slot_count(runs, name):
+def test_width_from_gate_pitches(runs, name):
     box = Drawn(gds(runs, name)).region(BOUNDARY).bbox()
-    print(f"{name}: {box.width()} nm drawn, {COUNTED_WIDTHS[name]} nm from the slot count")
+    print(f"{name}: {box.width()} nm drawn, {COUNTED_WIDTHS[name]} nm from the gate pitches")
     assert box.width() == COUNTED_WIDTHS[name]
 
 
@@ -276,13 +284,12 @@ def test_shared_diffusion_in_both_orders(runs):
     for name in ("nand2_a_wide", "nand2_b_wide"):
         drawn = Drawn(gds(runs, name))
         widths = {transistor.name: transistor.width for transistor in read_circuit(CASES / f"{name}.sp").transistors}
-        gate_x = drawn.labels(LI_LABEL)
 
         # find each device by its gate's pin label
         for kind, boxes in drawn.channels().items():
             assert len(boxes) == 2
             for box in boxes:
-                gate = next(port for port in "AB" if box.left <= gate_x[port] <= box.right)
+                gate = drawn.gate_port(box)
                 assert box.height() == widths[f"{kind.upper()}{gate}"], f"{name}: {kind}fet of {gate}"
             orders[name, kind] = [box.height() for box in boxes]
             print(f"{name}: {kind} fingers left to right {orders[name, kind]} nm")
@@ -299,15 +306,81 @@ def test_shared_diffusion_in_both_orders(runs):
         assert second == first[::-1], f"{kind} row: the cases don't cover both orders"
 
 
+# Routed widths by seed: seed 1 one site wider than seeds 2 and 3, which tie
+SEED_WIDTHS = {1: 1840, 2: 1380, 3: 1380}
+
+
+def attempt_by_table(circuit, seed, steps):
+    """Stand in for one seed's placement and routing, in the generator's worker processes"""
+    return (SimpleNamespace(width=SEED_WIDTHS[seed]), None, None), [f"seed {seed}: {SEED_WIDTHS[seed]} nm"]
+
+
 def test_generate_keeps_narrowest_seed(monkeypatch):
     circuit = read_circuit(CASES / "inv_min.sp")
-    fingers = {finger.kind: finger for finger in place.fingers_of(circuit)}
-    narrow = [place.Slot(n=fingers["n"], p=fingers["p"])]
-    wide = narrow + [place.Slot()]
-
-    # place seed 1 one slot wider than seed 2
-    monkeypatch.setattr(place, "place", lambda circuit, seed: wide if seed == 1 else narrow)
-    for seeds in ((1, 2), (2, 1)):
-        slots, _, _, report = build.generate(circuit, seeds=seeds)
+    monkeypatch.setattr(build, "attempt", attempt_by_table)
+    for seeds in ((1, 2, 3), (3, 2, 1)):
+        frame, _, _, report = build.generate(circuit, seeds=seeds, say=lambda line: None)
         print(f"seeds {seeds}: {report[-1]}")
-        assert len(slots) == 1
+        assert frame.width == 1380
+        assert report[-1] == "chosen: seed 2, 3 sites"
+
+
+def finger(left, right, width=420, kind="n", gate="G"):
+    return place.Finger("N", 0, kind, gate, left, right, width)
+
+
+def test_junction_pitches():
+    series = frozenset({"M"})
+    cases = [
+        ("shared contact", finger("A", "Y"), finger("Y", "B"), (430, True)),
+        ("shared contact, unequal widths", finger("A", "Y"), finger("Y", "B", width=640), (480, True)),
+        ("unequal widths, other order", finger("A", "Y", width=640), finger("Y", "B"), (480, True)),
+        ("series node", finger("A", "M"), finger("M", "B"), (420, False)),
+        ("series node, unequal widths", finger("A", "M"), finger("M", "B", width=640), (480, True)),
+        ("no common net", finger("A", "Y"), finger("Z", "B"), (950, False)),
+    ]
+    for label, left, right, expected in cases:
+        print(f"{label}: {place.junction(left, right, series)}")
+        assert place.junction(left, right, series) == expected
+
+
+def test_split_column_needs_room():
+    wide_n = finger("A", "Y", width=640)
+    wide_p = finger("VPWR", "Y", width=700, kind="p", gate="H")
+    narrow_n = finger("A", "Y")
+    narrow_p = finger("VPWR", "Y", kind="p", gate="H")
+    cases = [(wide_n, wide_p, False), (narrow_n, wide_p, True), (wide_n, narrow_p, True), (narrow_n, narrow_p, True)]
+    for n, p, fits in cases:
+        print(f"n {n.width} nm under p {p.width} nm: fits {place.split_fits(place.Slot(n=n, p=p))}")
+        assert place.split_fits(place.Slot(n=n, p=p)) is fits
+
+
+def region_of(boxes):
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*box))
+    return region.merged()
+
+
+def test_drawing_closes_gaps_and_necks():
+    print("two li1 pieces of one net 100 nm apart become one")
+    gap = draw.merged([Rect(0, 0, 400, 170), Rect(500, 0, 900, 170)], 170, 170)
+    assert gap.count() == 1 and gap.space_check(170).is_empty()
+
+    print("a 55 nm neck between two poly pieces is widened to the poly width")
+    neck = draw.merged([Rect(0, 0, 270, 330), Rect(215, 330, 365, 700)], 210, 150)
+    assert neck.width_check(150).is_empty() and neck.space_check(210).is_empty()
+
+    print("pieces a spacing apart stay apart")
+    apart = draw.merged([Rect(0, 0, 400, 170), Rect(570, 0, 900, 170)], 170, 170)
+    assert apart.count() == 2
+
+
+def test_lone_mcon_met1_meets_its_area():
+    pad = region_of([(0, 0, 290, 230)])
+    print(f"a lone mcon's met1 is {pad.area()} nm2")
+    grown = draw.with_least_area(pad, 83000)
+    print(f"stretched to {grown.area()} nm2")
+    assert grown.area() >= 83000 and grown.bbox().height() == 230
+    wire = region_of([(0, 0, 1000, 230)])
+    assert (draw.with_least_area(wire, 83000) ^ wire).is_empty()

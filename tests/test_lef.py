@@ -135,6 +135,7 @@ FAULTS = {
     "label off metal": ({"label_off_metal": True}, "label A at (0.100, 1.800) um is on no li1 shape"),
     "short": ({"short": True}, "ports A and Y are shorted"),
     "missing label": ({"drop_output_label": True}, "no label for port Y"),
+    "met2": ({"met2": True}, "via at (0.810, 1.530) um; row cells route on li1 and met1 only"),
 }
 
 

@@ -23,8 +23,11 @@ LAYERS = {
     "nwell_label": tech.NWELL_LABEL,
     "pwell_label": tech.PWELL_LABEL,
 }
-METALS = ("li1", "met1", "met2")
-CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2")}
+METALS = ("li1", "met1")
+CUTS = {"mcon": ("li1", "met1")}
+
+# Layers a row cell may not draw: the kit's hd cells route on li1 and met1 only
+REFUSED = ("via", "met2")
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 
 # Rail bands in nm, centred on the cell's bottom and top edges
@@ -130,6 +133,12 @@ def read_cell(path):
             region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
             regions[name] = region.transformed(scale).merged()
 
+    # Refuse routing above met1
+    for name in REFUSED:
+        if not regions[name].is_empty():
+            raise LefError(f"{top.name}: {name} at {where(regions[name].bbox().p1)}; "
+                           f"row cells route on li1 and met1 only")
+
     # Check the boundary box against the row template
     boundary = regions["boundary"]
     if boundary.is_empty():
@@ -170,7 +179,7 @@ def check_sides(cell):
 
 
 def find_nets(cell):
-    """Join li1, met1 and met2 through mcon and via into nets"""
+    """Join li1 and met1 through mcon into nets"""
     nodes = [(layer, polygon) for layer in METALS for polygon in cell.regions[layer].each()]
     parent = list(range(len(nodes)))
 

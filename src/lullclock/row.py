@@ -13,12 +13,14 @@ NSDM_Y = (-190, 1015)
 PSDM_Y = (1355, 2910)
 HVTP_Y = (1250, 2720)
 
-# Diffusion rows: n fingers hang from NDIFF_TOP, p fingers stand on PDIFF_BOTTOM.
-# The implant edges match the kit's so that tap cells abut (nsdm.1, psdm.1),
-# and NDIFF_TOP keeps the nsdm enclosure of 0.125 um under them. PDIFF_BOTTOM
-# keeps Magic's 0.235 um from the gate contacts (licon.9 with psdm.5a).
-# NDIFF_BOTTOM and PDIFF_TOP leave the 0.13 um poly end cap (poly.8) half of
-# the 0.21 um poly spacing (poly.2) to the mirrored row across the rail.
+# Diffusion rows: n fingers stand on NDIFF_BOTTOM and p fingers hang from
+# PDIFF_TOP, so that the band between them holds the gate contacts and the
+# poly that joins them. The implant edges match the kit's so that tap cells
+# abut (nsdm.1, psdm.1), and NDIFF_TOP keeps the nsdm enclosure of 0.125 um
+# over the widest n finger. PDIFF_BOTTOM keeps the nwell enclosure of the
+# widest p finger. NDIFF_BOTTOM and PDIFF_TOP leave the 0.13 um poly end cap
+# (poly.8) half of the 0.21 um poly spacing (poly.2) to the mirrored row
+# across the rail.
 NDIFF_TOP = 890
 NDIFF_BOTTOM = 235
 PDIFF_BOTTOM = 1680

@@ -1,219 +1,183 @@
 """Cell drawing with gdstk"""
 
-import math
+from collections import defaultdict
 
 import gdstk
+import klayout.db as db
 
 from .. import row
 from . import tech
-from .netlist import SUPPLY_NETS
-from .route import M1, M2
+from .frame import Rect, box
+from .route import LI, MET1, POLY
 
 
 class DrawError(ValueError):
     """A placement that the row can't hold"""
 
 
+# Rounds of gap filling before a net's shapes are refused
+FILL_ROUNDS = 12
+
 # Manufacturing grid, nm
 GRID = 5
-
-
-def snap(value):
-    """Round nm to the manufacturing grid"""
-    # Round halves up in both signs, not to even as round() does, so that
-    # snap(x - 2.5) is always x rounded down to the grid
-    return math.floor(value / GRID + 0.5) * GRID
 
 
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
 
-    def box(self, layer, x0, y0, x1, y1):
-        if x1 <= x0 or y1 <= y0:
-            raise DrawError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+    def rect(self, layer, rect):
+        if rect.x1 <= rect.x0 or rect.y1 <= rect.y0:
+            raise DrawError(f"empty box on {layer}: {rect}")
+        self.cell.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
                                       layer=layer[0], datatype=layer[1]))
 
-    def square(self, layer, x, y, size):
-        half = size // 2
-        self.box(layer, x - half, y - half, x + size - half, y + size - half)
+    def region(self, layer, region):
+        for polygon in region.each():
+            points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+            self.cell.add(gdstk.Polygon(points, layer=layer[0], datatype=layer[1]))
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
 
 
-class Frame:
-    """Column and track positions of one cell"""
-
-    def __init__(self, slots):
-        self.slots = slots
-        span = 2 * tech.EDGE + 2 * tech.COLUMN * len(slots)
-        sites = -(-span // row.SITE)
-        self.width = sites * row.SITE
-        self.x0 = tech.EDGE + snap((self.width - span) / 2 - 2.5)
-
-    def x(self, column):
-        return self.x0 + tech.COLUMN * column
-
-
-def finger_range(finger):
-    if finger.kind == "n":
-        return row.NDIFF_TOP - finger.width, row.NDIFF_TOP
-    return row.PDIFF_BOTTOM, row.PDIFF_BOTTOM + finger.width
+def facing_fills(rects, space):
+    """Fill the gap between each two rectangles that face each other closer than SPACE"""
+    fills = []
+    for i, a in enumerate(rects):
+        for b in rects[i + 1:]:
+            if not 0 < a.distance(b) < space:
+                continue
+            if a.x0 < b.x1 and b.x0 < a.x1:
+                low, high = sorted((a, b), key=lambda rect: rect.y0)
+                fills.append(Rect(max(a.x0, b.x0), low.y1, min(a.x1, b.x1), high.y0))
+            elif a.y0 < b.y1 and b.y0 < a.y1:
+                left, right = sorted((a, b), key=lambda rect: rect.x0)
+                fills.append(Rect(left.x1, max(a.y0, b.y0), right.x0, min(a.y1, b.y1)))
+    return fills
 
 
-def contact_regions(slots, kind):
-    """Describe each contact column of a row: net, licon x offset and diffusion span"""
-    regions = {}
-    for column in range(0, 2 * len(slots) + 1, 2):
-        index = column // 2
-        left = slots[index - 1].finger(kind) if index > 0 else None
-        right = slots[index].finger(kind) if index < len(slots) else None
-        if left and right:
-            low_l, high_l = finger_range(left)
-            low_r, high_r = finger_range(right)
-            regions[column] = (left.right, 0, max(low_l, low_r), min(high_l, high_r))
-        elif right:
-            regions[column] = (right.left, tech.END_CONTACT_SHIFT, *finger_range(right))
-        elif left:
-            regions[column] = (left.right, -tech.END_CONTACT_SHIFT, *finger_range(left))
-    return regions
+def on_grid(box, width=0):
+    """Return a box grown to at least WIDTH each way and out to the manufacturing grid"""
+    grow_x = max(0, width - box.width())
+    grow_y = max(0, width - box.height())
+    left, right = box.left - grow_x // 2, box.right + grow_x - grow_x // 2
+    bottom, top = box.bottom - grow_y // 2, box.top + grow_y - grow_y // 2
+    return db.Box(left // GRID * GRID, bottom // GRID * GRID, -(-right // GRID) * GRID, -(-top // GRID) * GRID)
 
 
-def licon_rows(kind, net, low, high):
-    """Place the licons of one contact column along the finger"""
-    bottom = low + tech.DIFF_PAST_CONTACT_END
-    top = high - tech.DIFF_PAST_CONTACT_END
-    if kind == "n" and net not in SUPPLY_NETS:
-        bottom = max(bottom, tech.N_SIGNAL_LICON_BOTTOM)
-    if kind == "p":
-        bottom = max(bottom, tech.P_LICON_BOTTOM)
-        if net not in SUPPLY_NETS:
-            top = min(top, tech.P_SIGNAL_LICON_TOP)
-    span = top - bottom
-    if span < tech.CONTACT:
-        raise DrawError(f"{kind} diffusion of {net} from {low} to {high} nm has no room for a licon")
-    count = (span - tech.CONTACT) // tech.CONTACT_PITCH + 1
-    used = tech.CONTACT + tech.CONTACT_PITCH * (count - 1)
-    start = bottom + snap((span - used) / 2 - 2.5)
-    return [start + tech.CONTACT // 2 + tech.CONTACT_PITCH * k for k in range(count)]
+def merged(rects, space, width):
+    """Merge one net's rectangles, fill every gap narrower than SPACE and widen every neck narrower than WIDTH"""
+    region = db.Region()
+    for rect in rects + facing_fills(rects, space):
+        region.insert(db.Box(rect.x0, rect.y0, rect.x1, rect.y1))
+    region.merge()
+    for _ in range(FILL_ROUNDS):
+        gaps = region.space_check(space)
+        necks = region.width_check(width)
+        if gaps.is_empty() and necks.is_empty():
+            return region
+        for pair in gaps.each():
+            region.insert(on_grid(pair.bbox()))
+        for pair in necks.each():
+            region.insert(on_grid(pair.bbox(), width))
+        region.merge()
+    raise DrawError(f"gaps narrower than {space} nm or necks narrower than {width} nm remain "
+                    f"after {FILL_ROUNDS} rounds of filling")
 
 
-def draw(name, slots, routes, pins, ports):
-    """Draw a placed and routed cell; return the gdstk cell and its width"""
-    frame = Frame(slots)
+def with_least_area(region, area):
+    """Stretch each piece smaller than AREA along x, as a lone mcon's met1 is (m1.6)"""
+    result = db.Region()
+    for polygon in region.each():
+        if polygon.area() >= area:
+            result.insert(polygon)
+            continue
+        box = polygon.bbox()
+        wide = -(-area // box.height() // (2 * GRID)) * 2 * GRID
+        grow = max(0, wide - box.width()) // 2
+        result.insert(polygon)
+        result.insert(db.Box(box.left - grow, box.bottom, box.right + grow, box.top))
+    return result.merged()
+
+
+def draw(name, frame, grid, routes, ports):
+    """Draw a placed and routed cell; return the gdstk cell"""
     canvas = Canvas(name)
     width = frame.width
-    half = tech.CONTACT // 2
 
     # draw the frame
-    canvas.box(tech.BOUNDARY, 0, 0, width, row.HEIGHT)
-    canvas.box(tech.AREAID_SC, 0, 0, width, row.HEIGHT)
-    canvas.box(tech.NWELL, -row.NWELL_PAST_SIDE, row.NWELL_Y[0], width + row.NWELL_PAST_SIDE, row.NWELL_Y[1])
-    canvas.box(tech.NSDM, 0, row.NSDM_Y[0], width, row.NSDM_Y[1])
-    canvas.box(tech.PSDM, 0, row.PSDM_Y[0], width, row.PSDM_Y[1])
-    canvas.box(tech.HVTP, 0, row.HVTP_Y[0], width, row.HVTP_Y[1])
+    canvas.rect(tech.BOUNDARY, Rect(0, 0, width, row.HEIGHT))
+    canvas.rect(tech.AREAID_SC, Rect(0, 0, width, row.HEIGHT))
+    canvas.rect(tech.NWELL, Rect(-row.NWELL_PAST_SIDE, row.NWELL_Y[0], width + row.NWELL_PAST_SIDE, row.NWELL_Y[1]))
+    canvas.rect(tech.NSDM, Rect(0, row.NSDM_Y[0], width, row.NSDM_Y[1]))
+    canvas.rect(tech.PSDM, Rect(0, row.PSDM_Y[0], width, row.PSDM_Y[1]))
+    canvas.rect(tech.HVTP, Rect(0, row.HVTP_Y[0], width, row.HVTP_Y[1]))
 
     # draw the rails
     for y in (0, row.HEIGHT):
-        canvas.box(tech.LI, 0, y - row.RAIL_LI // 2, width, y + row.RAIL_LI // 2)
-        canvas.box(tech.MET1, 0, y - row.RAIL_MET1 // 2, width, y + row.RAIL_MET1 // 2)
+        canvas.rect(tech.LI, Rect(0, y - row.RAIL_LI // 2, width, y + row.RAIL_LI // 2))
+        canvas.rect(tech.MET1, Rect(0, y - row.RAIL_MET1 // 2, width, y + row.RAIL_MET1 // 2))
         for x in range(tech.RAIL_MCON_OFFSET, width, tech.RAIL_MCON_PITCH):
-            canvas.square(tech.MCON, x, y, tech.CONTACT)
+            canvas.rect(tech.MCON, box(x, y, tech.CONTACT, tech.CONTACT))
 
-    # draw the fingers
-    for index, slot in enumerate(slots):
-        gate_x = frame.x(2 * index + 1)
-        for kind in "np":
-            finger = slot.finger(kind)
-            if finger:
-                low, high = finger_range(finger)
-                canvas.box(tech.DIFF, gate_x - tech.DIFF_PAST_GATE_CORE, low,
-                           gate_x + tech.DIFF_PAST_GATE_CORE, high)
+    # draw the diffusion
+    for _, rect in frame.diffusion:
+        canvas.rect(tech.DIFF, rect)
 
-    # draw the gates
-    pad_low = tech.GATE_CONTACT_Y - tech.POLY_PAD_HEIGHT // 2
-    pad_high = tech.GATE_CONTACT_Y + tech.POLY_PAD_HEIGHT // 2
-    gates = []
-    for index, slot in enumerate(slots):
-        if not slot.gate:
-            continue
-        gate_x = frame.x(2 * index + 1)
-        gates.append(gate_x)
-        low = finger_range(slot.n)[0] - tech.POLY_END_CAP if slot.n else pad_low
-        high = finger_range(slot.p)[1] + tech.POLY_END_CAP if slot.p else pad_high
-        canvas.box(tech.POLY, gate_x - tech.GATE_LENGTH // 2, low, gate_x + tech.GATE_LENGTH // 2, high)
-        canvas.box(tech.POLY, gate_x - tech.POLY_PAD_WIDTH // 2, pad_low, gate_x + tech.POLY_PAD_WIDTH // 2, pad_high)
-        canvas.square(tech.LICON, gate_x, tech.GATE_CONTACT_Y, tech.CONTACT)
-        canvas.box(tech.LI, gate_x - half, pad_low, gate_x + half, pad_high)
-    if gates:
-        reach = half + tech.NPC_PAST_LICON
-        canvas.box(tech.NPC, gates[0] - reach, tech.GATE_CONTACT_Y - reach,
-                   gates[-1] + reach, tech.GATE_CONTACT_Y + reach)
+    # collect each net's poly, li1 and met1
+    shapes = {POLY: defaultdict(list), LI: defaultdict(list), MET1: defaultdict(list)}
+    for strip in frame.strips:
+        for y in strip.licons:
+            canvas.rect(tech.LICON, box(strip.x, y, tech.CONTACT, tech.CONTACT))
+        shapes[LI][strip.net].append(strip.li)
+    for gate in frame.gates:
+        shapes[POLY][gate.net].append(gate.stub)
+    npc = []
+    for net, nodes in sorted(routes.nodes.items()):
+        for node in sorted(nodes):
+            shapes[node[0]][net].append(grid.node_rect(node))
+    for net, edges in sorted(routes.edges.items()):
+        for edge in sorted(edges):
+            shapes[edge[0][0]][net].append(grid.edge_rect(edge))
+    for net, vias in sorted(routes.vias.items()):
+        for via in sorted(vias):
+            rects = grid.via_rects(via)
+            canvas.rect(tech.MCON, rects["mcon"])
+            shapes[MET1][net].append(rects[MET1])
+    for net, pads in sorted(routes.pads.items()):
+        for pad in sorted(pads):
+            rects = grid.pad_rects(pad)
+            canvas.rect(tech.LICON, rects["licon"])
+            shapes[POLY][net].append(rects[POLY])
+            shapes[LI][net].append(rects[LI])
+            reach = tech.CONTACT + 2 * tech.NPC_PAST_LICON
+            npc.append(box(grid.x(pad[0]), pad[1], reach, reach))
+    poly, li, met1 = shapes[POLY], shapes[LI], shapes[MET1]
 
-    # collect the contacts each route takes
-    taken = {}
-    for route in routes.values():
-        for layer, column, track in route.contacts:
-            taken.setdefault(column, []).append(tech.TRACKS[track])
+    # draw each net's shapes with the gaps that would break spacing filled
+    for layer, by_net, space, width in ((tech.POLY, poly, tech.POLY_SPACE, tech.GATE_LENGTH),
+                                        (tech.LI, li, tech.LI_SPACE, tech.LI_WIDTH),
+                                        (tech.MET1, met1, tech.MET1_SPACE, tech.MET1_WIDTH)):
+        for net in sorted(by_net):
+            region = merged(by_net[net], space, width)
+            if layer == tech.MET1:
+                region = with_least_area(region, tech.MET1_AREA)
+            canvas.region(layer, region)
+    canvas.region(tech.NPC, merged(npc, tech.NPC_SPACE, tech.NPC_WIDTH))
 
-    # draw the diffusion contacts
-    routed_nets = {net for net, net_pins in pins.items() if len(net_pins) > 1} | set(ports)
-    for kind in "np":
-        for column, (net, shift, low, high) in contact_regions(slots, kind).items():
-            x = frame.x(column)
-            licon_x = x + shift
-            canvas.box(tech.DIFF, licon_x - half - tech.DIFF_PAST_CONTACT, low,
-                       licon_x + half + tech.DIFF_PAST_CONTACT, high)
-            if net not in SUPPLY_NETS and net not in routed_nets:
-                continue
-            rows = licon_rows(kind, net, low, high)
-            for y in rows:
-                canvas.square(tech.LICON, licon_x, y, tech.CONTACT)
-            strip_low = rows[0] - half - tech.LI_PAST_LICON
-            strip_high = rows[-1] + half + tech.LI_PAST_LICON
-            tracks = [y for y in taken.get(column, []) if (y < tech.GATE_CONTACT_Y) == (kind == "n")]
-            for y in tracks:
-                strip_low = min(strip_low, y - half)
-                strip_high = max(strip_high, y + half)
-            if net == "VGND":
-                strip_low = 0
-            if net == "VPWR":
-                strip_high = row.HEIGHT
-            canvas.box(tech.LI, min(x, licon_x) - half, strip_low, max(x, licon_x) + half, strip_high)
-
-    # draw the routes
-    for route in routes.values():
-        for (layer, column, track), (_, column_2, track_2) in route.edges:
-            x0, x1 = sorted((frame.x(column), frame.x(column_2)))
-            y0, y1 = sorted((tech.TRACKS[track], tech.TRACKS[track_2]))
-            canvas.box(tech.MET1 if layer == M1 else tech.MET2,
-                       x0 - tech.PAD_X, y0 - tech.PAD_Y, x1 + tech.PAD_X, y1 + tech.PAD_Y)
-        for layer, column, track in route.nodes():
-            x, y = frame.x(column), tech.TRACKS[track]
-            canvas.box(tech.MET1 if layer == M1 else tech.MET2,
-                       x - tech.PAD_X, y - tech.PAD_Y, x + tech.PAD_X, y + tech.PAD_Y)
-        for column, track in route.vias:
-            canvas.square(tech.VIA, frame.x(column), tech.TRACKS[track], tech.VIA_SIZE)
-        for layer, column, track in route.contacts:
-            canvas.square(tech.MCON, frame.x(column), tech.TRACKS[track], tech.CONTACT)
-
-    # label the ports
+    # label the ports on their li1
     for port in ports:
         if port in ("VPWR", "VGND", "VPB", "VNB"):
             continue
-        pin = pins[port][0]
-        x = frame.x(pin.column)
-        if pin.kind == "gate":
-            y = tech.GATE_CONTACT_Y
-        else:
-            region = contact_regions(slots, pin.kind)[pin.column]
-            y = licon_rows(pin.kind, port, region[2], region[3])[0]
-            x += region[1]
-        canvas.label(tech.LI_LABEL, port, x, y)
+        shapes = [rect for rect in li.get(port, [])]
+        if not shapes:
+            raise DrawError(f"port {port} has no li1 to label")
+        label = max(shapes, key=lambda rect: ((rect.x1 - rect.x0) * (rect.y1 - rect.y0), rect.x0, rect.y0))
+        canvas.label(tech.LI_LABEL, port, (label.x0 + label.x1) // 2 // GRID * GRID,
+                     (label.y0 + label.y1) // 2 // GRID * GRID)
     canvas.label(tech.MET1_LABEL, "VGND", tech.RAIL_MCON_OFFSET, 0)
     canvas.label(tech.MET1_LABEL, "VPWR", tech.RAIL_MCON_OFFSET, row.HEIGHT)
     canvas.label(tech.NWELL_LABEL, "VPB", tech.RAIL_MCON_OFFSET, row.HEIGHT)
     canvas.label(tech.PWELL_LABEL, "VNB", tech.RAIL_MCON_OFFSET, 0)
-    return canvas.cell, width
+    return canvas.cell

@@ -1,20 +1,45 @@
-"""Grid router on met1 and met2"""
+"""Grid router on poly, li1 and met1 with negotiated congestion"""
 
 import heapq
 import random
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+from .. import row
 from . import tech
+from .frame import LI_LEVELS, MET1_LEVELS, Rect, box, poly_clear, poly_node
 from .netlist import SUPPLY_NETS
 
-M1, M2 = 0, 1
-LAYER_COST = {M1: 1.0, M2: 1.3}
-VIA_COST = 2.0
+POLY, LI, MET1 = "poly", "li1", "met1"
+LEVELS = {POLY: LI_LEVELS, LI: LI_LEVELS, MET1: MET1_LEVELS}
+WIDTH = {POLY: tech.GATE_LENGTH, LI: tech.LI_WIDTH, MET1: tech.MET1_WIDTH}
+SPACE = {POLY: tech.POLY_SPACE, LI: tech.LI_SPACE, MET1: tech.MET1_SPACE, "mcon": tech.MCON_SPACE,
+         "licon": tech.CONTACT_PITCH - tech.CONTACT}
 
-# Negotiation: history added to a clashing node, and growth of the clash price per pass
-HISTORY_STEP = 1.0
-PRESSURE_GROWTH = 1.15
+# Poly pad of a gate contact (licon.8, licon.8a), its li1 stretched along x (li.5), and
+# the met1 of an mcon (m1.4, m1.5)
+PAD_POLY = (tech.POLY_PAD_WIDTH, tech.POLY_PAD_HEIGHT)
+PAD_LI = (tech.CONTACT + 2 * tech.LI_PAST_LICON, tech.CONTACT)
+VIA_MET1 = (tech.CONTACT + 2 * tech.MET1_PAST_MCON_END, tech.CONTACT + 2 * tech.MET1_PAST_MCON)
+
+# Cost per nm of wire, per licon and per mcon, before each net's weight
+WIRE_COST = {POLY: 1.5, LI: 1.0, MET1: 0.7}
+PAD_COST = 200
+VIA_COST = 150
+NET_FLOOR = 0.3           # fJ/fF added to every net's weight
+
+# Columns beyond a net's outermost terminals that its wires may use
+MARGIN = 3
+
+# Negotiation: clash price at the first pass and its growth per pass, history added
+# to a clashing element per pass, the price of entering any element, and the passes
+# without fewer clashes before giving up
+FIRST_PRESSURE = 0.3
+PRESSURE_GROWTH = 1.1
+HISTORY_STEP = 400.0
+STEP_COST = 100.0
+PATIENCE = 30
+PASSES = 300
 
 
 class RouteError(RuntimeError):
@@ -22,232 +47,399 @@ class RouteError(RuntimeError):
 
 
 @dataclass
-class Pin:
-    net: str
-    kind: str          # "gate", "n" or "p"
-    column: int
-    access: tuple      # grid nodes (layer, column, track) that may take its contact
+class Routes:
+    """Each net's wiring: grid nodes, edges, mcons and gate contacts"""
+    nodes: dict = field(default_factory=lambda: defaultdict(set))      # net: {(layer, column, level)}
+    edges: dict = field(default_factory=lambda: defaultdict(set))      # net: {(node, node)}
+    vias: dict = field(default_factory=lambda: defaultdict(set))       # net: {(column, level)}
+    pads: dict = field(default_factory=lambda: defaultdict(set))       # net: {(column, level)}
+    passes: int = 0
 
 
-@dataclass
-class NetRoute:
-    net: str
-    edges: set = field(default_factory=set)      # pairs of nodes on one layer
-    vias: set = field(default_factory=set)       # (column, track)
-    contacts: set = field(default_factory=set)   # mcon nodes on pins
+class Grid:
+    """Nodes and shapes of the routing grid over a frame"""
 
-    def nodes(self):
-        result = set()
-        for a, b in self.edges:
-            result |= {a, b}
-        for column, track in self.vias:
-            result |= {(M1, column, track), (M2, column, track)}
-        result |= self.contacts
-        return result
+    def __init__(self, frame):
+        self.frame = frame
+        self.columns = frame.columns
+        self.nodes = []
+        for layer in (POLY, LI, MET1):
+            for column, x in enumerate(self.columns):
+                for level in LEVELS[layer]:
+                    if layer != POLY or poly_clear(poly_node(x, level), frame.diffusion):
+                        self.nodes.append((layer, column, level))
+        self.node_set = set(self.nodes)
+        self.vias = [(column, level) for column in range(len(self.columns)) for level in MET1_LEVELS]
+        self.pads = [(column, level) for column in range(len(self.columns)) for level in LI_LEVELS
+                     if (POLY, column, level) in self.node_set and self.pad_legal(self.columns[column], level)]
+
+    def pad_legal(self, x, y):
+        """Keep a gate contact's licon to the diffusion (licon.14, licon.9) and its poly off it (poly.4)"""
+        # Keep npc.2 to the kit's npc, which runs to its cells' sides
+        side = tech.CONTACT // 2 + tech.NPC_PAST_LICON + tech.NPC_SPACE
+        if not side <= x <= self.frame.width - side:
+            return False
+        licon = box(x, y, tech.CONTACT, tech.CONTACT)
+        for kind, rect in self.frame.diffusion:
+            if licon.distance(rect) < (tech.PAD_LICON_TO_DIFF if kind == "n" else tech.PAD_LICON_TO_PDIFF):
+                return False
+        return poly_clear(box(x, y, *PAD_POLY), self.frame.diffusion)
+
+    def x(self, column):
+        return self.columns[column]
+
+    def column_of(self, x):
+        return self.columns.index(x)
+
+    def node_rect(self, node):
+        layer, column, level = node
+        return box(self.x(column), level, WIDTH[layer], WIDTH[layer])
+
+    def edge_rect(self, edge):
+        return self.node_rect(edge[0]).hull(self.node_rect(edge[1]))
+
+    def via_rects(self, via):
+        column, level = via
+        x = self.x(column)
+        return {MET1: box(x, level, *VIA_MET1), "mcon": box(x, level, tech.CONTACT, tech.CONTACT)}
+
+    def pad_rects(self, pad):
+        column, level = pad
+        x = self.x(column)
+        return {POLY: box(x, level, *PAD_POLY), LI: box(x, level, *PAD_LI),
+                "licon": box(x, level, tech.CONTACT, tech.CONTACT)}
+
+    def length(self, edge):
+        (_, c0, y0), (_, c1, y1) = edge
+        return abs(self.x(c1) - self.x(c0)) + abs(y1 - y0)
 
 
-def region_nets(slots, kind):
-    """Return the net of each contact column that a row's diffusion reaches"""
-    nets = {}
-    for index, slot in enumerate(slots):
-        finger = slot.finger(kind)
-        if finger:
-            nets[2 * index] = finger.left
-            nets[2 * index + 2] = finger.right
-    return nets
+def fixed_shapes(frame):
+    """Return (layer, rect, net) of every shape the router must keep clear of"""
+    shapes = []
+    for strip in frame.strips:
+        shapes.append((LI, strip.li, strip.net))
+        for y in strip.licons:
+            shapes.append(("licon", box(strip.x, y, tech.CONTACT, tech.CONTACT), strip.net))
+    for gate in frame.gates:
+        shapes.append((POLY, gate.stub, gate.net))
+    for y, net in ((0, "VGND"), (row.HEIGHT, "VPWR")):
+        shapes.append((LI, Rect(-1000, y - row.RAIL_LI // 2, frame.width + 1000, y + row.RAIL_LI // 2), net))
+        shapes.append((MET1, Rect(-1000, y - row.RAIL_MET1 // 2, frame.width + 1000, y + row.RAIL_MET1 // 2), net))
+    return shapes
 
 
-def collect_pins(slots):
-    """Find every pin that the router must join"""
-    pins = []
-    for index, slot in enumerate(slots):
-        if slot.gate:
-            column = 2 * index + 1
-            pins.append(Pin(slot.gate, "gate", column, ((M1, column, tech.GATE_TRACK),)))
-    for kind, tracks in (("n", tech.N_TRACKS), ("p", tech.P_TRACKS)):
-        for column, net in sorted(region_nets(slots, kind).items()):
-            if net not in SUPPLY_NETS:
-                pins.append(Pin(net, kind, column, tuple((M1, column, t) for t in tracks)))
-    by_net = defaultdict(list)
-    for pin in pins:
-        by_net[pin.net].append(pin)
-    return dict(by_net)
+def near_pairs(items, reach):
+    """Yield index pairs of items (layer, rect, ...) on one layer closer than the layer's spacing"""
+    buckets = defaultdict(list)
+    for index, item in enumerate(items):
+        rect = item[1]
+        for bx in range((rect.x0 - reach) // reach, (rect.x1 + reach) // reach + 1):
+            buckets[(item[0], bx)].append(index)
+    seen = set()
+    for indices in buckets.values():
+        for i in range(len(indices)):
+            for j in range(i + 1, len(indices)):
+                a, b = indices[i], indices[j]
+                key = (min(a, b), max(a, b))
+                if key in seen:
+                    continue
+                seen.add(key)
+                if items[a][1].distance(items[b][1]) < SPACE[items[a][0]]:
+                    yield key
 
 
 class Router:
-    def __init__(self, slots, iterations=300, seed=1):
-        self.columns = 2 * len(slots) + 1
-        self.tracks = len(tech.TRACKS)
-        self.iterations = iterations
-        self.seed = seed
-        self.pins = collect_pins(slots)
-        self.fixed = {}
-        for net, pins in self.pins.items():
-            for pin in pins:
-                if pin.kind == "gate":
-                    self.fixed[pin.access[0]] = net
+    """Negotiated-congestion router over the grid's elements: nodes, mcons and gate contacts"""
 
-    def neighbours(self, node):
-        layer, column, track = node
-        if column > 0:
-            yield (layer, column - 1, track), False
-        if column < self.columns - 1:
-            yield (layer, column + 1, track), False
-        if track > 0:
-            yield (layer, column, track - 1), False
-        if track < self.tracks - 1:
-            yield (layer, column, track + 1), False
-        yield (1 - layer, column, track), True
+    def __init__(self, frame, weights, ports=(), seed=1):
+        self.ports = set(ports)
+        self.rng = random.Random(seed)
+        self.clashing = []
+        self.frame = frame
+        self.grid = Grid(frame)
+        self.weights = weights
+        self.terminals = self.find_terminals()
+        self.elements = []           # (kind, key)
+        self.index = {}
+        self.forbidden = defaultdict(set)       # element: nets that may not use it
+        self.owned = {}                         # element: the net a terminal fixes it to
+        self.conflicts = defaultdict(set)       # element: elements another net may not use with it
+        self.always = defaultdict(set)          # element: elements no net may use with it (ct.2, licon.2)
+        self.build()
 
-    @staticmethod
-    def beside(node):
-        layer, column, track = node
-        return ((layer, column - 1, track), (layer, column + 1, track))
+    def find_terminals(self):
+        """Map each routed net to its strips and gates"""
+        found = defaultdict(lambda: {"strips": [], "gates": []})
+        for index, strip in enumerate(self.frame.strips):
+            if strip.net not in SUPPLY_NETS:
+                found[strip.net]["strips"].append(index)
+        for index, gate in enumerate(self.frame.gates):
+            found[gate.net]["gates"].append(index)
+        for gate in self.frame.gates:
+            if len(found[gate.net]["strips"]) + len(found[gate.net]["gates"]) < 2:
+                raise RouteError(f"gate of {gate.net} at x {gate.x} nm has nothing to join")
+        return {net: ends for net, ends in found.items() if len(ends["strips"]) + len(ends["gates"]) > 1}
 
-    def blocked(self, node, net):
-        """Tell whether another net's fixed gate pin owns or touches a node"""
-        for other in (node, *self.beside(node)):
-            owner = self.fixed.get(other)
-            if owner is not None and owner != net:
-                return True
-        return False
+    def covered(self, strip):
+        """Grid li1 nodes that a strip covers"""
+        column = self.grid.column_of(strip.x)
+        return [(LI, column, level) for level in LI_LEVELS
+                if strip.li.y0 <= level - tech.LI_WIDTH // 2 and level + tech.LI_WIDTH // 2 <= strip.li.y1]
 
-    def conflicts(self, node, net):
-        count = 0
-        for other in (node, *self.beside(node)):
-            for owner in self.owners.get(other, ()):
-                if owner != net:
-                    count += 1
-        return count
+    def gate_node(self, gate):
+        return (POLY, self.grid.column_of(gate.x), gate.level)
 
-    def via_conflicts(self, column, track, route):
-        count = 0
-        for other in ((column - 1, track), (column + 1, track)):
-            if other in route.vias:
-                return None
-            count += len(self.via_owners.get(other, ()))
-        return count
+    def element(self, kind, key):
+        return self.index[(kind, key)]
 
-    def route_net(self, net, pressure):
-        """Join a net's pins with shortest paths grown from a tree"""
-        pins = self.pins[net]
-        route = NetRoute(net)
-        first = pins[0]
-        tree = set()
-        sources = list(first.access)
-        waiting = list(pins[1:])
-        while waiting:
-            targets = {}
-            for pin in waiting:
-                for node in pin.access:
-                    targets[node] = pin
-            path = self.search(net, sources if not tree else list(tree), targets, route, pressure)
-            if path is None:
-                raise RouteError(f"net {net} can't reach its pins")
-            if not tree:
-                route.contacts.add(path[0])
-            for a, b in zip(path, path[1:]):
-                if a[0] != b[0]:
-                    route.vias.add((a[1], a[2]))
-                else:
-                    route.edges.add((a, b) if a < b else (b, a))
-            tree |= set(path)
-            for pin in list(waiting):
-                hit = [node for node in pin.access if node in tree]
-                if hit:
-                    route.contacts.add(hit[0])
-                    waiting.remove(pin)
-        return route
+    def build(self):
+        grid, frame = self.grid, self.frame
+        items = []
+        for node in grid.nodes:
+            items.append((node[0], grid.node_rect(node), ("node", node)))
+        for via in grid.vias:
+            for layer, rect in grid.via_rects(via).items():
+                items.append((layer, rect, ("via", via)))
+        for pad in grid.pads:
+            for layer, rect in grid.pad_rects(pad).items():
+                items.append((layer, rect, ("pad", pad)))
+        terminal_nodes = {self.gate_node(gate): gate.net for gate in frame.gates}
+        for number, (layer, rect, net) in enumerate(fixed_shapes(frame)):
+            items.append((layer, rect, ("fixed", (number, net))))
+        for _, _, owner in items:
+            if owner not in self.index:
+                self.index[owner] = len(self.elements)
+                self.elements.append(owner)
 
-    def search(self, net, sources, targets, route, pressure):
-        distance = {}
-        previous = {}
-        heap = []
-        for node in sources:
-            distance[node] = 0.0
-            heapq.heappush(heap, (0.0, node))
-        while heap:
-            cost, node = heapq.heappop(heap)
-            if cost > distance.get(node, float("inf")):
+        # Record which element pairs clash, and which elements a fixed shape closes to other nets
+        for a, b in near_pairs(items, 400):
+            layer = items[a][0]
+            ea, eb = self.index[items[a][2]], self.index[items[b][2]]
+            if ea == eb:
                 continue
-            if node in targets:
-                path = [node]
-                while path[-1] in previous:
-                    path.append(previous[path[-1]])
-                return path[::-1]
-            for other, is_via in self.neighbours(node):
-                if self.blocked(other, net):
+            kind_a, kind_b = items[a][2][0], items[b][2][0]
+            if kind_a == "fixed" and kind_b == "fixed":
+                continue
+            if kind_a == "fixed" or kind_b == "fixed":
+                fixed, other = (items[a][2], eb) if kind_a == "fixed" else (items[b][2], ea)
+                if layer == "licon":
+                    self.forbidden[other] |= set(self.terminals)
+                else:
+                    self.forbidden[other] |= {net for net in self.terminals if net != fixed[1][1]}
+                continue
+            if layer in ("mcon", "licon"):
+                self.always[ea].add(eb)
+                self.always[eb].add(ea)
+                continue
+            self.conflicts[ea].add(eb)
+            self.conflicts[eb].add(ea)
+
+        # Fix the terminals' nodes to their nets
+        for strip in frame.strips:
+            if strip.net in self.terminals:
+                for node in self.covered(strip):
+                    self.owned[self.element("node", node)] = strip.net
+        for node, net in terminal_nodes.items():
+            if node not in grid.node_set:
+                raise RouteError(f"gate terminal {node} of {net} is off the grid")
+            self.owned[self.element("node", node)] = net
+
+        self.regions = {net: self.region(net) for net in self.terminals}
+
+    def region(self, net):
+        ends = self.terminals[net]
+        xs = [self.frame.strips[i].x for i in ends["strips"]] + [self.frame.gates[i].x for i in ends["gates"]]
+        low = max(0, self.grid.column_of(min(xs)) - MARGIN)
+        high = min(len(self.grid.columns) - 1, self.grid.column_of(max(xs)) + MARGIN)
+        return low, high
+
+    def usable(self, element, net):
+        if net in self.forbidden.get(element, ()):
+            return False
+        owner = self.owned.get(element)
+        return owner is None or owner == net
+
+    def clash(self, element, net, users):
+        """Count the other nets that use the element or one that clashes with it"""
+        others = set()
+        for other in (element, *self.conflicts.get(element, ())):
+            others |= users.get(other, set())
+        others.discard(net)
+        count = len(others)
+        for other in self.always.get(element, ()):
+            count += len(users.get(other, ()))
+        return count
+
+    def weight(self, net):
+        return self.weights.get(net, 0) + NET_FLOOR
+
+    def price(self, element, net, users, pressure, history, base):
+        return (base + STEP_COST + history[element]) * (1 + pressure * self.clash(element, net, users))
+
+    def targets(self, net):
+        """Map each terminal of a net to its grid nodes"""
+        ends = self.terminals[net]
+        found = {}
+        for index in ends["strips"]:
+            found[("strip", index)] = {self.element("node", node) for node in self.covered(self.frame.strips[index])}
+        for index in ends["gates"]:
+            found[("gate", index)] = {self.element("node", self.gate_node(self.frame.gates[index]))}
+
+        # Give a port with no contact strip some met1, where the block router can reach it from met2
+        if net in self.ports and not ends["strips"]:
+            low, high = self.regions[net]
+            found[("pin", 0)] = {element for node in self.grid.nodes
+                                 if node[0] == MET1 and low <= node[1] <= high
+                                 and self.usable(element := self.element("node", node), net)}
+        return found
+
+    def route_net(self, net, users, pressure, history):
+        """Grow one net's tree from its first terminal, one terminal at a time"""
+        low, high = self.regions[net]
+        targets = self.targets(net)
+        order = sorted(targets, key=lambda terminal: (terminal[0] == "pin", terminal))
+        tree = set(targets[order[0]])
+        links, vias, pads = set(), set(), set()
+        for terminal in order[1:]:
+            goals = targets[terminal]
+            if not goals & tree:
+                path = self.search(net, tree, goals, users, pressure, history, low, high)
+                if path is None:
+                    self.clashing = [self.where(sorted(goals)[0])]
+                    return None
+                nodes, path_links, path_vias, path_pads = path
+                tree |= nodes
+                links |= path_links
+                vias |= path_vias
+                pads |= path_pads
+            if terminal[0] != "pin":
+                tree |= goals
+        return tree | vias | pads, links, vias, pads
+
+    def search(self, net, sources, goals, users, pressure, history, low, high):
+        """Find the cheapest path from the tree to a goal node, by Dijkstra over nodes"""
+        scale = self.weight(net)
+        best = {node: 0.0 for node in sources}
+        back = {}
+        queue = [(0.0, node) for node in sorted(sources)]
+        heapq.heapify(queue)
+        while queue:
+            cost, element = heapq.heappop(queue)
+            if cost > best.get(element, float("inf")):
+                continue
+            if element in goals:
+                return self.trace(element, back, sources)
+            for neighbour, joint, length, layer in self.moves(element, low, high):
+                if not self.usable(neighbour, net) or (joint is not None and not self.usable(joint, net)):
                     continue
-                step = LAYER_COST[other[0]] * (1 + self.history[other])
-                step *= 1 + pressure * self.conflicts(other, net)
-                if is_via:
-                    crowd = self.via_conflicts(node[1], node[2], route)
-                    if crowd is None:
-                        continue
-                    step += VIA_COST * (1 + self.via_history[(node[1], node[2])]) * (1 + pressure * crowd)
+                step = self.price(neighbour, net, users, pressure, history, length * WIRE_COST[layer] * scale)
+                if joint is not None:
+                    kind = self.elements[joint][0]
+                    step += self.price(joint, net, users, pressure, history,
+                                       (VIA_COST if kind == "via" else PAD_COST) * scale)
                 total = cost + step
-                if total < distance.get(other, float("inf")):
-                    distance[other] = total
-                    previous[other] = node
-                    heapq.heappush(heap, (total, other))
+                if total < best.get(neighbour, float("inf")):
+                    best[neighbour] = total
+                    back[neighbour] = (element, joint)
+                    heapq.heappush(queue, (total, neighbour))
         return None
 
-    def claim(self, route, sign):
-        for node in route.nodes():
-            owners = self.owners.setdefault(node, defaultdict(int))
-            owners[route.net] += sign
-            if owners[route.net] <= 0:
-                del owners[route.net]
-        for via in route.vias:
-            owners = self.via_owners.setdefault(via, defaultdict(int))
-            owners[route.net] += sign
-            if owners[route.net] <= 0:
-                del owners[route.net]
+    def moves(self, element, low, high):
+        """Yield (node, joint or None, length, layer) of each grid step from a node"""
+        grid = self.grid
+        layer, column, level = self.elements[element][1]
+        levels = LEVELS[layer]
+        at = levels.index(level)
+        for step in (-1, 1):
+            other = column + step
+            if low <= other <= high and (layer, other, level) in grid.node_set:
+                yield self.element("node", (layer, other, level)), None, abs(grid.x(other) - grid.x(column)), layer
+            if 0 <= at + step < len(levels) and (layer, column, levels[at + step]) in grid.node_set:
+                yield self.element("node", (layer, column, levels[at + step])), None, tech.LEVEL_STEP, layer
+        if layer != POLY and level in MET1_LEVELS and ("via", (column, level)) in self.index:
+            other_layer = MET1 if layer == LI else LI
+            yield self.element("node", (other_layer, column, level)), self.element("via", (column, level)), 0, other_layer
+        if layer != MET1 and ("pad", (column, level)) in self.index:
+            other_layer = LI if layer == POLY else POLY
+            yield self.element("node", (other_layer, column, level)), self.element("pad", (column, level)), 0, other_layer
 
-    def overused(self):
-        """Return the nodes and vias where nets still clash"""
-        nodes, vias = set(), set()
-        for node, owners in self.owners.items():
-            if not owners:
-                continue
-            nets = set(owners)
-            for other in self.beside(node):
-                nets |= set(self.owners.get(other, ()))
-            if len(nets) > 1:
-                nodes.add(node)
-        for (column, track), owners in self.via_owners.items():
-            if not owners:
-                continue
-            if sum(owners.values()) > 1 or any(self.via_owners.get((c, track)) for c in (column - 1, column + 1)):
-                vias.add((column, track))
-        return nodes, vias
+    def trace(self, end, back, sources):
+        nodes, links, vias, pads = {end}, set(), set(), set()
+        element = end
+        while element not in sources:
+            previous, joint = back[element]
+            if joint is None:
+                links.add((previous, element))
+            elif self.elements[joint][0] == "via":
+                vias.add(joint)
+            else:
+                pads.add(joint)
+            nodes.add(previous)
+            element = previous
+        return nodes, links, vias, pads
 
-    def run(self):
-        """Negotiate congestion until no two nets clash"""
-        nets = sorted((net for net, pins in self.pins.items() if len(pins) > 1),
-                      key=lambda net: (-len(self.pins[net]), net))
-        self.history = defaultdict(float)
-        self.via_history = defaultdict(float)
-        self.owners = {}
-        self.via_owners = {}
-        routes = {}
-        pressure = 0.5
-        rng = random.Random(self.seed)
-        for iteration in range(self.iterations):
-            if iteration:
-                rng.shuffle(nets)
+    def run(self, passes=PASSES, patience=PATIENCE):
+        """Route every net, pricing clashes higher each pass, until no element clashes"""
+        history = defaultdict(float)
+        pressure = FIRST_PRESSURE
+        nets = sorted(self.terminals, key=lambda net: (-self.weight(net), net))
+        found = {}
+        users = defaultdict(set)
+        fewest, stale = None, 0
+        for number in range(1, passes + 1):
+            if number > 1:
+                self.rng.shuffle(nets)
             for net in nets:
-                if net in routes:
-                    self.claim(routes[net], -1)
-                routes[net] = self.route_net(net, pressure)
-                self.claim(routes[net], +1)
-            nodes, vias = self.overused()
-            if not nodes and not vias:
-                return routes, iteration + 1
-            for node in nodes:
-                self.history[node] += HISTORY_STEP
-            for via in vias:
-                self.via_history[via] += HISTORY_STEP
+                if net in found:
+                    for element in found[net][0]:
+                        users[element].discard(net)
+                result = self.route_net(net, users, pressure, history)
+                if result is None:
+                    raise RouteError(f"{net} can't reach its terminal at x {self.clashing[0]} nm")
+                found[net] = result
+                for element in result[0]:
+                    users[element].add(net)
+            clashes = self.clashes(found, users)
+            if not clashes:
+                return self.result(found, number)
+            for element in clashes:
+                history[element] += HISTORY_STEP
             pressure *= PRESSURE_GROWTH
-        raise RouteError(f"{len(nodes)} grid nodes and {len(vias)} vias still shared after "
-                         f"{self.iterations} iterations")
+            if fewest is None or len(clashes) < fewest:
+                fewest, stale = len(clashes), 0
+            else:
+                stale += 1
+                if stale >= patience:
+                    break
+        self.clashing = [self.where(element) for element in sorted(clashes)]
+        raise RouteError(f"{len(clashes)} elements still clash after {number} passes "
+                         f"(fewest {fewest}, no fewer for {stale} passes)")
+
+    def where(self, element):
+        """Return the x of an element"""
+        kind, key = self.elements[element]
+        return self.grid.x(key[1] if kind == "node" else key[0])
+
+    def clashes(self, found, users):
+        bad = set()
+        for net, (used, _, _, _) in found.items():
+            for element in used:
+                if self.clash(element, net, users):
+                    bad.add(element)
+        return bad
+
+    def result(self, found, passes):
+        routes = Routes(passes=passes)
+        for net, (used, links, vias, pads) in found.items():
+            for element in used:
+                kind, key = self.elements[element]
+                if kind == "node":
+                    routes.nodes[net].add(key)
+            for a, b in links:
+                routes.edges[net].add((self.elements[a][1], self.elements[b][1]))
+            for via in vias:
+                routes.vias[net].add(self.elements[via][1])
+            for pad in pads:
+                routes.pads[net].add(self.elements[pad][1])
+        return routes

@@ -21,47 +21,46 @@ NPC = (95, 20)
 AREAID_SC = (81, 4)
 BOUNDARY = (235, 4)
 
-# Device columns: gate and contact columns alternate every COLUMN. 0.24 um
-# instead of the kit's 0.23 um lets poly contact pads sit on neighbouring
-# gates, 0.48 um apart (0.27 um pads, poly.2 0.21 um).
-COLUMN = 240
+# Devices and contacts
 GATE_LENGTH = 150
 CONTACT = 170                 # licon.1, ct.1
 CONTACT_PITCH = 340           # licon.2
 DIFF_PAST_CONTACT = 40        # licon.5a, across the gate
 DIFF_PAST_CONTACT_END = 60    # licon.5c, along the gate
-END_CONTACT_SHIFT = 20        # island ends: pulls the last licon to the gate so that one empty slot meets difftap.3
-DIFF_PAST_GATE_CORE = 330     # poly.7 with poly.4 to a narrower neighbour's end cap
 POLY_END_CAP = 130            # poly.8
+POLY_TO_DIFF = 75             # poly.4
 LICON_TO_GATE = 55            # licon.11
 DIFF_SPACE = 270              # difftap.3
 POLY_SPACE = 210              # poly.2
 LI_PAST_LICON = 80            # li.5, on the two ends along the column
-EDGE = 240                    # first contact column from the cell side
 
-# Gate-contact band, centred in the row
-GATE_CONTACT_Y = 1360
+# Gate contacts
 POLY_PAD_WIDTH = 270          # licon.8: 0.05 um each side
 POLY_PAD_HEIGHT = 330         # licon.8a: 0.08 um on the two ends
-NPC_PAST_LICON = 100
+NPC_PAST_LICON = 100          # licon.15
+NPC_WIDTH = 270               # npc.1
+NPC_SPACE = 270               # npc.2
+PAD_LICON_TO_DIFF = 190       # licon.14
+PAD_LICON_TO_PDIFF = 235      # licon.9 with psdm.5a, as Magic checks it
 
 # Lowest licon on a signal net's n diffusion and highest on p diffusion: the
-# li1 strip, 0.08 um past the licon, keeps 0.17 um to the li1 rails (li.3).
+# li1 strip, 0.08 um past the licon, keeps 0.17 um to the li1 rails (li.3)
 N_SIGNAL_LICON_BOTTOM = 85 + 170 + LI_PAST_LICON
 P_SIGNAL_LICON_TOP = 2720 - 85 - 170 - LI_PAST_LICON
-# Lowest licon on p diffusion: its strip clears the gate pads' li1 by li.3
-P_LICON_BOTTOM = GATE_CONTACT_Y + POLY_PAD_HEIGHT // 2 + 170 + LI_PAST_LICON
 
-# Routing tracks: met1 and met2 wires are drawn as via pads, 0.32 um along x
-# and 0.26 um along y, so grid neighbours two columns or one track apart keep
-# met1.2 and m2.2 spacing
-TRACKS = (520, 940, 1360, 1780, 2200)
-N_TRACKS = (0, 1)
-GATE_TRACK = 2
-P_TRACKS = (3, 4)
-PAD_X = 160
-PAD_Y = 130
-VIA_SIZE = 150
+# Wires and mcons
+LI_WIDTH = 170                # li.1
+LI_SPACE = 170                # li.3
+MET1_WIDTH = 140              # m1.1
+MET1_SPACE = 140              # m1.2
+MET1_PAST_MCON = 30           # m1.4
+MET1_PAST_MCON_END = 60       # m1.5
+MCON_SPACE = 190              # ct.2
+MET1_AREA = 83000             # m1.6, nm2
+
+# Routing levels: li1 keeps li.3 to the li1 rails
+LEVEL_STEP = 170
+LI_LEVELS = tuple(range(340, 2381, LEVEL_STEP))
 
 # Rails
 RAIL_MCON_PITCH = 460

@@ -57,7 +57,7 @@ def draw_frame(drawing, width):
 
 def draw_inverter(path, name="test_inv", width=1380, input_name="A", output_name="Y",
                   stubs=(), label_off_metal=False, short=False, drop_output_label=False,
-                  input_cover=False):
+                  input_cover=False, met2=False):
     """Draw an inverter-like cell and write it to path
 
     stubs names extra ports drawn as lone li1 islands right of the inverter.
@@ -106,6 +106,11 @@ def draw_inverter(path, name="test_inv", width=1380, input_name="A", output_name
         x = 1400 + 460 * index
         drawing.box("li1", x, 1075, x + 250, 1315)
         drawing.label("li1_label", stub, x + 125, 1195)
+
+    # Run the output up to met2
+    if met2:
+        drawing.box("via", 810, 1530, 960, 1680)
+        drawing.box("met2", 780, 1450, 1010, 1760)
 
     # Short the input to the output through met1
     if short:

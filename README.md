@@ -10,12 +10,12 @@ sky130_fd_sc_hd cells, and is judged after extraction.
 
 | cell | function | ports | area | kit counterpart |
 | --- | --- | --- | --- | --- |
-| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 25.02 um2 (9.20 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 26.28 um2 (9.66 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
 
 The area is signoff's `lullclock__saff_1.area_um2` figure, the cell
 boundary, from the `.ci/run` run of the CI section below. It misses the
 specification's limit of dfxtp_1's area, and signoff/pending holds that row.
-signoff's saff_area row itself reads 30.66 um2, because it measures the
+signoff's saff_area row itself reads 32.13 um2, because it measures the
 bounding box of all layers, nwell and rail overhang included.
 The inverters, buffers and clock buffers of the plan are not drawn yet, and
 signoff/pending lists them.
@@ -71,15 +71,28 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 87.59 | 65.89 | 1.329 | 69.33 | 52.61 | 1.318 |
-| energy_50 (fJ) | 119.26 | 98.24 | 1.214 | 96.02 | 78.25 | 1.227 |
-| energy_100 (fJ) | 150.93 | 130.54 | 1.156 | 122.72 | 103.83 | 1.182 |
-| clk_q rising Q (ps) | 362.0 | 359.2 | | 601.8 | 577.5 | |
-| clk_q falling Q (ps) | 558.4 | 340.5 | | 1009.2 | 569.6 | |
-| setup (ps) | 1.3 | 103.8 | | -2.2 | 194.7 | |
-| hold (ps) | 281.8 | -32.0 | | 473.4 | -44.9 | |
-| setup + clk_q (ps) | 559.7 | 463.0 | 1.209 | 1007.0 | 772.2 | 1.304 |
-| area (um2) | 25.02 | 20.02 | | 25.02 | 20.02 | |
+| energy_0 (fJ) | 78.91 | 65.89 | 1.198 | 62.62 | 52.61 | 1.190 |
+| energy_50 (fJ) | 108.97 | 98.24 | 1.109 | 88.05 | 78.25 | 1.125 |
+| energy_100 (fJ) | 139.03 | 130.54 | 1.065 | 113.47 | 103.83 | 1.093 |
+| clk_q rising Q (ps) | 313.1 | 359.2 | | 514.8 | 577.5 | |
+| clk_q falling Q (ps) | 510.5 | 340.5 | | 921.4 | 569.6 | |
+| setup (ps) | 12.7 | 103.8 | | 15.3 | 194.7 | |
+| hold (ps) | 239.0 | -32.0 | | 399.2 | -44.9 | |
+| setup + clk_q (ps) | 523.2 | 463.0 | 1.130 | 936.7 | 772.2 | 1.213 |
+| area (um2) | 26.28 | 20.02 | | 26.28 | 20.02 | |
+
+The layout on poly, li1 and met1 cut the energy against the layout on met1
+and met2 that came before it, whose figures are from the same kind of
+`.ci/run` run on commit 40aefff.
+
+| row | met1 and met2, 20 sites | poly, li1 and met1, 21 sites |
+| --- | --- | --- |
+| saff_energy, 50% activity | 1.214 | 1.109 |
+| saff_energy_idle | 1.329 | 1.198 |
+| saff_energy_busy | 1.156 | 1.065 |
+| saff_d_to_q at tt | 1.209 | 1.130 |
+| saff_d_to_q at ss | 1.304 | 1.213 |
+| wiring_fF | 18.56 | 15.83 |
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
 the library asks, and the kit's dfxtp_1 with capacitances only, its default
@@ -88,7 +101,7 @@ on a sky130 gate, so the timing comparison leans toward the kit's cell.
 
 The flip-flop misses every energy row and the d-to-q row of the
 specification, and signoff/pending lists each with its value. Its skew
-tolerance, the smaller clock-to-Q less the larger hold, is 80 ps at tt.
+tolerance, the smaller clock-to-Q less the larger hold, is 74 ps at tt.
 
 To run the bench alone at one corner:
 
@@ -143,39 +156,51 @@ fails instead of being overwritten.
 ## Layout generator
 
 The gdstk generator in src/lullclock/layout draws a cell from its schematic
-alone, deterministically. It splits each transistor into fingers, places n
-and p fingers in one row each so that fingers with a common gate net share a
-poly column, anneals the order with fixed seeds against width, wire length and
-crowding, and routes on met1 and met2 over a fixed grid with negotiated
-congestion. It keeps the narrowest of four placements that route.
+alone, deterministically, on poly, li1 and met1. No cell draws met2, and the
+LEF writer refuses a layout that does.
+
+1. It splits each transistor into fingers and orders the n row by annealing,
+   against width first and then each net's wire span times its measured
+   weight (see Net weights).
+2. It seats the p row on the n row's gate columns by dynamic programming, so
+   that n and p gates of one net share a column, and a p finger with no
+   partner takes the room that an n diffusion break leaves.
+3. It routes every net on a grid of poly, li1 and met1 with negotiated
+   congestion. Each gate's poly leaves its diffusion at the nearest free
+   level, and the router places the gate contacts, mcons and wires, keeping
+   each layer's spacing, licon.14 and licon.9 to the diffusion, and ct.2 and
+   licon.2 between any two cuts. Wire cost is weighted by net weight too.
+4. Where elements still clash once the clash count has not fallen for 30
+   passes, it adds 0.215 um before the column where most of them lie and
+   routes again, up to eight times.
+5. It tries two seeds, 2 and 7, in parallel, and keeps the narrower cell, the
+   lower seed on a tie. Each seed sets both the placement and the router's
+   net order.
 
 | item | value |
 | --- | --- |
 | height | 2.72 um, rails on met1 and li1 as the kit's |
-| gate pitch | 0.48 um, one poly contact per gate column in a band at y = 1.36 um |
-| n fingers | 0.42 to 0.65 um, hanging from y = 0.89 um |
-| p fingers | 0.42 to 0.80 um, standing on y = 1.68 um |
-| routing | li1 strips on contacts, met1 and met2 on five tracks |
+| gate pitch | 0.43 um with a shared contact, 0.42 um over an uncontacted series node, 0.48 um between fingers of unequal width, 0.95 um across a diffusion break |
+| n fingers | 0.42 to 0.65 um, standing on y = 0.235 um |
+| p fingers | 0.42 to 0.80 um, hanging from y = 2.485 um |
+| routing | poly in the band between the rows, li1 and met1 anywhere, on 0.17 um levels |
 | pins | li1 |
 | width | a multiple of 0.46 um |
 
-The build report, build/reports/layout_CELL.txt, gives the width reached
-beside the cell's one-row floor, which the generator derives from the
-schematic. For the flip-flop the floor is 18 sites: eight nets meet an odd
-number of n drains and sources, so its 14 n fingers need four diffusion
-strips, 8.08 um at the kit's contact, spacing and strip-end rules (17 sites
-with gate isolation). The generator reaches 20.
+The build report, build/reports/layout_CELL.txt, gives each seed's widenings,
+the width reached and the cell's one-row floor, which the generator derives
+from the schematic. For the flip-flop the floor is 18 sites: eight nets meet
+an odd number of n drains and sources, so its 14 n fingers need four
+diffusion strips, 8.08 um at the kit's contact, spacing and strip-end rules
+(17 sites with gate isolation). The placement reaches 18 sites, and routing
+widens it to 21: seed 7 routes after three widenings, and seed 2 does not
+route within eight.
 
-The generator still routes on met2, which the kit's hd cells never draw. A
-generator on li1 and met1 alone, with gate contacts at several heights, is on
-the branch layout-li1-met1. It draws the generator's test inverters and NAND2
-gates clean in Magic's full rules and the kit's KLayout deck (tap rules
-aside), but its router does not yet route the flip-flop, and signoff/pending
-lists it.
-
-The flip-flop's layout takes 23.1 s on one core for its four placements
-(`taskset -c 5 lullclock layout lullclock__saff_1 ...` on this machine),
-against the plan's 5 s. signoff/pending lists the speed too.
+The flip-flop's layout takes 491 s on one core for its two seeds
+(`taskset -c 7 lullclock layout lullclock__saff_1 ...` on this machine, while
+other runs used the other cores), against the plan's 5 s. Most of it is the
+router's passes at each widening. No timed benchmark of a layout that fails
+to route is kept yet. signoff/pending lists both.
 
 ### Pins
 
@@ -189,11 +214,13 @@ OpenROAD's pin access on it. It fails when any pin has no access point.
 | --- | --- |
 | CLK | 3 |
 | D | 4 |
-| Q | 4 |
-| Q_N | 5 |
+| Q | 10 |
+| Q_N | 6 |
 
 These counts come from `python -m lullclock.access lef/lullclock__saff_1.lef`
-on the committed abstract, 2.3 s on one core. The abstract written before the
+on the committed abstract. The router gives each input, whose net reaches
+only gates, an mcon and met1 as well as li1: with li1 alone, the first
+drawing of this generator left D no access point. The abstract written before the
 PORT fix, kept as tests/cases/access/saff_1_obstructed.lef, has none for CLK,
 D and Q_N.
 
@@ -238,10 +265,10 @@ tests/test_wiring.py checks against a run of signoff's pex check.
 
 | item | budget | drawn flip-flop |
 | --- | --- | --- |
-| wiring in all | 8 fF | 18.56 fF |
-| SB | 1.5 fF | 5.05 fF |
-| RB | 1.5 fF | 2.91 fF |
-| X | 1.2 fF | 2.58 fF |
+| wiring in all | 8 fF | 15.83 fF |
+| SB | 1.5 fF | 3.45 fF |
+| RB | 1.5 fF | 2.26 fF |
+| X | 1.2 fF | 1.73 fF |
 
 The figures are from `make wiring` on the committed layout. None is met yet,
 and signoff/pending lists them.
@@ -259,14 +286,14 @@ parasitics, from the same CI run.
 | --- | --- | --- | --- | --- |
 | counter | benches/counter.sp | 0 states wrong | 0 | 0 |
 | saff_transistors | saff_devices | 25 | 25 | 25 |
-| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.968 | 0.970 |
-| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.031 | 1.036 |
-| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0034 | 0.0028 |
-| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.049 | 0.035 |
-| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.214 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.329 | |
-| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.156 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.209 | 1.304 |
+| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.982 | 0.985 |
+| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.029 | 1.027 |
+| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0024 | 0.0021 |
+| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.025 | 0.022 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.109 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.198 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.065 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.130 | 1.213 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -276,9 +303,10 @@ sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
 and ff and the skewed fs and sf. reports/starting_widths.md holds its
 levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
 one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
-the glitch bench after extraction: `signoff sim signoff/lullclock.toml glitch
---corner tt` prints 4.9% with one inv_1 and 3.1% with four. Both put the
-lighter load's excursion higher.
+the glitch bench after extraction, which reads 2.5% with one inv_1 and 2.0%
+with four at tt in the whole signoff run above
+(build/signoff/lullclock/spec/glitch/tt/run.log). Both put the lighter load's
+excursion higher.
 
 ## CI
 
