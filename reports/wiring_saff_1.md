@@ -8,10 +8,10 @@ This page gives the wiring capacitance on each net of lullclock__saff_1, summed 
 | extracted netlist | build/extracted/lullclock__saff_1.spice |
 | schematic | cells/lullclock__saff_1.spice |
 | weights | src/lullclock/layout/weights.toml, at 50% activity |
-| generator | lullclock 0.1.0, commit 71344d6 with changes not committed |
+| generator | lullclock 0.1.0, commit 4dde189 with no changes |
 | command | `python -m lullclock.wiring lullclock__saff_1 --netlist build/extracted/lullclock__saff_1.spice --schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml -o reports/wiring_saff_1.md` |
 
-The netlist holds 372 capacitors, 194 resistors and 27 transistors. Only the capacitors are counted.
+The netlist holds 378 capacitors, 194 resistors and 27 transistors. Only the capacitors are counted.
 
 ## Nets
 
