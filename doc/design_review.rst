@@ -294,9 +294,9 @@ it, and signoff/pending lists that part.
        N5 wiring chosen needs at least three diffusion breaks, so the cell can't fit
        at the generator's pitch.
      - high
-     - None yet. The generator draws the flip-flop in 18 slots, 9.20 um or 25.02
-       um2. Meeting the limit needs tighter pitches and branched diffusion, a
-       redesign of the generator.
+     - None yet. The generator draws the flip-flop in 21 sites, 9.66 um or 26.28
+       um2. Meeting the limit needs branched diffusion and a router that needs
+       no widening.
      - signoff's saff_area row, which fails and stands on signoff/pending.
    * - R17
      - INV2 drives Q_N from Q itself, so Q_N switches only after Q's whole load has
@@ -322,7 +322,7 @@ it, and signoff/pending lists that part.
      - high
      - The generator computes the one-row floor from the schematic and writes it
        in its build report beside the width it reached: 18 sites (8.08 um), 17
-       with gate isolation. The drawn flip-flop is 20 sites. Sixteen sites needs
+       with gate isolation. The drawn flip-flop is 21 sites. Sixteen sites needs
        branched diffusion.
      - tests/test_floor.py derives 18 and 17 sites from the committed schematic.
        signoff's saff_area row fails and stands on signoff/pending with the

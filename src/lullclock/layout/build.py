@@ -14,6 +14,8 @@ from . import floor, frame as frames, place, route
 from .draw import draw
 from .netlist import read_circuit
 
+# Seeds, two for the CI's two cores; in a trial of seeds 1 to 8 on the flip-flop
+# none routed narrower than seed 7's 21 sites
 PLACEMENT_SEEDS = (2, 7)
 PLACEMENT_STEPS = (6000, 6000)
 
@@ -37,7 +39,7 @@ def cell_weights(circuit):
 def route_placement(slots, series, weights, ports, report, seed):
     """Route a placement, widening it where elements still clash"""
     extra = {}
-    for widening in range(WIDENINGS + 1):
+    for _ in range(WIDENINGS + 1):
         frame = frames.make_frame(slots, series, extra)
         router = route.Router(frame, weights, ports, seed=seed)
         try:
@@ -60,7 +62,7 @@ def route_placement(slots, series, weights, ports, report, seed):
 
 
 def attempt(circuit, seed, steps):
-    """Place and route with one seed; return the width, frame, grid, routes and report, or None"""
+    """Place and route with one seed; return the frame, grid and routes, or None, and the report"""
     series = floor.series_nets(circuit)
     weights = cell_weights(circuit)
     report = []
@@ -125,7 +127,10 @@ def build_cell(schematic_path, out_path, say=print):
 
 def main(args):
     report = build_cell(args.schematic, args.out, say=lambda line: print(f"layout: {args.cell}: {line}", flush=True))
-    for line in report:
+
+    # Print the report from the choice on; the seeds' lines were printed as they came
+    chosen = next(index for index, line in enumerate(report) if line.startswith("chosen:"))
+    for line in report[chosen:]:
         print(f"layout: {args.cell}: {line}")
     print(f"layout: {args.cell}: wrote {args.out}")
     if args.report:

@@ -62,6 +62,7 @@ class Gate:
 
 @dataclass
 class Frame:
+    """A placed cell's fixed geometry and its routing columns"""
     slots: list
     xs: list
     width: int
@@ -102,7 +103,7 @@ def diffusion_rects(slots, xs, series):
                     if finger.width > after.width:
                         right = min(xs[at] - NARROW_GATE_CLEAR, middle + tech.CONTACT // 2 + tech.DIFF_PAST_CONTACT)
             rects.append((kind, Rect(left, low, right, high)))
-    return [(kind, rect) for kind, rect in rects if rect.y1 > rect.y0]
+    return rects
 
 
 def licon_rows(kind, net, low, high):

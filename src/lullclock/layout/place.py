@@ -64,7 +64,7 @@ UNCONTACTED = floor.GATE_PITCH_SHARED
 DIFF_END = floor.DIFF_END
 BREAK = floor.GATE_PITCH_BREAK
 SIDE_TO_GATE = floor.SIDE_TO_GATE
-SIDE_TO_PAD_GATE = tech.POLY_PAD_WIDTH // 2 + tech.POLY_SPACE // 2                                # 240
+SIDE_TO_PAD_GATE = tech.POLY_PAD_WIDTH // 2 + tech.POLY_SPACE // 2
 
 
 def junction(left, right, series):
@@ -165,7 +165,8 @@ def split_fits(slot):
     return p_out - n_out >= SPLIT_LEVELS * tech.LEVEL_STEP
 
 
-# Levels between the two gates' ends in a split column: poly.2 with a level to turn on
+# Level steps between the n and p gate ends of a split column: 0.51 um, the first
+# multiple of the level step past a poly node's width and poly.2 (0.36 um)
 SPLIT_LEVELS = 3
 
 # Cost of a placement: width first, then weighted wire span and crowding
