@@ -75,10 +75,10 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 | energy_50 (fJ) | 108.97 | 98.24 | 1.109 | 88.05 | 78.25 | 1.125 |
 | energy_100 (fJ) | 139.03 | 130.54 | 1.065 | 113.47 | 103.83 | 1.093 |
 | clk_q rising Q (ps) | 313.1 | 359.2 | | 514.8 | 577.5 | |
-| clk_q falling Q (ps) | 510.5 | 340.5 | | 921.4 | 569.6 | |
-| setup (ps) | 12.7 | 103.8 | | 15.3 | 194.7 | |
+| clk_q falling Q (ps) | 510.7 | 340.5 | | 921.5 | 569.6 | |
+| setup (ps) | 12.7 | 103.8 | | 14.2 | 194.7 | |
 | hold (ps) | 239.0 | -32.0 | | 399.2 | -44.9 | |
-| setup + clk_q (ps) | 523.2 | 463.0 | 1.130 | 936.7 | 772.2 | 1.213 |
+| setup + clk_q (ps) | 523.4 | 463.0 | 1.130 | 935.7 | 772.2 | 1.212 |
 | area (um2) | 26.28 | 20.02 | | 26.28 | 20.02 | |
 
 The layout on poly, li1 and met1 cut the energy against the layout on met1
@@ -91,7 +91,7 @@ and met2 that came before it, whose figures are from the same kind of
 | saff_energy_idle | 1.329 | 1.198 |
 | saff_energy_busy | 1.156 | 1.065 |
 | saff_d_to_q at tt | 1.209 | 1.130 |
-| saff_d_to_q at ss | 1.304 | 1.213 |
+| saff_d_to_q at ss | 1.304 | 1.212 |
 | wiring_fF | 18.56 | 15.83 |
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
@@ -184,7 +184,7 @@ LEF writer refuses a layout that does.
 | n fingers | 0.42 to 0.65 um, standing on y = 0.235 um |
 | p fingers | 0.42 to 0.80 um, hanging from y = 2.485 um |
 | routing | poly in the band between the rows, li1 and met1 anywhere, on 0.17 um levels |
-| pins | li1 |
+| pins | li1, with an mcon and met1 on inputs whose net reaches only gates |
 | width | a multiple of 0.46 um |
 
 The build report, build/reports/layout_CELL.txt, gives each seed's widenings,
@@ -192,9 +192,9 @@ the width reached and the cell's one-row floor, which the generator derives
 from the schematic. For the flip-flop the floor is 18 sites: eight nets meet
 an odd number of n drains and sources, so its 14 n fingers need four
 diffusion strips, 8.08 um at the kit's contact, spacing and strip-end rules
-(17 sites with gate isolation). The placement reaches 18 sites, and routing
-widens it to 21: seed 7 routes after three widenings, and seed 2 does not
-route within eight.
+(17 sites with gate isolation). Both seeds place it at 18 sites, and routing
+widens it: seed 7 routes at 21 sites and seed 2 at 22, each after all eight
+widenings.
 
 The flip-flop's layout takes 491 s on one core for its two seeds
 (`taskset -c 7 lullclock layout lullclock__saff_1 ...` on this machine, while
@@ -293,7 +293,7 @@ parasitics, from the same CI run.
 | saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.109 | |
 | saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.198 | |
 | saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.065 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.130 | 1.213 |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.130 | 1.212 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -315,11 +315,12 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 24 s |
-| build (schematic, layout, LEF) | 39 s |
-| test (`make test`, 277 tests) | 527 s |
-| signoff (whole, with the benches) | 390 s |
-| total | 980 s |
+| install | 26 s |
+| build (schematic, layout, LEF) | 268 s |
+| test (`make test`, 281 tests) | 529 s |
+| signoff (whole, with the benches) | 527 s |
+| total | 1350 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 40aefff with HOME empty,
-limited to two of this machine's eight cores with `taskset -c 0,1`.
+These times are one run of `.ci/run` on a clean clone of commit cf76a23 with HOME empty,
+limited to two of this machine's eight cores with `taskset -c 0,1`, while
+layout trials ran on the other six.
