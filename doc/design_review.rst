@@ -294,7 +294,7 @@ it, and signoff/pending lists that part.
        N5 wiring chosen needs at least three diffusion breaks, so the cell can't fit
        at the generator's pitch.
      - high
-     - None yet. The generator draws the flip-flop in 21 sites, 9.66 um or 26.28
+     - None yet. The generator draws the flip-flop in 20 sites, 9.20 um or 25.02
        um2. Meeting the limit needs branched diffusion and a router that needs
        no widening.
      - signoff's saff_area row, which fails and stands on signoff/pending.
@@ -322,7 +322,7 @@ it, and signoff/pending lists that part.
      - high
      - The generator computes the one-row floor from the schematic and writes it
        in its build report beside the width it reached: 18 sites (8.08 um), 17
-       with gate isolation. The drawn flip-flop is 21 sites. Sixteen sites needs
+       with gate isolation. The drawn flip-flop is 20 sites. Sixteen sites needs
        branched diffusion.
      - tests/test_floor.py derives 18 and 17 sites from the committed schematic.
        signoff's saff_area row fails and stands on signoff/pending with the
@@ -333,9 +333,10 @@ it, and signoff/pending lists that part.
      - high
      - The generator routes on poly, li1 and met1. Each gate's poly leaves its
        diffusion at the nearest free level and the router places the gate
-       contacts, so poly carries gate nets in the band between the rows, and a
+       contacts, so poly carries gate nets in the band between the rows. A
        failed routing widens the cell before the column where most elements
-       clash, at most eight times. The LEF writer refuses via and met2.
+       clash, at most eight times, and each widening the routed cell can spare
+       is taken back. The LEF writer refuses via and met2.
      - signoff's drc, lvs and lef checks on the drawn flip-flop;
        tests/test_lef.py plants a met2 wire, which the writer must refuse.
        The width and the layout time stand on signoff/pending.

@@ -384,3 +384,36 @@ def test_lone_mcon_met1_meets_its_area():
     assert grown.area() >= 83000 and grown.bbox().height() == 230
     wire = region_of([(0, 0, 1000, 230)])
     assert (draw.with_least_area(wire, 83000) ^ wire).is_empty()
+
+
+class RoomRouter:
+    """Stand in for the router: routes once 215 nm stand before column 2, and names column 1 first"""
+
+    def __init__(self, frame, weights, ports, seed):
+        self.frame = frame
+        self.grid = None
+        self.clashing = []
+
+    def run(self):
+        extra = self.frame.extra
+        if extra.get(2, 0) >= 215:
+            return SimpleNamespace(passes=1)
+        self.clashing = [self.frame.xs[1] if not extra else self.frame.xs[2]]
+        raise build.route.RouteError("clash")
+
+
+def frame_with_room(slots, series, extra):
+    xs = [500 + 430 * index + sum(room for at, room in extra.items() if at <= index) for index in range(4)]
+    return SimpleNamespace(xs=xs, width=-(-(xs[-1] + 500) // 460) * 460, extra=dict(extra))
+
+
+def test_unneeded_widening_is_taken_back(monkeypatch):
+    monkeypatch.setattr(build.route, "Router", RoomRouter)
+    monkeypatch.setattr(build.frames, "make_frame", frame_with_room)
+    report = []
+    frame, _, routes = build.route_placement([None] * 4, frozenset(), {}, (), report, seed=1)
+    print("\n".join(report))
+    assert routes.passes == 1
+    assert frame.extra == {1: 0, 2: 215}
+    assert report[-2] == "  215 nm before column 1 taken back: routed in 1 passes at 6 sites"
+    assert report[-1] == "  215 nm before column 2 kept"

@@ -19,7 +19,8 @@ from .netlist import read_circuit
 PLACEMENT_SEEDS = (2, 7)
 PLACEMENT_STEPS = (6000, 6000)
 
-# Routing room: each widening adds this much before the column where most elements clash
+# Routing room: each widening adds this much before the column where most elements
+# clash; once the cell routes, each widening is taken back in turn where it can be
 WIDENINGS = 8
 WIDEN_STEP = 215
 
@@ -36,29 +37,51 @@ def cell_weights(circuit):
     return {net: net_weights.weight(table, circuit.name, net) for net in table[circuit.name]}
 
 
+def route_once(slots, series, weights, ports, seed, extra):
+    """Route a placement with the given room added; return the frame and its router, routes or error"""
+    frame = frames.make_frame(slots, series, extra)
+    router = route.Router(frame, weights, ports, seed=seed)
+    try:
+        return frame, router, router.run()
+    except route.RouteError as error:
+        return frame, router, error
+
+
 def route_placement(slots, series, weights, ports, report, seed):
-    """Route a placement, widening it where elements still clash"""
+    """Route a placement, widening it where elements still clash, then take back the room it can spare"""
     extra = {}
     for _ in range(WIDENINGS + 1):
-        frame = frames.make_frame(slots, series, extra)
-        router = route.Router(frame, weights, ports, seed=seed)
-        try:
-            routes = router.run()
-        except route.RouteError as error:
-            counts = Counter(max(1, bisect.bisect_left(frame.xs, x)) for x in router.clashing)
-            if not counts:
-                raise
-            where = max(sorted(counts), key=lambda index: counts[index])
+        frame, router, result = route_once(slots, series, weights, ports, seed, extra)
+        if not isinstance(result, route.RouteError):
+            report.append(f"  routed in {result.passes} passes at {frame.width // row.SITE} sites")
+            break
+        counts = Counter(max(1, bisect.bisect_left(frame.xs, x)) for x in router.clashing)
+        if not counts:
+            raise result
+        where = max(sorted(counts), key=lambda index: counts[index])
 
-            # Widen the far side of a column whose near side is already wider
-            if extra.get(where, 0) > extra.get(where + 1, 0) and where < len(slots):
-                where += 1
-            extra[where] = extra.get(where, 0) + WIDEN_STEP
-            report.append(f"  {frame.width // row.SITE} sites: {error}; {WIDEN_STEP} nm added before column {where}")
+        # Widen the far side of a column whose near side is already wider
+        if extra.get(where, 0) > extra.get(where + 1, 0) and where < len(slots):
+            where += 1
+        extra[where] = extra.get(where, 0) + WIDEN_STEP
+        report.append(f"  {frame.width // row.SITE} sites: {result}; {WIDEN_STEP} nm added before column {where}")
+    else:
+        return None
+
+    # Take back each widening in turn where the placement still routes without it
+    best = (frame, router.grid, result)
+    for where in sorted(extra):
+        trial = dict(extra)
+        trial[where] -= WIDEN_STEP
+        frame, router, result = route_once(slots, series, weights, ports, seed, trial)
+        if isinstance(result, route.RouteError):
+            report.append(f"  {WIDEN_STEP} nm before column {where} kept")
             continue
-        report.append(f"  routed in {routes.passes} passes at {frame.width // row.SITE} sites")
-        return frame, router.grid, routes
-    return None
+        extra = trial
+        best = (frame, router.grid, result)
+        report.append(f"  {WIDEN_STEP} nm before column {where} taken back: routed in {result.passes} passes "
+                      f"at {frame.width // row.SITE} sites")
+    return best
 
 
 def attempt(circuit, seed, steps):

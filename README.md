@@ -10,12 +10,12 @@ sky130_fd_sc_hd cells, and is judged after extraction.
 
 | cell | function | ports | area | kit counterpart |
 | --- | --- | --- | --- | --- |
-| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 26.28 um2 (9.66 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 25.02 um2 (9.20 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
 
 The area is signoff's `lullclock__saff_1.area_um2` figure, the cell
 boundary, from the `.ci/run` run of the CI section below. It misses the
 specification's limit of dfxtp_1's area, and signoff/pending holds that row.
-signoff's saff_area row itself reads 32.13 um2, because it measures the
+signoff's saff_area row itself reads 30.66 um2, because it measures the
 bounding box of all layers, nwell and rail overhang included.
 The inverters, buffers and clock buffers of the plan are not drawn yet, and
 signoff/pending lists them.
@@ -85,7 +85,7 @@ The layout on poly, li1 and met1 cut the energy against the layout on met1
 and met2 that came before it, whose figures are from the same kind of
 `.ci/run` run on commit 40aefff.
 
-| row | met1 and met2, 20 sites | poly, li1 and met1, 21 sites |
+| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites |
 | --- | --- | --- |
 | saff_energy, 50% activity | 1.214 | 1.109 |
 | saff_energy_idle | 1.329 | 1.198 |
@@ -172,7 +172,9 @@ LEF writer refuses a layout that does.
    licon.2 between any two cuts. Wire cost is weighted by net weight too.
 4. Where elements still clash once the clash count has not fallen for 30
    passes, it adds 0.215 um before the column where most of them lie and
-   routes again, up to eight times.
+   routes again, up to eight times. Once the cell routes, it takes each
+   widening back in turn and keeps the narrower cell wherever that still
+   routes.
 5. It tries two seeds, 2 and 7, in parallel, and keeps the narrower cell, the
    lower seed on a tie. Each seed sets both the placement and the router's
    net order.
@@ -193,8 +195,8 @@ from the schematic. For the flip-flop the floor is 18 sites: eight nets meet
 an odd number of n drains and sources, so its 14 n fingers need four
 diffusion strips, 8.08 um at the kit's contact, spacing and strip-end rules
 (17 sites with gate isolation). Both seeds place it at 18 sites, and routing
-widens it: seed 7 routes at 21 sites and seed 2 at 22, each after all eight
-widenings.
+widens it. Seed 7 routes at 21 sites after all eight widenings, and taking
+back the four it can spare brings it to 20. Seed 2 ends at 21.
 
 The flip-flop's layout takes 491 s on one core for its two seeds
 (`taskset -c 7 lullclock layout lullclock__saff_1 ...` on this machine, while
@@ -213,8 +215,8 @@ OpenROAD's pin access on it. It fails when any pin has no access point.
 | pin | access points |
 | --- | --- |
 | CLK | 3 |
-| D | 4 |
-| Q | 10 |
+| D | 1 |
+| Q | 7 |
 | Q_N | 6 |
 
 These counts come from `python -m lullclock.access lef/lullclock__saff_1.lef`
