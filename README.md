@@ -92,7 +92,7 @@ and met2 that came before it, whose figures are from the same kind of
 | saff_energy_busy | 1.156 | 1.065 |
 | saff_d_to_q at tt | 1.209 | 1.130 |
 | saff_d_to_q at ss | 1.304 | 1.212 |
-| wiring_fF | 18.56 | 15.83 |
+| wiring_fF | 18.56 | 15.12 |
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
 the library asks, and the kit's dfxtp_1 with capacitances only, its default
@@ -267,10 +267,10 @@ tests/test_wiring.py checks against a run of signoff's pex check.
 
 | item | budget | drawn flip-flop |
 | --- | --- | --- |
-| wiring in all | 8 fF | 15.83 fF |
-| SB | 1.5 fF | 3.45 fF |
-| RB | 1.5 fF | 2.26 fF |
-| X | 1.2 fF | 1.73 fF |
+| wiring in all | 8 fF | 15.12 fF |
+| SB | 1.5 fF | 3.20 fF |
+| RB | 1.5 fF | 2.24 fF |
+| X | 1.2 fF | 1.68 fF |
 
 The figures are from `make wiring` on the committed layout. None is met yet,
 and signoff/pending lists them.

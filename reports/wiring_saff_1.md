@@ -8,10 +8,10 @@ This page gives the wiring capacitance on each net of lullclock__saff_1, summed 
 | extracted netlist | build/extracted/lullclock__saff_1.spice |
 | schematic | cells/lullclock__saff_1.spice |
 | weights | src/lullclock/layout/weights.toml, at 50% activity |
-| generator | lullclock 0.1.0, commit 4dde189 with no changes |
+| generator | lullclock 0.1.0, commit 9aeb17a with no changes |
 | command | `python -m lullclock.wiring lullclock__saff_1 --netlist build/extracted/lullclock__saff_1.spice --schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml -o reports/wiring_saff_1.md` |
 
-The netlist holds 378 capacitors, 194 resistors and 27 transistors. Only the capacitors are counted.
+The netlist holds 342 capacitors, 188 resistors and 27 transistors. Only the capacitors are counted.
 
 ## Nets
 
@@ -21,24 +21,24 @@ The nets are sorted by energy per cycle, largest first. The supplies VGND, VNB, 
 
 | net | wiring (fF) | weight at 50% (fJ per fF per cycle) | energy (fJ per cycle) |
 | --- | --- | --- | --- |
-| X | 1.730 | 4.299 | 7.436 |
-| SB | 3.446 | 1.628 | 5.610 |
-| CLK | 1.141 | 3.371 | 3.847 |
-| RB | 2.259 | 1.618 | 3.656 |
-| Q | 1.757 | 1.067 | 1.874 |
-| Q_N | 1.230 | 1.445 | 1.778 |
-| A | 0.852 | 1.994 | 1.699 |
-| S | 0.923 | 1.573 | 1.453 |
-| B | 0.599 | 1.962 | 1.175 |
-| DB | 1.101 | 0.866 | 0.954 |
-| COM | 0.446 | 1.936 | 0.864 |
-| D | 0.939 | 0.822 | 0.772 |
-| XN | 0.015 | 1.074 | 0.016 |
-| K | 0.025 | 0.380 | 0.010 |
-| VNB | 5.809 | 0.000 | 0.000 |
-| VPB | 3.796 | 0.000 | 0.000 |
-| VPWR | 2.994 | 0.000 | 0.000 |
-| VGND | 2.598 | 0.000 | 0.000 |
+| X | 1.677 | 4.299 | 7.207 |
+| SB | 3.198 | 1.628 | 5.207 |
+| CLK | 1.113 | 3.371 | 3.753 |
+| RB | 2.242 | 1.618 | 3.628 |
+| Q | 1.616 | 1.067 | 1.725 |
+| A | 0.812 | 1.994 | 1.620 |
+| S | 1.012 | 1.573 | 1.592 |
+| Q_N | 0.919 | 1.445 | 1.328 |
+| B | 0.616 | 1.962 | 1.208 |
+| DB | 1.154 | 0.866 | 0.999 |
+| COM | 0.496 | 1.936 | 0.960 |
+| D | 0.777 | 0.822 | 0.639 |
+| XN | 0.016 | 1.074 | 0.017 |
+| K | 0.011 | 0.380 | 0.004 |
+| VNB | 5.512 | 0.000 | 0.000 |
+| VPB | 3.627 | 0.000 | 0.000 |
+| VPWR | 2.876 | 0.000 | 0.000 |
+| VGND | 2.562 | 0.000 | 0.000 |
 
 ## Total
 
@@ -46,7 +46,7 @@ The total counts each capacitor once, as signoff's pex figure lullclock__saff_1.
 
 | figure | wiring (fF) |
 | --- | --- |
-| lullclock__saff_1.wiring_fF | 15.831 |
+| lullclock__saff_1.wiring_fF | 15.118 |
 
 ## Budget
 
@@ -54,7 +54,7 @@ The project's plan sets these limits on the wiring. A row is met at or below its
 
 | row | limit (fF) | value (fF) | result |
 | --- | --- | --- | --- |
-| total | at most 8.000 | 15.831 | not met |
-| SB | at most 1.500 | 3.446 | not met |
-| RB | at most 1.500 | 2.259 | not met |
-| X | at most 1.200 | 1.730 | not met |
+| total | at most 8.000 | 15.118 | not met |
+| SB | at most 1.500 | 3.198 | not met |
+| RB | at most 1.500 | 2.242 | not met |
+| X | at most 1.200 | 1.677 | not met |
