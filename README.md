@@ -71,15 +71,15 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 78.91 | 65.89 | 1.198 | 62.62 | 52.61 | 1.190 |
-| energy_50 (fJ) | 108.97 | 98.24 | 1.109 | 88.05 | 78.25 | 1.125 |
-| energy_100 (fJ) | 139.03 | 130.54 | 1.065 | 113.47 | 103.83 | 1.093 |
-| clk_q rising Q (ps) | 313.1 | 359.2 | | 514.8 | 577.5 | |
-| clk_q falling Q (ps) | 510.7 | 340.5 | | 921.5 | 569.6 | |
-| setup (ps) | 12.7 | 103.8 | | 14.2 | 194.7 | |
-| hold (ps) | 239.0 | -32.0 | | 399.2 | -44.9 | |
-| setup + clk_q (ps) | 523.4 | 463.0 | 1.130 | 935.7 | 772.2 | 1.212 |
-| area (um2) | 26.28 | 20.02 | | 26.28 | 20.02 | |
+| energy_0 (fJ) | 78.08 | 65.89 | 1.185 | 62.00 | 52.61 | 1.178 |
+| energy_50 (fJ) | 106.86 | 98.24 | 1.088 | 86.21 | 78.25 | 1.102 |
+| energy_100 (fJ) | 135.63 | 130.54 | 1.039 | 110.43 | 103.83 | 1.064 |
+| clk_q rising Q (ps) | 303.0 | 359.2 | | 496.8 | 577.5 | |
+| clk_q falling Q (ps) | 497.4 | 340.5 | | 895.7 | 569.6 | |
+| setup (ps) | 16.8 | 103.8 | | 22.8 | 194.7 | |
+| hold (ps) | 232.5 | -32.0 | | 387.3 | -44.9 | |
+| setup + clk_q (ps) | 514.2 | 463.0 | 1.110 | 918.5 | 772.2 | 1.189 |
+| area (um2) | 25.02 | 20.02 | | 25.02 | 20.02 | |
 
 The layout on poly, li1 and met1 cut the energy against the layout on met1
 and met2 that came before it, whose figures are from the same kind of
@@ -87,11 +87,11 @@ and met2 that came before it, whose figures are from the same kind of
 
 | row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites |
 | --- | --- | --- |
-| saff_energy, 50% activity | 1.214 | 1.109 |
-| saff_energy_idle | 1.329 | 1.198 |
-| saff_energy_busy | 1.156 | 1.065 |
-| saff_d_to_q at tt | 1.209 | 1.130 |
-| saff_d_to_q at ss | 1.304 | 1.212 |
+| saff_energy, 50% activity | 1.214 | 1.088 |
+| saff_energy_idle | 1.329 | 1.185 |
+| saff_energy_busy | 1.156 | 1.039 |
+| saff_d_to_q at tt | 1.209 | 1.110 |
+| saff_d_to_q at ss | 1.304 | 1.189 |
 | wiring_fF | 18.56 | 15.12 |
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
@@ -101,7 +101,7 @@ on a sky130 gate, so the timing comparison leans toward the kit's cell.
 
 The flip-flop misses every energy row and the d-to-q row of the
 specification, and signoff/pending lists each with its value. Its skew
-tolerance, the smaller clock-to-Q less the larger hold, is 74 ps at tt.
+tolerance, the smaller clock-to-Q less the larger hold, is 71 ps at tt.
 
 To run the bench alone at one corner:
 
@@ -196,12 +196,12 @@ an odd number of n drains and sources, so its 14 n fingers need four
 diffusion strips, 8.08 um at the kit's contact, spacing and strip-end rules
 (17 sites with gate isolation). Both seeds place it at 18 sites, and routing
 widens it. Seed 7 routes at 21 sites after all eight widenings, and taking
-back the four it can spare brings it to 20. Seed 2 ends at 21.
+back the three it can spare brings it to 20. Seed 2 ends at 21.
 
-The flip-flop's layout takes 491 s on one core for its two seeds
+The flip-flop's layout takes 817 s on one core for its two seeds
 (`taskset -c 7 lullclock layout lullclock__saff_1 ...` on this machine, while
 other runs used the other cores), against the plan's 5 s. Most of it is the
-router's passes at each widening. No timed benchmark of a layout that fails
+router's passes at each widening and each widening taken back. No timed benchmark of a layout that fails
 to route is kept yet. signoff/pending lists both.
 
 ### Pins
@@ -288,14 +288,14 @@ parasitics, from the same CI run.
 | --- | --- | --- | --- | --- |
 | counter | benches/counter.sp | 0 states wrong | 0 | 0 |
 | saff_transistors | saff_devices | 25 | 25 | 25 |
-| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.982 | 0.985 |
-| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.029 | 1.027 |
-| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0024 | 0.0021 |
-| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.025 | 0.022 |
-| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.109 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.198 | |
-| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.065 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.130 | 1.212 |
+| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.985 | 0.986 |
+| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.029 | 1.033 |
+| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0021 | 0.0019 |
+| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.027 | 0.024 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.088 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.185 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.039 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.110 | 1.189 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -305,7 +305,7 @@ sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
 and ff and the skewed fs and sf. reports/starting_widths.md holds its
 levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
 one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
-the glitch bench after extraction, which reads 2.5% with one inv_1 and 2.0%
+the glitch bench after extraction, which reads 2.7% with one inv_1 and 2.0%
 with four at tt in the whole signoff run above
 (build/signoff/lullclock/spec/glitch/tt/run.log). Both put the lighter load's
 excursion higher.
@@ -317,12 +317,12 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 26 s |
-| build (schematic, layout, LEF) | 268 s |
-| test (`make test`, 281 tests) | 529 s |
-| signoff (whole, with the benches) | 527 s |
-| total | 1350 s |
+| install | 29 s |
+| build (schematic, layout, LEF) | 421 s |
+| test (`make test`, 282 tests) | 596 s |
+| signoff (whole, with the benches) | 482 s |
+| total | 1528 s |
 
-These times are one run of `.ci/run` on a clean clone of commit cf76a23 with HOME empty,
+These times are one run of `.ci/run` on a clean clone of commit ca8bea1 with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`, while
-layout trials ran on the other six.
+a one-core layout timing ran on another.
