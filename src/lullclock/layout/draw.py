@@ -12,7 +12,7 @@ from .route import LI, MET1, POLY
 
 
 class DrawError(ValueError):
-    """A placement that the row can't hold"""
+    """A routed cell whose shapes can't be drawn clean"""
 
 
 # Rounds of gap filling before a net's shapes are refused
@@ -156,11 +156,11 @@ def draw(name, frame, grid, routes, ports):
     poly, li, met1 = shapes[POLY], shapes[LI], shapes[MET1]
 
     # draw each net's shapes with the gaps that would break spacing filled
-    for layer, by_net, space, width in ((tech.POLY, poly, tech.POLY_SPACE, tech.GATE_LENGTH),
+    for layer, by_net, space, least in ((tech.POLY, poly, tech.POLY_SPACE, tech.GATE_LENGTH),
                                         (tech.LI, li, tech.LI_SPACE, tech.LI_WIDTH),
                                         (tech.MET1, met1, tech.MET1_SPACE, tech.MET1_WIDTH)):
         for net in sorted(by_net):
-            region = merged(by_net[net], space, width)
+            region = merged(by_net[net], space, least)
             if layer == tech.MET1:
                 region = with_least_area(region, tech.MET1_AREA)
             canvas.region(layer, region)
@@ -170,10 +170,10 @@ def draw(name, frame, grid, routes, ports):
     for port in ports:
         if port in ("VPWR", "VGND", "VPB", "VNB"):
             continue
-        shapes = [rect for rect in li.get(port, [])]
-        if not shapes:
+        pieces = li.get(port, [])
+        if not pieces:
             raise DrawError(f"port {port} has no li1 to label")
-        label = max(shapes, key=lambda rect: ((rect.x1 - rect.x0) * (rect.y1 - rect.y0), rect.x0, rect.y0))
+        label = max(pieces, key=lambda rect: ((rect.x1 - rect.x0) * (rect.y1 - rect.y0), rect.x0, rect.y0))
         canvas.label(tech.LI_LABEL, port, (label.x0 + label.x1) // 2 // GRID * GRID,
                      (label.y0 + label.y1) // 2 // GRID * GRID)
     canvas.label(tech.MET1_LABEL, "VGND", tech.RAIL_MCON_OFFSET, 0)
