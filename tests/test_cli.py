@@ -40,7 +40,8 @@ def test_garbled_sizes(tmp_path):
 
 def test_routing_failure(tmp_path, monkeypatch, capsys):
     def fail(circuit, **options):
-        raise route.RouteError(f"{circuit.name}: no seed routes within {build.WIDENINGS} widenings")
+        room = build.ROOMS * build.ROOM_STEP
+        raise route.RouteError(f"{circuit.name}: no seed routes with {room} nm before every column")
 
     # fail the router at once instead of routing
     monkeypatch.setattr(build, "generate", fail)

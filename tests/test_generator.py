@@ -306,23 +306,39 @@ def test_shared_diffusion_in_both_orders(runs):
         assert second == first[::-1], f"{kind} row: the cases don't cover both orders"
 
 
-# Routed widths by seed: seed 1 one site wider than seeds 2 and 3, which tie
-SEED_WIDTHS = {1: 1840, 2: 1380, 3: 1380}
+# Routed widths by seed, None where the seed does not route
+SEED_WIDTHS = {1: None, 2: 1380, 3: 1840}
 
 
 def attempt_by_table(circuit, seed, steps):
-    """Stand in for one seed's placement and routing, in the generator's worker processes"""
-    return (SimpleNamespace(width=SEED_WIDTHS[seed]), None, None), [f"seed {seed}: {SEED_WIDTHS[seed]} nm"]
+    """Stand in for one seed's placement and routing, and note the seeds tried"""
+    TRIED.append(seed)
+    width = SEED_WIDTHS[seed]
+    if width is None:
+        return None, [f"seed {seed}: no routing"]
+    return (SimpleNamespace(width=width), None, None), [f"seed {seed}: {width} nm"]
 
 
-def test_generate_keeps_narrowest_seed(monkeypatch):
+TRIED = []
+
+
+def test_generate_keeps_first_seed_that_routes(monkeypatch):
     circuit = read_circuit(CASES / "inv_min.sp")
     monkeypatch.setattr(build, "attempt", attempt_by_table)
-    for seeds in ((1, 2, 3), (3, 2, 1)):
+    for seeds, tried, chosen in (((1, 2, 3), [1, 2], 2), ((3, 2, 1), [3], 3), ((2, 3), [2], 2)):
+        TRIED.clear()
         frame, _, _, report = build.generate(circuit, seeds=seeds, say=lambda line: None)
-        print(f"seeds {seeds}: {report[-1]}")
-        assert frame.width == 1380
-        assert report[-1] == "chosen: seed 2, 3 sites"
+        print(f"seeds {seeds}: tried {TRIED}, {report[-1]}")
+        assert TRIED == tried
+        assert report[-1] == f"chosen: seed {chosen}, {SEED_WIDTHS[chosen] // SITE} sites"
+
+
+def test_generate_refuses_when_no_seed_routes(monkeypatch):
+    circuit = read_circuit(CASES / "inv_min.sp")
+    monkeypatch.setattr(build, "attempt", attempt_by_table)
+    with pytest.raises(build.route.RouteError, match="no seed routes") as caught:
+        build.generate(circuit, seeds=(1,), say=lambda line: None)
+    print(f"refused: {caught.value}")
 
 
 def finger(left, right, width=420, kind="n", gate="G"):
@@ -387,19 +403,31 @@ def test_lone_mcon_met1_meets_its_area():
 
 
 class RoomRouter:
-    """Stand in for the router: routes once 215 nm stand before column 2, and names column 1 first"""
+    """Stand in for the router: routes once 215 nm stand before column 2, and notes what it takes up"""
+
+    frames = []
 
     def __init__(self, frame, weights, ports, seed):
         self.frame = frame
         self.grid = None
         self.clashing = []
+        self.taken_up = None
+        RoomRouter.frames.append(self)
 
-    def run(self):
-        extra = self.frame.extra
-        if extra.get(2, 0) >= 215:
-            return SimpleNamespace(passes=1)
-        self.clashing = [self.frame.xs[1] if not extra else self.frame.xs[2]]
+    def resume(self, negotiation):
+        self.taken_up = negotiation
+
+    def negotiation(self):
+        return dict(self.frame.extra)
+
+    def run(self, patience=None):
+        if self.frame.extra.get(2, 0) >= 215:
+            return SimpleNamespace(passes=len(RoomRouter.frames))
+        self.clashing = [self.frame.xs[2]]
         raise build.route.RouteError("clash")
+
+    def polish(self):
+        return SimpleNamespace(passes=len(RoomRouter.frames), polished=True)
 
 
 def frame_with_room(slots, series, extra):
@@ -407,13 +435,25 @@ def frame_with_room(slots, series, extra):
     return SimpleNamespace(xs=xs, width=-(-(xs[-1] + 500) // 460) * 460, extra=dict(extra))
 
 
-def test_unneeded_widening_is_taken_back(monkeypatch):
+def test_room_taken_back_where_spare(monkeypatch):
     monkeypatch.setattr(build.route, "Router", RoomRouter)
     monkeypatch.setattr(build.frames, "make_frame", frame_with_room)
+    RoomRouter.frames = []
     report = []
     frame, _, routes = build.route_placement([None] * 4, frozenset(), {}, (), report, seed=1)
     print("\n".join(report))
-    assert routes.passes == 1
-    assert frame.extra == {1: 0, 2: 215}
-    assert report[-2] == "  215 nm before column 1 taken back: routed in 1 passes at 6 sites"
-    assert report[-1] == "  215 nm before column 2 kept"
+
+    # Room everywhere first, then two columns at a time, then 2 and 3 apart
+    tried = [router.frame.extra for router in RoomRouter.frames]
+    assert tried[0] == {0: 215, 1: 215, 2: 215, 3: 215, 4: 215}
+    assert tried[1] == {0: 0, 1: 0, 2: 215, 3: 215, 4: 215}
+    assert tried[2] == {0: 0, 1: 0, 2: 0, 3: 0, 4: 215}
+    assert tried[3] == {0: 0, 1: 0, 2: 0, 3: 215, 4: 215}
+    assert frame.extra == {0: 0, 1: 0, 2: 215, 3: 0, 4: 0}
+    assert routes.polished
+    assert report[-1].endswith("kept 215 nm before column 2")
+
+    # Check each frame after the first took up the negotiation of the narrowest routed one
+    assert RoomRouter.frames[0].taken_up is None
+    assert all(router.taken_up is not None for router in RoomRouter.frames[1:])
+    assert RoomRouter.frames[3].taken_up == tried[1]

@@ -1,10 +1,6 @@
 """Layout generator entry point"""
 
-import bisect
 import datetime
-import os
-from collections import Counter
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import gdstk
@@ -14,15 +10,21 @@ from . import floor, frame as frames, place, route
 from .draw import draw
 from .netlist import read_circuit
 
-# Seeds, two for the CI's two cores; in a trial of seeds 1 to 8 on the flip-flop
-# none routed narrower than seed 7's 21 sites
+# Placement seeds, tried in turn until one routes
 PLACEMENT_SEEDS = (2, 7)
 PLACEMENT_STEPS = (6000, 6000)
 
-# Routing room: each widening adds this much before the column where most elements
-# clash; once the cell routes, each widening is taken back in turn where it can be
-WIDENINGS = 8
-WIDEN_STEP = 215
+# Routing room: the first routing has this much room before every column, and
+# as much again each time it fails, up to ROOMS times; once the cell routes,
+# room is taken back two columns at a time, and a column at a time where two fail
+ROOMS = 2
+ROOM_STEP = 215
+TAKE_BACK_TOGETHER = 2
+
+# Passes without fewer clashes before a frame with room everywhere, and one with
+# room taken back, is given up
+ROOMY_PATIENCE = 100
+TAKE_BACK_PATIENCE = 150
 
 # Stamp every GDS with one fixed date, so that a rebuilt GDS is byte-identical
 # and the committed LEF and the rebuilt-view check stay stable
@@ -37,51 +39,70 @@ def cell_weights(circuit):
     return {net: net_weights.weight(table, circuit.name, net) for net in table[circuit.name]}
 
 
-def route_once(slots, series, weights, ports, seed, extra):
-    """Route a placement with the given room added; return the frame and its router, routes or error"""
+def route_once(slots, series, weights, ports, seed, extra, negotiation=None, patience=None):
+    """Route a placement with the given room added, taking up a negotiation where one is given
+
+    Return the frame and its router, and the routes or the error.
+    """
     frame = frames.make_frame(slots, series, extra)
     router = route.Router(frame, weights, ports, seed=seed)
+    if negotiation is not None:
+        router.resume(negotiation)
     try:
-        return frame, router, router.run()
+        return frame, router, router.run(patience=patience)
     except route.RouteError as error:
         return frame, router, error
 
 
 def route_placement(slots, series, weights, ports, report, seed):
-    """Route a placement, widening it where elements still clash, then take back the room it can spare"""
-    extra = {}
-    for _ in range(WIDENINGS + 1):
-        frame, router, result = route_once(slots, series, weights, ports, seed, extra)
-        if not isinstance(result, route.RouteError):
-            report.append(f"  routed in {result.passes} passes at {frame.width // row.SITE} sites")
-            break
-        counts = Counter(max(1, bisect.bisect_left(frame.xs, x)) for x in router.clashing)
-        if not counts:
-            raise result
-        where = max(sorted(counts), key=lambda index: counts[index])
+    """Route a placement with room before every column, then take back the room it can spare
 
-        # Widen the far side of a column whose near side is already wider
-        if extra.get(where, 0) > extra.get(where + 1, 0) and where < len(slots):
-            where += 1
-        extra[where] = extra.get(where, 0) + WIDEN_STEP
-        report.append(f"  {frame.width // row.SITE} sites: {result}; {WIDEN_STEP} nm added before column {where}")
+    Every frame after the first takes up the negotiation of the frame before it,
+    so the routing converges once and a frame with room taken back only mends
+    the routes near that room.
+    """
+    # Route with room before every column, adding more while it fails
+    extra, negotiation = {}, None
+    for _ in range(ROOMS):
+        extra = {index: extra.get(index, 0) + ROOM_STEP for index in range(len(slots) + 1)}
+        frame, router, result = route_once(slots, series, weights, ports, seed, extra, negotiation, ROOMY_PATIENCE)
+        if not isinstance(result, route.RouteError):
+            report.append(f"  routed after {result.passes} passes at {frame.width // row.SITE} sites, "
+                          f"{max(extra.values())} nm before every column")
+            break
+        report.append(f"  {frame.width // row.SITE} sites: {result}")
+        negotiation = router.negotiation()
     else:
         return None
 
-    # Take back each widening in turn where the placement still routes without it
-    best = (frame, router.grid, result)
-    for where in sorted(extra):
+    # Take back room a few columns at a time, and a column at a time where they fail together
+    best = (frame, router, result)
+    columns = sorted(extra)
+    waiting = [columns[k:k + TAKE_BACK_TOGETHER] for k in range(0, len(columns), TAKE_BACK_TOGETHER)]
+    while waiting:
+        group = [where for where in waiting.pop(0) if extra[where]]
+        if not group:
+            continue
         trial = dict(extra)
-        trial[where] -= WIDEN_STEP
-        frame, router, result = route_once(slots, series, weights, ports, seed, trial)
+        for where in group:
+            trial[where] -= ROOM_STEP
+        frame, router, result = route_once(slots, series, weights, ports, seed, trial, best[1].negotiation(),
+                                           TAKE_BACK_PATIENCE)
         if isinstance(result, route.RouteError):
-            report.append(f"  {WIDEN_STEP} nm before column {where} kept")
+            if len(group) > 1:
+                waiting[:0] = [[where] for where in group]
             continue
         extra = trial
-        best = (frame, router.grid, result)
-        report.append(f"  {WIDEN_STEP} nm before column {where} taken back: routed in {result.passes} passes "
-                      f"at {frame.width // row.SITE} sites")
-    return best
+        best = (frame, router, result)
+        waiting.insert(0, group)
+
+    # Shorten the routes of the narrowest frame
+    frame, router, result = best
+    result = router.polish()
+    kept = ", ".join(f"{room} nm before column {where}" for where, room in sorted(extra.items()) if room)
+    report.append(f"  taken back to {frame.width // row.SITE} sites after {result.passes} passes; "
+                  f"kept {kept or 'no room'}")
+    return frame, router.grid, result
 
 
 def attempt(circuit, seed, steps):
@@ -94,38 +115,24 @@ def attempt(circuit, seed, steps):
     report.append(f"seed {seed}: placed at {width // row.SITE} sites")
     result = route_placement(slots, series, weights, circuit.ports, report, seed)
     if result is None:
-        report.append(f"seed {seed}: no routing within {WIDENINGS} widenings")
+        report.append(f"seed {seed}: no routing with {ROOMS * ROOM_STEP} nm before every column")
         return None, report
     return result, report
 
 
-def workers():
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
-
-
 def generate(circuit, seeds=PLACEMENT_SEEDS, steps=PLACEMENT_STEPS, say=print):
-    """Place and route with every seed, in parallel, and keep the narrowest cell, the lowest seed on a tie"""
-    results = {}
-    with ProcessPoolExecutor(max_workers=min(len(seeds), workers())) as pool:
-        futures = {}
-        for seed in seeds:
-            say(f"seed {seed}: placing and routing")
-            futures[pool.submit(attempt, circuit, seed, steps)] = seed
-        for future in as_completed(futures):
-            seed = futures[future]
-            results[seed] = future.result()
-            for line in results[seed][1]:
-                say(line)
-    report = [line for seed in seeds for line in results[seed][1]]
-    routed = [(results[seed][0][0].width, seed) for seed in seeds if results[seed][0]]
-    if not routed:
-        raise route.RouteError(f"{circuit.name}: no seed routes within {WIDENINGS} widenings")
-    width, chosen = min(routed)
-    report.append(f"chosen: seed {chosen}, {width // row.SITE} sites")
-    return (*results[chosen][0], report)
+    """Place and route with each seed in turn, and keep the first cell that routes"""
+    report = []
+    for seed in seeds:
+        say(f"seed {seed}: placing and routing")
+        result, lines = attempt(circuit, seed, steps)
+        for line in lines:
+            say(line)
+        report += lines
+        if result is not None:
+            report.append(f"chosen: seed {seed}, {result[0].width // row.SITE} sites")
+            return (*result, report)
+    raise route.RouteError(f"{circuit.name}: no seed routes with {ROOMS * ROOM_STEP} nm before every column")
 
 
 def build_cell(schematic_path, out_path, say=print):

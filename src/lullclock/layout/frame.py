@@ -70,6 +70,7 @@ class Frame:
     strips: list
     gates: list
     columns: list              # routing columns, nm
+    column_keys: list          # what each column holds, the same in every frame of one placement
 
 
 # A wider finger's diffusion stops this far from a narrower neighbour's gate (poly.4)
@@ -172,14 +173,16 @@ def make_gates(slots, xs, diffusion):
 MIDDLE_GAP = 2 * place.CONTACTED // 2
 
 
-def with_middles(columns):
-    """Add a routing column in the middle of each wide gap"""
-    result = [columns[0]]
-    for x in columns[1:]:
+def with_middles(columns, keys):
+    """Add a routing column in the middle of each wide gap, keyed by the column on its left"""
+    result, result_keys = [columns[0]], [keys[0]]
+    for x, key in zip(columns[1:], keys[1:]):
         if x - result[-1] >= MIDDLE_GAP:
             result.append((result[-1] + x) // 2 // 5 * 5)
+            result_keys.append(("middle", result_keys[-1]))
         result.append(x)
-    return result
+        result_keys.append(key)
+    return result, result_keys
 
 
 def make_frame(slots, series, extra=None):
@@ -187,7 +190,14 @@ def make_frame(slots, series, extra=None):
     diffusion = diffusion_rects(slots, xs, series)
     strips = [make_strip(contact) for contact in place.contacts(slots, xs, series)]
     gates = make_gates(slots, xs, diffusion)
-    columns = sorted({x for x in xs} | {strip.x for strip in strips})
-    columns = with_middles(columns)
-    return Frame(slots, xs, width, diffusion, strips, gates, columns)
+
+    # Key each column by the gate columns and strips on it
+    held = {}
+    for index, x in enumerate(xs):
+        held.setdefault(x, []).append(("gate", index))
+    for index, strip in enumerate(strips):
+        held.setdefault(strip.x, []).append(("strip", index))
+    columns = sorted(held)
+    columns, keys = with_middles(columns, [("held", tuple(held[x])) for x in columns])
+    return Frame(slots, xs, width, diffusion, strips, gates, columns, keys)
 

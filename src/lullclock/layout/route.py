@@ -1,13 +1,14 @@
 """Grid router on poly, li1 and met1 with negotiated congestion"""
 
-import heapq
-import random
+import ctypes
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from .. import row
-from . import tech
-from .frame import LI_LEVELS, MET1_LEVELS, Rect, box, poly_clear, poly_node
+from . import _negotiate, tech
+from .frame import LI_LEVELS, MET1_LEVELS, Rect, box
 from .netlist import SUPPLY_NETS
 
 POLY, LI, MET1 = "poly", "li1", "met1"
@@ -15,12 +16,15 @@ LEVELS = {POLY: LI_LEVELS, LI: LI_LEVELS, MET1: MET1_LEVELS}
 WIDTH = {POLY: tech.GATE_LENGTH, LI: tech.LI_WIDTH, MET1: tech.MET1_WIDTH}
 SPACE = {POLY: tech.POLY_SPACE, LI: tech.LI_SPACE, MET1: tech.MET1_SPACE, "mcon": tech.MCON_SPACE,
          "licon": tech.CONTACT_PITCH - tech.CONTACT}
+CUTS = ("mcon", "licon")
+LAYERS = (POLY, LI, MET1, "mcon", "licon")
 
 # Poly pad of a gate contact (licon.8, licon.8a), its li1 stretched along x (li.5), and
 # the met1 of an mcon (m1.4, m1.5)
 PAD_POLY = (tech.POLY_PAD_WIDTH, tech.POLY_PAD_HEIGHT)
 PAD_LI = (tech.CONTACT + 2 * tech.LI_PAST_LICON, tech.CONTACT)
 VIA_MET1 = (tech.CONTACT + 2 * tech.MET1_PAST_MCON_END, tech.CONTACT + 2 * tech.MET1_PAST_MCON)
+CUT = (tech.CONTACT, tech.CONTACT)
 
 # Cost per nm of wire, per licon and per mcon, before each net's weight
 WIRE_COST = {POLY: 1.5, LI: 1.0, MET1: 0.7}
@@ -32,14 +36,20 @@ NET_FLOOR = 0.3           # fJ/fF added to every net's weight
 MARGIN = 3
 
 # Negotiation: clash price at the first pass and its growth per pass, history added
-# to a clashing element per pass, the price of entering any element, and the passes
-# without fewer clashes before giving up
+# to a clashing element per pass, and the price of entering any element. Cap the
+# price, which grows across every frame of a placement, well short of overflow.
 FIRST_PRESSURE = 0.3
-PRESSURE_GROWTH = 1.1
+PRESSURE_GROWTH = 1.03
+MOST_PRESSURE = 1e30
 HISTORY_STEP = 400.0
 STEP_COST = 100.0
-PATIENCE = 30
-PASSES = 300
+
+# Passes of one frame at most, and passes without fewer clashes before the frame is given up
+PASSES = 3000
+PATIENCE = 300
+
+# Rounds of shortening a legal routing, each net once a round
+POLISH_ROUNDS = 3
 
 
 class RouteError(RuntimeError):
@@ -56,40 +66,88 @@ class Routes:
     passes: int = 0
 
 
+@dataclass
+class Negotiation:
+    """A negotiation under way, in terms that hold across frames of one placement
+
+    Elements are coded by kind, column and level, and the columns are named by
+    their keys, so that a frame with room added or taken back finds its own
+    elements in it.
+    """
+    column_keys: list
+    history: tuple            # (element codes, history costs)
+    routes: dict              # net: (element codes, link code pairs)
+    pressure: float
+    passes: int
+    random_state: int
+
+
+# Kinds of element in an element code: the three node layers, then mcons and gate contacts
+CODE_KINDS = {POLY: 0, LI: 1, MET1: 2, "via": 3, "pad": 4}
+LEVEL_INDEX = {level: index for index, level in enumerate(LI_LEVELS)}
+
+
+def boxes(xs, ys, size):
+    """Return x0, y0, x1, y1 columns of boxes of one size centred on XS and YS, as box() draws them"""
+    width, height = size
+    return np.stack([xs - width // 2, ys - height // 2, xs + width - width // 2, ys + height - height // 2], axis=1)
+
+
+def distances_squared(first, second):
+    """Return the squared distance between every box of FIRST and every box of SECOND"""
+    dx = np.maximum(np.maximum(second[None, :, 0] - first[:, None, 2], first[:, None, 0] - second[None, :, 2]), 0)
+    dy = np.maximum(np.maximum(second[None, :, 1] - first[:, None, 3], first[:, None, 1] - second[None, :, 3]), 0)
+    return dx * dx + dy * dy
+
+
 class Grid:
     """Nodes and shapes of the routing grid over a frame"""
 
     def __init__(self, frame):
         self.frame = frame
         self.columns = frame.columns
+        self.column_index = {x: index for index, x in enumerate(self.columns)}
+        diffusion = np.array([(rect.x0, rect.y0, rect.x1, rect.y1) for _, rect in frame.diffusion],
+                             dtype=np.int64).reshape(-1, 4)
+        n_diffusion = np.array([kind == "n" for kind, _ in frame.diffusion], dtype=bool)
+
+        # Keep poly nodes poly.4 from the diffusion
+        count = len(self.columns)
+        columns = np.repeat(np.arange(count), len(LI_LEVELS))
+        levels = np.tile(np.array(LI_LEVELS, dtype=np.int64), count)
+        xs = np.array(self.columns, dtype=np.int64)[columns]
+        poly = boxes(xs, levels, (tech.GATE_LENGTH, tech.GATE_LENGTH))
+        clear = (distances_squared(poly, diffusion) >= tech.POLY_TO_DIFF ** 2).all(axis=1)
+        poly_nodes = {(int(column), int(level)) for column, level, keep in zip(columns, levels, clear) if keep}
         self.nodes = []
         for layer in (POLY, LI, MET1):
-            for column, x in enumerate(self.columns):
+            for column in range(count):
                 for level in LEVELS[layer]:
-                    if layer != POLY or poly_clear(poly_node(x, level), frame.diffusion):
+                    if layer != POLY or (column, level) in poly_nodes:
                         self.nodes.append((layer, column, level))
         self.node_set = set(self.nodes)
-        self.vias = [(column, level) for column in range(len(self.columns)) for level in MET1_LEVELS]
-        self.pads = [(column, level) for column in range(len(self.columns)) for level in LI_LEVELS
-                     if (POLY, column, level) in self.node_set and self.pad_legal(self.columns[column], level)]
+        self.vias = [(column, level) for column in range(count) for level in MET1_LEVELS]
 
-    def pad_legal(self, x, y):
-        """Keep a gate contact's licon to the diffusion (licon.14, licon.9) and its poly off it (poly.4)"""
+        # Keep a gate contact's licon to the diffusion (licon.14, licon.9) and its poly off it (poly.4)
+        licon = boxes(xs, levels, CUT)
+        pad = boxes(xs, levels, PAD_POLY)
+        limit = np.where(n_diffusion, tech.PAD_LICON_TO_DIFF, tech.PAD_LICON_TO_PDIFF) ** 2
+        licon_clear = (distances_squared(licon, diffusion) >= limit[None, :]).all(axis=1)
+        pad_clear = (distances_squared(pad, diffusion) >= tech.POLY_TO_DIFF ** 2).all(axis=1)
+
         # Keep npc.2 to the kit's npc, which runs to its cells' sides
         side = tech.CONTACT // 2 + tech.NPC_PAST_LICON + tech.NPC_SPACE
-        if not side <= x <= self.frame.width - side:
-            return False
-        licon = box(x, y, tech.CONTACT, tech.CONTACT)
-        for kind, rect in self.frame.diffusion:
-            if licon.distance(rect) < (tech.PAD_LICON_TO_DIFF if kind == "n" else tech.PAD_LICON_TO_PDIFF):
-                return False
-        return poly_clear(box(x, y, *PAD_POLY), self.frame.diffusion)
+        inside = (xs >= side) & (xs <= frame.width - side)
+        legal = {(int(column), int(level))
+                 for column, level, keep in zip(columns, levels, licon_clear & pad_clear & inside) if keep}
+        self.pads = [(column, level) for column in range(count) for level in LI_LEVELS
+                     if (column, level) in poly_nodes and (column, level) in legal]
 
     def x(self, column):
         return self.columns[column]
 
     def column_of(self, x):
-        return self.columns.index(x)
+        return self.column_index[x]
 
     def node_rect(self, node):
         layer, column, level = node
@@ -101,17 +159,12 @@ class Grid:
     def via_rects(self, via):
         column, level = via
         x = self.x(column)
-        return {MET1: box(x, level, *VIA_MET1), "mcon": box(x, level, tech.CONTACT, tech.CONTACT)}
+        return {MET1: box(x, level, *VIA_MET1), "mcon": box(x, level, *CUT)}
 
     def pad_rects(self, pad):
         column, level = pad
         x = self.x(column)
-        return {POLY: box(x, level, *PAD_POLY), LI: box(x, level, *PAD_LI),
-                "licon": box(x, level, tech.CONTACT, tech.CONTACT)}
-
-    def length(self, edge):
-        (_, c0, y0), (_, c1, y1) = edge
-        return abs(self.x(c1) - self.x(c0)) + abs(y1 - y0)
+        return {POLY: box(x, level, *PAD_POLY), LI: box(x, level, *PAD_LI), "licon": box(x, level, *CUT)}
 
 
 def fixed_shapes(frame):
@@ -120,7 +173,7 @@ def fixed_shapes(frame):
     for strip in frame.strips:
         shapes.append((LI, strip.li, strip.net))
         for y in strip.licons:
-            shapes.append(("licon", box(strip.x, y, tech.CONTACT, tech.CONTACT), strip.net))
+            shapes.append(("licon", box(strip.x, y, *CUT), strip.net))
     for gate in frame.gates:
         shapes.append((POLY, gate.stub, gate.net))
     for y, net in ((0, "VGND"), (row.HEIGHT, "VPWR")):
@@ -129,44 +182,129 @@ def fixed_shapes(frame):
     return shapes
 
 
-def near_pairs(items, reach):
-    """Yield index pairs of items (layer, rect, ...) on one layer closer than the layer's spacing"""
-    buckets = defaultdict(list)
-    for index, item in enumerate(items):
-        rect = item[1]
-        for bx in range((rect.x0 - reach) // reach, (rect.x1 + reach) // reach + 1):
-            buckets[(item[0], bx)].append(index)
-    seen = set()
-    for indices in buckets.values():
-        for i in range(len(indices)):
-            for j in range(i + 1, len(indices)):
-                a, b = indices[i], indices[j]
-                key = (min(a, b), max(a, b))
-                if key in seen:
-                    continue
-                seen.add(key)
-                if items[a][1].distance(items[b][1]) < SPACE[items[a][0]]:
-                    yield key
+def near_pairs(layers, shapes):
+    """Return the index pairs of shapes on one layer closer than the layer's spacing
+
+    LAYERS holds each shape's index into LAYERS and SHAPES its x0, y0, x1, y1.
+    Shapes are swept in order of x0, so each is compared only with those that
+    start before its right edge plus the spacing.
+    """
+    firsts, seconds = [np.zeros(0, dtype=np.int64)], [np.zeros(0, dtype=np.int64)]
+    for code, layer in enumerate(LAYERS):
+        chosen = np.flatnonzero(layers == code)
+        order = chosen[np.argsort(shapes[chosen, 0], kind="stable")]
+        sorted_shapes = shapes[order]
+        space = SPACE[layer]
+        count = len(order)
+        ends = np.searchsorted(sorted_shapes[:, 0], sorted_shapes[:, 2] + space, side="left")
+        starts = np.arange(1, count + 1)
+        counts = np.maximum(ends - starts, 0)
+        first = np.repeat(np.arange(count), counts)
+        second = np.repeat(starts, counts) + np.arange(counts.sum()) - np.repeat(np.cumsum(counts) - counts, counts)
+        a, b = sorted_shapes[first], sorted_shapes[second]
+        dx = np.maximum(np.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]), 0)
+        dy = np.maximum(np.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]), 0)
+        near = dx * dx + dy * dy < space * space
+        firsts.append(order[first[near]])
+        seconds.append(order[second[near]])
+    return np.concatenate(firsts), np.concatenate(seconds)
+
+
+def packed(owners, members, count):
+    """Pack (owner, member) pairs into a start array over COUNT owners and a member array, sorted"""
+    order = np.lexsort((members, owners))
+    starts = np.zeros(count + 1, dtype=np.int32)
+    starts[1:] = np.cumsum(np.bincount(owners, minlength=count))
+    return starts, members[order].astype(np.int32)
+
+
+def both_ways(first, second, count):
+    """Return each unordered element pair once in each direction"""
+    keys = np.sort(np.concatenate([first * count + second, second * count + first]))
+    keys = keys[np.concatenate([[True], keys[1:] != keys[:-1]])] if len(keys) else keys
+    return keys // count, keys % count
+
+
+class Core:
+    """The negotiation core in C, negotiate.c, through ctypes"""
+
+    library = None
+
+    @classmethod
+    def load(cls):
+        if cls.library is None:
+            library = ctypes.CDLL(_negotiate.__file__)
+            pointer, integer, real = ctypes.c_void_p, ctypes.c_int, ctypes.c_double
+            ints = np.ctypeslib.ndpointer(dtype=np.int32, flags="C_CONTIGUOUS")
+            reals = np.ctypeslib.ndpointer(dtype=np.float64, flags="C_CONTIGUOUS")
+            flags = np.ctypeslib.ndpointer(dtype=np.uint8, flags="C_CONTIGUOUS")
+            library.negotiator_new.restype = pointer
+            library.negotiator_new.argtypes = [integer, integer, ints, ints, ints, reals, reals, ints, ints, ints, ints,
+                                               ints, ints, ints, flags, ints, ints, reals, ints, ints, ints, flags,
+                                               real, real, integer, ctypes.c_uint64]
+            library.negotiator_free.argtypes = [pointer]
+            library.negotiator_history.restype = ctypes.POINTER(ctypes.c_double)
+            library.negotiator_history.argtypes = [pointer]
+            library.negotiator_pressure.restype = real
+            library.negotiator_pressure.argtypes = [pointer]
+            library.negotiator_random.restype = ctypes.c_uint64
+            library.negotiator_random.argtypes = [pointer]
+            for name in ("negotiator_passes", "negotiator_failed_net", "negotiator_failed_element",
+                         "negotiator_refresh"):
+                getattr(library, name).restype = integer
+                getattr(library, name).argtypes = [pointer]
+            library.negotiator_resume.argtypes = [pointer, real, ctypes.c_uint64, integer]
+            library.negotiator_lay.restype = integer
+            library.negotiator_lay.argtypes = [pointer, integer, ints, integer, ints, integer]
+            library.negotiator_bad.restype = integer
+            library.negotiator_bad.argtypes = [pointer, ints]
+            for name in ("negotiator_laid", "negotiator_used_count", "negotiator_link_count"):
+                getattr(library, name).restype = integer
+                getattr(library, name).argtypes = [pointer, integer]
+            library.negotiator_route.argtypes = [pointer, integer, ints, ints]
+            library.negotiator_cost.restype = real
+            library.negotiator_cost.argtypes = [pointer]
+            library.negotiator_polish.restype = integer
+            library.negotiator_polish.argtypes = [pointer, integer]
+            library.negotiator_run.restype = integer
+            library.negotiator_run.argtypes = [pointer, integer, integer, real, real, real, ctypes.POINTER(integer),
+                                               ctypes.POINTER(integer), ctypes.POINTER(integer)]
+            cls.library = library
+        return cls.library
+
+
+# Outcomes of negotiator_run
+ROUTED, STUCK, UNREACHABLE, NO_MEMORY = 0, 1, 2, 3
 
 
 class Router:
-    """Negotiated-congestion router over the grid's elements: nodes, mcons and gate contacts"""
+    """Negotiated-congestion router over the grid's elements: nodes, mcons and gate contacts
+
+    The negotiation runs in C. Each element's count of nets on it and on the
+    elements it clashes with is kept up to date as routes are laid and lifted,
+    so that a clash is a look-up in a table built once per frame.
+    """
 
     def __init__(self, frame, weights, ports=(), seed=1):
         self.ports = set(ports)
-        self.rng = random.Random(seed)
         self.clashing = []
         self.frame = frame
         self.grid = Grid(frame)
         self.weights = weights
         self.terminals = self.find_terminals()
-        self.elements = []           # (kind, key)
-        self.index = {}
-        self.forbidden = defaultdict(set)       # element: nets that may not use it
-        self.owned = {}                         # element: the net a terminal fixes it to
-        self.conflicts = defaultdict(set)       # element: elements another net may not use with it
-        self.always = defaultdict(set)          # element: elements no net may use with it (ct.2, licon.2)
-        self.build()
+        self.nets = sorted(self.terminals, key=lambda net: (-self.weight(net), net))
+        self.index_elements()
+        self.tabulate_clashes()
+        self.tabulate_moves()
+        self.regions = {net: self.region(net) for net in self.nets}
+        self.targets = {net: self.net_targets(net) for net in self.nets}
+        self.core = None
+        self.start(seed)
+
+    def __del__(self):
+        if getattr(self, "core", None):
+            Core.load().negotiator_free(self.core)
+            self.core = None
 
     def find_terminals(self):
         """Map each routed net to its strips and gates"""
@@ -193,59 +331,160 @@ class Router:
     def element(self, kind, key):
         return self.index[(kind, key)]
 
-    def build(self):
-        grid, frame = self.grid, self.frame
-        items = []
-        for node in grid.nodes:
-            items.append((node[0], grid.node_rect(node), ("node", node)))
-        for via in grid.vias:
-            for layer, rect in grid.via_rects(via).items():
-                items.append((layer, rect, ("via", via)))
-        for pad in grid.pads:
-            for layer, rect in grid.pad_rects(pad).items():
-                items.append((layer, rect, ("pad", pad)))
-        terminal_nodes = {self.gate_node(gate): gate.net for gate in frame.gates}
-        for number, (layer, rect, net) in enumerate(fixed_shapes(frame)):
-            items.append((layer, rect, ("fixed", (number, net))))
-        for _, _, owner in items:
-            if owner not in self.index:
-                self.index[owner] = len(self.elements)
-                self.elements.append(owner)
+    def weight(self, net):
+        return self.weights.get(net, 0) + NET_FLOOR
 
-        # Record which element pairs clash, and which elements a fixed shape closes to other nets
-        for a, b in near_pairs(items, 400):
-            layer = items[a][0]
-            ea, eb = self.index[items[a][2]], self.index[items[b][2]]
-            if ea == eb:
-                continue
-            kind_a, kind_b = items[a][2][0], items[b][2][0]
-            if kind_a == "fixed" and kind_b == "fixed":
-                continue
-            if kind_a == "fixed" or kind_b == "fixed":
-                fixed, other = (items[a][2], eb) if kind_a == "fixed" else (items[b][2], ea)
-                if layer == "licon":
-                    self.forbidden[other] |= set(self.terminals)
-                else:
-                    self.forbidden[other] |= {net for net in self.terminals if net != fixed[1][1]}
-                continue
-            if layer in ("mcon", "licon"):
-                self.always[ea].add(eb)
-                self.always[eb].add(ea)
-                continue
-            self.conflicts[ea].add(eb)
-            self.conflicts[eb].add(ea)
+    def index_elements(self):
+        """Number the nodes, mcons and gate contacts, and code each by kind, column and level"""
+        grid = self.grid
+        self.elements = ([("node", node) for node in grid.nodes] + [("via", via) for via in grid.vias]
+                         + [("pad", pad) for pad in grid.pads])
+        self.index = {owner: element for element, owner in enumerate(self.elements)}
+        kinds = [CODE_KINDS[node[0]] for node in grid.nodes] + [CODE_KINDS["via"]] * len(grid.vias) + \
+            [CODE_KINDS["pad"]] * len(grid.pads)
+        places = [node[1:] for node in grid.nodes] + grid.vias + grid.pads
+        self.column = [column for column, _ in places]
+        self.y = [level for _, level in places]
+        self.x = [grid.x(column) for column in self.column]
+        self.codes = self.code(np.array(kinds), np.array(self.column), np.array([LEVEL_INDEX[y] for y in self.y]))
+        self.lookup = np.full(len(CODE_KINDS) * len(grid.columns) * len(LI_LEVELS), -1, dtype=np.int64)
+        self.lookup[self.codes] = np.arange(len(self.elements))
+
+    def code(self, kinds, columns, levels):
+        return (kinds * len(self.grid.columns) + columns) * len(LI_LEVELS) + levels
+
+    def tabulate_clashes(self):
+        """Tabulate which element pairs clash and which elements each net may use"""
+        grid, frame = self.grid, self.frame
+        codes = {layer: code for code, layer in enumerate(LAYERS)}
+        count = len(self.elements)
+        xs = np.array(self.x, dtype=np.int64)
+        ys = np.array(self.y, dtype=np.int64)
+        node_count, via_count = len(grid.nodes), len(grid.vias)
+        node_layers = np.array([codes[node[0]] for node in grid.nodes], dtype=np.int64)
+        node_widths = np.array([WIDTH[node[0]] for node in grid.nodes], dtype=np.int64)
+
+        # Gather every shape with its layer and element; fixed shapes have no element
+        layers, shapes, owners = [], [], []
+        nodes = np.arange(node_count)
+        layers.append(node_layers)
+        shapes.append(np.stack([xs[nodes] - node_widths // 2, ys[nodes] - node_widths // 2,
+                                xs[nodes] + node_widths - node_widths // 2,
+                                ys[nodes] + node_widths - node_widths // 2], axis=1))
+        owners.append(nodes)
+        for first, number, parts in ((node_count, via_count, ((MET1, VIA_MET1), ("mcon", CUT))),
+                                     (node_count + via_count, len(grid.pads),
+                                      ((POLY, PAD_POLY), (LI, PAD_LI), ("licon", CUT)))):
+            chosen = np.arange(first, first + number)
+            for layer, size in parts:
+                layers.append(np.full(number, codes[layer]))
+                shapes.append(boxes(xs[chosen], ys[chosen], size))
+                owners.append(chosen)
+        fixed = fixed_shapes(frame)
+        net_codes = {net: code for code, net in enumerate(sorted({net for _, _, net in fixed} | set(self.nets)))}
+        layers.append(np.array([codes[layer] for layer, _, _ in fixed], dtype=np.int64))
+        shapes.append(np.array([(rect.x0, rect.y0, rect.x1, rect.y1) for _, rect, _ in fixed],
+                               dtype=np.int64).reshape(-1, 4))
+        owners.append(np.full(len(fixed), -1))
+        layers, shapes, owners = np.concatenate(layers), np.concatenate(shapes), np.concatenate(owners)
+        fixed_nets = np.full(len(owners), -1)
+        fixed_nets[len(owners) - len(fixed):] = [net_codes[net] for _, _, net in fixed]
+
+        # Sort the near pairs into those with a fixed shape and those between elements
+        first, second = near_pairs(layers, shapes)
+        cut = np.isin(layers[first], [codes[layer] for layer in CUTS])
+        owner_a, owner_b = owners[first], owners[second]
+        free = (owner_a >= 0) & (owner_b >= 0) & (owner_a != owner_b)
+        one_fixed = (owner_a >= 0) ^ (owner_b >= 0)
+
+        # Close an element beside a licon to every net, and beside another net's shape to that net
+        element = np.where(owner_a >= 0, owner_a, owner_b)[one_fixed]
+        fixed_net = np.where(owner_a >= 0, fixed_nets[second], fixed_nets[first])[one_fixed]
+        beside_cut = cut[one_fixed]
+        closed_to_all = np.zeros(count, dtype=bool)
+        closed_to_all[element[beside_cut]] = True
+        lowest = np.full(count, np.iinfo(np.int64).max)
+        highest = np.full(count, -1)
+        np.minimum.at(lowest, element, fixed_net)
+        np.maximum.at(highest, element, fixed_net)
+        closed_to_all |= (highest >= 0) & (lowest != highest)
 
         # Fix the terminals' nodes to their nets
+        owned = np.full(count, -1)
         for strip in frame.strips:
             if strip.net in self.terminals:
                 for node in self.covered(strip):
-                    self.owned[self.element("node", node)] = strip.net
-        for node, net in terminal_nodes.items():
+                    owned[self.element("node", node)] = net_codes[strip.net]
+        for gate in frame.gates:
+            node = self.gate_node(gate)
             if node not in grid.node_set:
-                raise RouteError(f"gate terminal {node} of {net} is off the grid")
-            self.owned[self.element("node", node)] = net
+                raise RouteError(f"gate terminal {node} of {gate.net} is off the grid")
+            owned[self.element("node", node)] = net_codes[gate.net]
 
-        self.regions = {net: self.region(net) for net in self.terminals}
+        # Tabulate the elements each net may use
+        rows = []
+        for net in self.nets:
+            code = net_codes[net]
+            rows.append(~closed_to_all & ((highest < 0) | (highest == code)) & ((owned < 0) | (owned == code)))
+        self.allowed = np.array(rows, dtype=np.uint8).reshape(len(self.nets), count)
+
+        # Tabulate clashing pairs: cuts clash with any net, other layers with other nets
+        pairs = {}
+        for name, chosen in (("always", free & cut), ("conflicts", free & ~cut)):
+            pairs[name] = both_ways(owner_a[chosen], owner_b[chosen], count)
+        owners_c, members_c = pairs["conflicts"]
+        everyone = np.arange(count)
+        self.closed = packed(np.concatenate([owners_c, everyone]), np.concatenate([members_c, everyone]), count)
+        self.always = packed(*pairs["always"], count)
+
+    def tabulate_moves(self):
+        """Tabulate each node's moves: (node, joint or -1, wire cost of the node, cost of the joint)"""
+        grid = self.grid
+        count = len(grid.columns)
+        level_index = {level: index for index, level in enumerate(LI_LEVELS)}
+        layer_index = {POLY: 0, LI: 1, MET1: 2}
+        table = np.full((3, count, len(LI_LEVELS)), -1, dtype=np.int64)
+        for element, node in enumerate(grid.nodes):
+            table[layer_index[node[0]], node[1], level_index[node[2]]] = element
+        joints = {"via": np.full((count, len(LI_LEVELS)), -1, dtype=np.int64),
+                  "pad": np.full((count, len(LI_LEVELS)), -1, dtype=np.int64)}
+        for element in range(len(grid.nodes), len(self.elements)):
+            kind, (column, level) = self.elements[element]
+            joints[kind][column, level_index[level]] = element
+        xs = np.array(grid.columns, dtype=np.float64)
+
+        sources, targets, joint_list, wires, joint_costs = [], [], [], [], []
+
+        def add(a, b, joint, wire, joint_cost):
+            keep = (a >= 0) & (b >= 0) & (joint != -2)
+            for first, second in ((a, b), (b, a)):
+                sources.append(first[keep])
+                targets.append(second[keep])
+                joint_list.append(np.broadcast_to(joint, a.shape)[keep])
+                wires.append(np.broadcast_to(wire, a.shape)[keep])
+                joint_costs.append(np.broadcast_to(joint_cost, a.shape)[keep])
+
+        # Step along a level to the next column, and along a column to the next level
+        for layer, index in layer_index.items():
+            cost = WIRE_COST[layer]
+            length = (xs[1:] - xs[:-1])[:, None] * cost
+            add(table[index, :-1, :], table[index, 1:, :], -1, np.broadcast_to(length, table[index, 1:, :].shape), 0.0)
+            add(table[index, :, :-1], table[index, :, 1:], -1, float(tech.LEVEL_STEP) * cost, 0.0)
+
+        # Change layer through an mcon or a gate contact
+        for kind, lower, upper, joint_cost in (("via", LI, MET1, VIA_COST), ("pad", POLY, LI, PAD_COST)):
+            joint = joints[kind]
+            add(table[layer_index[lower]], table[layer_index[upper]], np.where(joint >= 0, joint, -2), 0.0,
+                float(joint_cost))
+
+        sources = np.concatenate(sources)
+        order = np.argsort(sources, kind="stable")
+        starts = np.zeros(len(self.elements) + 1, dtype=np.int32)
+        starts[1:] = np.cumsum(np.bincount(sources, minlength=len(self.elements)))
+        self.moves = (starts, np.concatenate(targets)[order].astype(np.int32),
+                      np.concatenate(joint_list)[order].astype(np.int32),
+                      np.concatenate(wires)[order].astype(np.float64),
+                      np.concatenate(joint_costs)[order].astype(np.float64))
 
     def region(self, net):
         ends = self.terminals[net]
@@ -254,192 +493,178 @@ class Router:
         high = min(len(self.grid.columns) - 1, self.grid.column_of(max(xs)) + MARGIN)
         return low, high
 
-    def usable(self, element, net):
-        if net in self.forbidden.get(element, ()):
-            return False
-        owner = self.owned.get(element)
-        return owner is None or owner == net
-
-    def clash(self, element, net, users):
-        """Count the other nets that use the element or one that clashes with it"""
-        others = set()
-        for other in (element, *self.conflicts.get(element, ())):
-            others |= users.get(other, set())
-        others.discard(net)
-        count = len(others)
-        for other in self.always.get(element, ()):
-            count += len(users.get(other, ()))
-        return count
-
-    def weight(self, net):
-        return self.weights.get(net, 0) + NET_FLOOR
-
-    def price(self, element, net, users, pressure, history, base):
-        return (base + STEP_COST + history[element]) * (1 + pressure * self.clash(element, net, users))
-
-    def targets(self, net):
-        """Map each terminal of a net to its grid nodes"""
+    def net_targets(self, net):
+        """List each terminal of a net with its grid nodes, gates first, strips next and a pin last"""
         ends = self.terminals[net]
-        found = {}
-        for index in ends["strips"]:
-            found[("strip", index)] = {self.element("node", node) for node in self.covered(self.frame.strips[index])}
+        found = []
         for index in ends["gates"]:
-            found[("gate", index)] = {self.element("node", self.gate_node(self.frame.gates[index]))}
+            found.append((("gate", index), (self.element("node", self.gate_node(self.frame.gates[index])),)))
+        for index in ends["strips"]:
+            found.append((("strip", index),
+                          tuple(self.element("node", node) for node in self.covered(self.frame.strips[index]))))
 
         # Give a port with no contact strip some met1, where the block router can reach it from met2
         if net in self.ports and not ends["strips"]:
             low, high = self.regions[net]
-            found[("pin", 0)] = {element for node in self.grid.nodes
-                                 if node[0] == MET1 and low <= node[1] <= high
-                                 and self.usable(element := self.element("node", node), net)}
+            allowed = self.allowed[self.nets.index(net)]
+            found.append((("pin", 0), tuple(element for element, node in enumerate(self.grid.nodes)
+                                            if node[0] == MET1 and low <= node[1] <= high and allowed[element])))
         return found
 
-    def route_net(self, net, users, pressure, history):
-        """Grow one net's tree from its first terminal, one terminal at a time"""
-        low, high = self.regions[net]
-        targets = self.targets(net)
-        order = sorted(targets, key=lambda terminal: (terminal[0] == "pin", terminal))
-        tree = set(targets[order[0]])
-        links, vias, pads = set(), set(), set()
-        for terminal in order[1:]:
-            goals = targets[terminal]
-            if not goals & tree:
-                path = self.search(net, tree, goals, users, pressure, history, low, high)
-                if path is None:
-                    self.clashing = [self.where(sorted(goals)[0])]
-                    return None
-                nodes, path_links, path_vias, path_pads = path
-                tree |= nodes
-                links |= path_links
-                vias |= path_vias
-                pads |= path_pads
-            if terminal[0] != "pin":
-                tree |= goals
-        return tree | vias | pads, links, vias, pads
+    def start(self, seed):
+        """Hand the frame's tables to the core"""
+        terminals = [goals for net in self.nets for _, goals in self.targets[net]]
+        terminal_start = np.zeros(len(self.nets) + 1, dtype=np.int32)
+        terminal_start[1:] = np.cumsum([len(self.targets[net]) for net in self.nets])
+        goal_start = np.zeros(len(terminals) + 1, dtype=np.int32)
+        goal_start[1:] = np.cumsum([len(goals) for goals in terminals])
+        goals = np.array([goal for found in terminals for goal in found], dtype=np.int32)
+        pins = np.array([terminal[0] == "pin" for net in self.nets for terminal, _ in self.targets[net]],
+                        dtype=np.uint8)
+        self.tables = (
+            *self.moves, *self.closed, *self.always,
+            np.array(self.column, dtype=np.int32), np.array(self.x, dtype=np.int32), np.array(self.y, dtype=np.int32),
+            np.ascontiguousarray(self.allowed.reshape(-1)),
+            np.array([self.regions[net][0] for net in self.nets], dtype=np.int32),
+            np.array([self.regions[net][1] for net in self.nets], dtype=np.int32),
+            np.array([self.weight(net) for net in self.nets], dtype=np.float64),
+            terminal_start, goal_start, goals, pins)
+        library = Core.load()
+        self.core = library.negotiator_new(len(self.elements), len(self.nets), *self.tables,
+                                           STEP_COST, min(WIRE_COST.values()), tech.LEVEL_STEP, seed)
+        if not self.core:
+            raise MemoryError("the routing core could not allocate its tables")
+        library.negotiator_resume(self.core, FIRST_PRESSURE, seed, 0)
 
-    def search(self, net, sources, goals, users, pressure, history, low, high):
-        """Find the cheapest path from the tree to a goal node, by Dijkstra over nodes"""
-        scale = self.weight(net)
-        best = {node: 0.0 for node in sources}
-        back = {}
-        queue = [(0.0, node) for node in sorted(sources)]
-        heapq.heapify(queue)
-        while queue:
-            cost, element = heapq.heappop(queue)
-            if cost > best.get(element, float("inf")):
+    @property
+    def passes(self):
+        return Core.load().negotiator_passes(self.core)
+
+    def history(self):
+        return np.ctypeslib.as_array(Core.load().negotiator_history(self.core), shape=(len(self.elements),))
+
+    def route_of(self, index):
+        """Return a net's used elements and its links from the core"""
+        library = Core.load()
+        used = np.zeros(library.negotiator_used_count(self.core, index), dtype=np.int32)
+        links = np.zeros(2 * library.negotiator_link_count(self.core, index), dtype=np.int32)
+        library.negotiator_route(self.core, index, used, links)
+        return used.tolist(), list(zip(links[0::2].tolist(), links[1::2].tolist()))
+
+    def run(self, passes=None, patience=None):
+        """Route the unsettled nets, pricing clashes higher each pass, until no element clashes
+
+        The first pass of a fresh negotiation routes every net; later passes lift and
+        route again only the nets that clash.
+        """
+        library = Core.load()
+        number, fewest, stale = ctypes.c_int(), ctypes.c_int(), ctypes.c_int()
+        outcome = library.negotiator_run(self.core, passes or PASSES, patience or PATIENCE, PRESSURE_GROWTH,
+                                         MOST_PRESSURE, HISTORY_STEP, ctypes.byref(number), ctypes.byref(fewest),
+                                         ctypes.byref(stale))
+        if outcome == ROUTED:
+            return self.result()
+        if outcome == UNREACHABLE:
+            net = self.nets[library.negotiator_failed_net(self.core)]
+            x = self.x[library.negotiator_failed_element(self.core)]
+            self.clashing = [x]
+            raise RouteError(f"{net} can't reach its terminal at x {x} nm")
+        if outcome != STUCK:
+            raise MemoryError("the routing core ran out of memory")
+        bad = np.zeros(len(self.elements), dtype=np.int32)
+        count = library.negotiator_bad(self.core, bad)
+        self.clashing = sorted(self.x[element] for element in bad[:count].tolist())
+        raise RouteError(f"{count} elements still clash after {number.value} passes "
+                         f"(fewest {fewest.value}, no fewer for {stale.value} passes)")
+
+    def cost(self):
+        """Return the weighted wire, mcon and gate-contact cost of the routes laid now"""
+        return Core.load().negotiator_cost(self.core)
+
+    def clashes(self):
+        """Count the elements in use that clash now"""
+        return Core.load().negotiator_refresh(self.core)
+
+    def polish(self, rounds=POLISH_ROUNDS):
+        """Shorten a legal routing: route each net again around all others at its wire cost alone
+
+        Keep each new route where it is cheaper and clashes with nothing; return the routes.
+        """
+        if Core.load().negotiator_polish(self.core, rounds) < 0:
+            raise MemoryError("the routing core ran out of memory")
+        return self.result()
+
+    def negotiation(self):
+        """Return the negotiation under way, coded so that another frame of the placement can take it up"""
+        library = Core.load()
+        routes = {}
+        for index, net in enumerate(self.nets):
+            if not library.negotiator_laid(self.core, index):
                 continue
-            if element in goals:
-                return self.trace(element, back, sources)
-            for neighbour, joint, length, layer in self.moves(element, low, high):
-                if not self.usable(neighbour, net) or (joint is not None and not self.usable(joint, net)):
-                    continue
-                step = self.price(neighbour, net, users, pressure, history, length * WIRE_COST[layer] * scale)
-                if joint is not None:
-                    kind = self.elements[joint][0]
-                    step += self.price(joint, net, users, pressure, history,
-                                       (VIA_COST if kind == "via" else PAD_COST) * scale)
-                total = cost + step
-                if total < best.get(neighbour, float("inf")):
-                    best[neighbour] = total
-                    back[neighbour] = (element, joint)
-                    heapq.heappush(queue, (total, neighbour))
-        return None
+            used, links = self.route_of(index)
+            routes[net] = (self.codes[used], self.codes[np.array(links, dtype=np.int64).reshape(-1, 2)])
+        history = self.history()
+        kept = np.flatnonzero(history)
+        return Negotiation(list(self.frame.column_keys), (self.codes[kept], history[kept].copy()), routes,
+                           library.negotiator_pressure(self.core), self.passes, library.negotiator_random(self.core))
 
-    def moves(self, element, low, high):
-        """Yield (node, joint or None, length, layer) of each grid step from a node"""
-        grid = self.grid
-        layer, column, level = self.elements[element][1]
-        levels = LEVELS[layer]
-        at = levels.index(level)
-        for step in (-1, 1):
-            other = column + step
-            if low <= other <= high and (layer, other, level) in grid.node_set:
-                yield self.element("node", (layer, other, level)), None, abs(grid.x(other) - grid.x(column)), layer
-            if 0 <= at + step < len(levels) and (layer, column, levels[at + step]) in grid.node_set:
-                yield self.element("node", (layer, column, levels[at + step])), None, tech.LEVEL_STEP, layer
-        if layer != POLY and level in MET1_LEVELS and ("via", (column, level)) in self.index:
-            other_layer = MET1 if layer == LI else LI
-            yield self.element("node", (other_layer, column, level)), self.element("via", (column, level)), 0, other_layer
-        if layer != MET1 and ("pad", (column, level)) in self.index:
-            other_layer = LI if layer == POLY else POLY
-            yield self.element("node", (other_layer, column, level)), self.element("pad", (column, level)), 0, other_layer
+    def carry(self, codes, column_keys):
+        """Map element codes of another frame of this placement to elements here, -1 where none is"""
+        here = {key: index for index, key in enumerate(self.frame.column_keys)}
+        columns = np.array([here.get(key, -1) for key in column_keys], dtype=np.int64)
+        levels = len(LI_LEVELS)
+        kinds, rest = np.divmod(codes, len(column_keys) * levels)
+        old_columns, level = np.divmod(rest, levels)
+        moved = columns[old_columns] if len(codes) else np.zeros(0, dtype=np.int64)
+        elements = self.lookup[self.code(kinds, np.maximum(moved, 0), level)]
+        return np.where(moved >= 0, elements, -1)
 
-    def trace(self, end, back, sources):
-        nodes, links, vias, pads = {end}, set(), set(), set()
-        element = end
-        while element not in sources:
-            previous, joint = back[element]
-            if joint is None:
-                links.add((previous, element))
-            elif self.elements[joint][0] == "via":
-                vias.add(joint)
-            else:
-                pads.add(joint)
-            nodes.add(previous)
-            element = previous
-        return nodes, links, vias, pads
+    def resume(self, negotiation):
+        """Take up a negotiation from another frame of the same placement
 
-    def run(self, passes=PASSES, patience=PATIENCE):
-        """Route every net, pricing clashes higher each pass, until no element clashes"""
-        history = defaultdict(float)
-        pressure = FIRST_PRESSURE
-        nets = sorted(self.terminals, key=lambda net: (-self.weight(net), net))
-        found = {}
-        users = defaultdict(set)
-        fewest, stale = None, 0
-        for number in range(1, passes + 1):
-            if number > 1:
-                self.rng.shuffle(nets)
-            for net in nets:
-                if net in found:
-                    for element in found[net][0]:
-                        users[element].discard(net)
-                result = self.route_net(net, users, pressure, history)
-                if result is None:
-                    raise RouteError(f"{net} can't reach its terminal at x {self.clashing[0]} nm")
-                found[net] = result
-                for element in result[0]:
-                    users[element].add(net)
-            clashes = self.clashes(found, users)
-            if not clashes:
-                return self.result(found, number)
-            for element in clashes:
-                history[element] += HISTORY_STEP
-            pressure *= PRESSURE_GROWTH
-            if fewest is None or len(clashes) < fewest:
-                fewest, stale = len(clashes), 0
-            else:
-                stale += 1
-                if stale >= patience:
-                    break
-        self.clashing = [self.where(element) for element in sorted(clashes)]
-        raise RouteError(f"{len(clashes)} elements still clash after {number} passes "
-                         f"(fewest {fewest}, no fewer for {stale} passes)")
+        History carries over element by element. A net's route carries over only
+        where every element and link exists here, the net may use each, and it
+        still reaches every terminal; any other net is routed again.
+        """
+        library = Core.load()
+        codes, costs = negotiation.history
+        elements = self.carry(codes, negotiation.column_keys)
+        found = elements >= 0
+        self.history()[elements[found]] = costs[found]
+        library.negotiator_resume(self.core, negotiation.pressure, negotiation.random_state, negotiation.passes)
+        for index, net in enumerate(self.nets):
+            if net not in negotiation.routes:
+                continue
+            used, links = negotiation.routes[net]
+            route = self.carried_route(index, self.carry(used, negotiation.column_keys),
+                                       self.carry(links.reshape(-1), negotiation.column_keys).reshape(-1, 2))
+            if route is not None:
+                used, links = route
+                library.negotiator_lay(self.core, index, used, len(used), links.reshape(-1), len(links))
+        library.negotiator_refresh(self.core)
 
-    def where(self, element):
-        """Return the x of an element"""
-        kind, key = self.elements[element]
-        return self.grid.x(key[1] if kind == "node" else key[0])
+    def carried_route(self, index, used, links):
+        """Return a carried route's elements and links, or None where it no longer holds here"""
+        if (used < 0).any() or not self.allowed[index][used].all() or (links < 0).any():
+            return None
+        starts, targets, joints = self.moves[:3]
+        for a, b in links.tolist():
+            steps = range(starts[a], starts[a + 1])
+            if not any(targets[step] == b and joints[step] < 0 for step in steps):
+                return None
+        present = set(used.tolist())
+        for terminal, goals in self.targets[self.nets[index]]:
+            if terminal[0] != "pin" and not present.issuperset(goals) or present.isdisjoint(goals):
+                return None
+        return np.sort(used).astype(np.int32), links.astype(np.int32)
 
-    def clashes(self, found, users):
-        bad = set()
-        for net, (used, _, _, _) in found.items():
-            for element in used:
-                if self.clash(element, net, users):
-                    bad.add(element)
-        return bad
-
-    def result(self, found, passes):
-        routes = Routes(passes=passes)
-        for net, (used, links, vias, pads) in found.items():
+    def result(self):
+        routes = Routes(passes=self.passes)
+        for index, net in enumerate(self.nets):
+            used, links = self.route_of(index)
             for element in used:
                 kind, key = self.elements[element]
-                if kind == "node":
-                    routes.nodes[net].add(key)
+                getattr(routes, {"node": "nodes", "via": "vias", "pad": "pads"}[kind])[net].add(key)
             for a, b in links:
                 routes.edges[net].add((self.elements[a][1], self.elements[b][1]))
-            for via in vias:
-                routes.vias[net].add(self.elements[via][1])
-            for pad in pads:
-                routes.pads[net].add(self.elements[pad][1])
         return routes
