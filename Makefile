@@ -8,19 +8,19 @@ CONFIG := signoff/lullclock.toml
 
 CELLS := lullclock__saff_1
 SIZES := sizes/chosen.toml
-SOURCES := $(wildcard src/lullclock/*.py src/lullclock/layout/*.py)
+SOURCES := $(wildcard src/lullclock/*.py src/lullclock/layout/*.py src/lullclock/layout/*.c)
 
 SCHEMATICS := $(CELLS:%=build/views/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout
 
 all: build
 
 install: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml setup.py src/lullclock/layout/negotiate.c
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
@@ -74,6 +74,10 @@ wiring: layout
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# one-core layout times of the flip-flop, its width sets and a schematic that can't route
+bench-layout: install
+	$(PYTHON) -m lullclock.layout.benchmark --match --signoff $(SIGNOFF)
 
 test: install
 	$(VENV)/bin/pytest -v
