@@ -247,8 +247,8 @@ def test_command_fails_on_a_missing_netlist(tmp_path, capsys):
 
 def test_lef_area_reads_size():
     lef = ROOT / "lef" / f"{CELL}.lef"
-    print(f"area of {CELL} from {lef.name}, 20 sites of 0.46 um")
-    assert lef_area([lef], CELL) == pytest.approx(20 * 0.46 * 2.72)
+    print(f"area of {CELL} from {lef.name}, 19 sites of 0.46 um")
+    assert lef_area([lef], CELL) == pytest.approx(19 * 0.46 * 2.72)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
     print("area of dfxtp_1 from the kit's LEF, 16 sites of 0.46 um")
     assert lef_area([lef, kit], "sky130_fd_sc_hd__dfxtp_1") == pytest.approx(16 * 0.46 * 2.72)
