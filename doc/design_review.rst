@@ -134,7 +134,10 @@ The table keeps the faults found in the lullclock plan before design work,
 each with a worked failing case, the fix the project took, and the test or
 bench that covers it. Rows R1 to R13 come from the first review of the plan.
 Rows R14 to R18 come from a second review of the plan and the specification.
-Rows R19 to R22 come from a review of the plan's layout revision.
+Rows R19 to R22 come from a review of the plan's layout revision, and rows R24
+and R26 from a review of the loop's layout step. Rows R23, R25 and R27 of that
+review bear on the sizing loop and its planted fault, and join this table with
+those parts.
 A row whose test is not built yet says so and names the part that will carry
 it, and signoff/pending lists that part.
 
@@ -294,9 +297,9 @@ it, and signoff/pending lists that part.
        N5 wiring chosen needs at least three diffusion breaks, so the cell can't fit
        at the generator's pitch.
      - high
-     - None yet. The generator draws the flip-flop in 20 sites, 9.20 um or 25.02
+     - None yet. The generator draws the flip-flop in 19 sites, 8.74 um or 23.77
        um2. Meeting the limit needs branched diffusion and a router that needs
-       no widening.
+       no room beyond the placement's.
      - signoff's saff_area row, which fails and stands on signoff/pending.
    * - R17
      - INV2 drives Q_N from Q itself, so Q_N switches only after Q's whole load has
@@ -322,7 +325,7 @@ it, and signoff/pending lists that part.
      - high
      - The generator computes the one-row floor from the schematic and writes it
        in its build report beside the width it reached: 18 sites (8.08 um), 17
-       with gate isolation. The drawn flip-flop is 20 sites. Sixteen sites needs
+       with gate isolation. The drawn flip-flop is 19 sites. Sixteen sites needs
        branched diffusion.
      - tests/test_floor.py derives 18 and 17 sites from the committed schematic.
        signoff's saff_area row fails and stands on signoff/pending with the
@@ -333,19 +336,21 @@ it, and signoff/pending lists that part.
      - high
      - The generator routes on poly, li1 and met1. Each gate's poly leaves its
        diffusion at the nearest free level and the router places the gate
-       contacts, so poly carries gate nets in the band between the rows. A
-       failed routing widens the cell before the column where most elements
-       clash, at most eight times, and each widening the routed cell can spare
-       is taken back. The LEF writer refuses via and met2.
+       contacts, so poly carries gate nets in the band between the rows. The
+       first routing has room before every column, and the room the routed
+       cell can spare is taken back. Routing stops once its clash count has
+       not fallen for a set number of passes. The LEF writer refuses via and
+       met2.
      - signoff's drc, lvs and lef checks on the drawn flip-flop;
        tests/test_lef.py plants a met2 wire, which the writer must refuse.
-       The width and the layout time stand on signoff/pending.
+       ``make bench-layout`` times a schematic that can't route, which the
+       generator refuses (R26).
    * - R21
      - The LEF writer put a pin net's own met1 into OBS, so the block router found
        no access point for CLK, D and Q_N of the first flip-flop.
      - high
      - A pin net's own metal is written into its PORT and only other metal into
-       OBS. The committed abstract now gives CLK 3, D 4, Q 4 and Q_N 5 access
+       OBS. The committed abstract now gives CLK 3, D 3, Q 5 and Q_N 8 access
        points.
      - tests/test_pin_access.py runs OpenROAD's pin access on every committed LEF
        placed alone, on the kit's dfxtp_1, and on the abstract written before the
@@ -363,3 +368,32 @@ it, and signoff/pending lists that part.
        and CLK against their hand values (VDD^2 per rise) and checks linearity
        at 4 fF. reports/wiring_saff_1.md gives each net's drawn capacitance
        beside its weight.
+   * - R24
+     - A sampled width set changes a finger count, and the first trial's placement
+       has no slot for the new finger. Nearly every sample does this, so a layout
+       warm-started from the first trial either rules out good widths or falls
+       back to the slow cold draw.
+     - high
+     - No warm start. Every step draws its layout cold, and the generator's
+       budget of 5 s on one core covers any widths in the search space, finger
+       counts included.
+     - ``make bench-layout`` draws the committed flip-flop and five width sets
+       of the search space (tests/cases/layout_bench/widths_1.toml to
+       widths_5.toml, drawn with seed 1 by draw_width_sets.py; every set
+       changes some device's finger count), three times each on one core, and
+       matches each layout to its schematic with ``signoff extract``. The
+       README gives its table. A time over 5 s stands on signoff/pending.
+   * - R26
+     - CI draws the flip-flop cold once in the build and about three times in
+       each copy of the planted-fault test. At the first router's 817 s a
+       layout, that is 95 minutes against CI's 60.
+     - high
+     - The router negotiates in C over clash tables built once per frame, so a
+       clash is a look-up. Each frame with room taken back takes up the
+       negotiation of the frame before it instead of starting again. The
+       flip-flop now takes under 2 s on one core.
+     - ``make bench-layout``, with the schematic that can't route
+       (tests/cases/layout_bench/unroutable.sp), which must be refused; the
+       README's benchmark table and CI stage times. tests/test_route.py checks
+       the clash table against every pair of shapes, a negotiation taken up by
+       another frame, and the refusal of the schematic that can't route.

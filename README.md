@@ -10,12 +10,12 @@ sky130_fd_sc_hd cells, and is judged after extraction.
 
 | cell | function | ports | area | kit counterpart |
 | --- | --- | --- | --- | --- |
-| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 25.02 um2 (9.20 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 23.77 um2 (8.74 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
 
 The area is signoff's `lullclock__saff_1.area_um2` figure, the cell
 boundary, from the `.ci/run` run of the CI section below. It misses the
 specification's limit of dfxtp_1's area, and signoff/pending holds that row.
-signoff's saff_area row itself reads 30.66 um2, because it measures the
+signoff's saff_area row itself reads 29.18 um2, because it measures the
 bounding box of all layers, nwell and rail overhang included.
 The inverters, buffers and clock buffers of the plan are not drawn yet, and
 signoff/pending lists them.
@@ -71,28 +71,37 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 78.08 | 65.89 | 1.185 | 62.00 | 52.61 | 1.178 |
-| energy_50 (fJ) | 106.86 | 98.24 | 1.088 | 86.21 | 78.25 | 1.102 |
-| energy_100 (fJ) | 135.63 | 130.54 | 1.039 | 110.43 | 103.83 | 1.064 |
-| clk_q rising Q (ps) | 303.0 | 359.2 | | 496.8 | 577.5 | |
-| clk_q falling Q (ps) | 497.4 | 340.5 | | 895.7 | 569.6 | |
-| setup (ps) | 16.8 | 103.8 | | 22.8 | 194.7 | |
-| hold (ps) | 232.5 | -32.0 | | 387.3 | -44.9 | |
-| setup + clk_q (ps) | 514.2 | 463.0 | 1.110 | 918.5 | 772.2 | 1.189 |
-| area (um2) | 25.02 | 20.02 | | 25.02 | 20.02 | |
+| energy_0 (fJ) | 78.46 | 65.89 | 1.191 | 62.31 | 52.61 | 1.184 |
+| energy_50 (fJ) | 108.19 | 98.24 | 1.101 | 87.45 | 78.25 | 1.117 |
+| energy_100 (fJ) | 137.93 | 130.54 | 1.057 | 112.58 | 103.83 | 1.084 |
+| clk_q rising Q (ps) | 311.3 | 359.2 | | 504.7 | 577.5 | |
+| clk_q falling Q (ps) | 482.6 | 340.5 | | 874.4 | 569.6 | |
+| setup (ps) | 19.0 | 103.8 | | 24.8 | 194.7 | |
+| hold (ps) | 240.3 | -32.0 | | 394.0 | -44.9 | |
+| setup + clk_q (ps) | 501.6 | 463.0 | 1.083 | 899.2 | 772.2 | 1.164 |
+| area (um2) | 23.77 | 20.02 | | 23.77 | 20.02 | |
 
-The layout on poly, li1 and met1 cut the energy against the layout on met1
-and met2 that came before it, whose figures are from the same kind of
-`.ci/run` run on commit 40aefff.
+The table below follows the flip-flop through its layouts. The first two
+columns are from the same kind of `.ci/run` run on commits 40aefff (met1 and
+met2) and ca8bea1 (the first router on poly, li1 and met1); the last is this
+run, with the router of the layout-speed change.
 
-| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites |
-| --- | --- | --- |
-| saff_energy, 50% activity | 1.214 | 1.088 |
-| saff_energy_idle | 1.329 | 1.185 |
-| saff_energy_busy | 1.156 | 1.039 |
-| saff_d_to_q at tt | 1.209 | 1.110 |
-| saff_d_to_q at ss | 1.304 | 1.189 |
-| wiring_fF | 18.56 | 15.12 |
+| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites |
+| --- | --- | --- | --- |
+| saff_energy, 50% activity | 1.214 | 1.088 | 1.101 |
+| saff_energy_idle | 1.329 | 1.185 | 1.191 |
+| saff_energy_busy | 1.156 | 1.039 | 1.057 |
+| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 |
+| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 |
+| wiring_fF | 18.56 | 15.12 | 14.85 |
+
+The 19-site cell has less wiring capacitance and less of it weighted by the
+net weights below (29.2 against 29.9 fJ per cycle at 50% activity, from
+their wiring reports), and its setup plus clock-to-Q is shorter, but its
+energy per cycle is 1.2% higher at 50% activity. The weights count each
+net's capacitance to ground, and the netlist also holds coupling between
+nets and the resistance of poly wires, which they do not count. Choosing a
+layout by its simulated energy is the sizing loop's work.
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
 the library asks, and the kit's dfxtp_1 with capacitances only, its default
@@ -124,7 +133,10 @@ against other calculations.
 
 You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout and
 `signoff`, the project's sign-off command, with PDK_ROOT holding sky130A.
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The install
+builds the router's core from C, so you also need a C compiler and Python's
+headers (Debian's gcc and python3-dev, which `.ci/run` installs where they
+are missing).
 
 Build the library and run sign-off:
 
@@ -148,6 +160,7 @@ Run the tests:
 | pin access | `make access` | a table of each pin's access points, from OpenROAD |
 | net weights | `make weights` | src/lullclock/layout/weights.toml |
 | wiring report | `make wiring` | reports/wiring_saff_1.md |
+| layout benchmark | `make bench-layout` | each case's times, width and match, in build/bench-layout/ |
 
 `make views` is the only step that writes the committed views. Sign-off's
 rebuilt check compares them with build/views/, so a stale committed view
@@ -170,14 +183,28 @@ LEF writer refuses a layout that does.
    level, and the router places the gate contacts, mcons and wires, keeping
    each layer's spacing, licon.14 and licon.9 to the diffusion, and ct.2 and
    licon.2 between any two cuts. Wire cost is weighted by net weight too.
-4. Where elements still clash once the clash count has not fallen for 30
-   passes, it adds 0.215 um before the column where most of them lie and
-   routes again, up to eight times. Once the cell routes, it takes each
-   widening back in turn and keeps the narrower cell wherever that still
-   routes.
-5. It tries two seeds, 2 and 7, in parallel, and keeps the narrower cell, the
-   lower seed on a tie. Each seed sets both the placement and the router's
-   net order.
+   Each net's tree grows from its first terminal to the nearest terminal
+   still apart, and each pass routes again only the nets that clash.
+4. The first routing has 0.215 um of room before every gate column, and
+   0.43 um where that fails. Once the cell routes, it takes the room back
+   two columns at a time, and a column at a time where two at once fail, and
+   keeps each narrower cell that still routes.
+5. Every frame takes up the negotiation of the frame before it: its history
+   costs and each route that still holds in the new frame. So the routing
+   converges once, and a step of room taken back only mends the routes near
+   it. A frame is given up once its clash count has not fallen for 100
+   passes with room everywhere, or 150 with room taken back.
+6. Once the narrowest frame routes, it routes each net again around all the
+   others, from each of its terminals as the root, and keeps the cheapest
+   tree that clashes with nothing.
+7. It tries placement seed 2, and seed 7 only where seed 2 can't route. The
+   seed sets both the placement and the router's net order.
+
+The negotiation runs in C (src/lullclock/layout/negotiate.c, which pip builds
+as the module lullclock.layout._negotiate). The Python side builds, once per
+frame, the table of element pairs that clash, so that a clash in the
+negotiation is a look-up in counts kept up to date as routes are laid and
+lifted.
 
 | item | value |
 | --- | --- |
@@ -189,20 +216,48 @@ LEF writer refuses a layout that does.
 | pins | li1, with an mcon and met1 on inputs whose net reaches only gates |
 | width | a multiple of 0.46 um |
 
-The build report, build/reports/layout_CELL.txt, gives each seed's widenings,
-the width reached and the cell's one-row floor, which the generator derives
-from the schematic. For the flip-flop the floor is 18 sites: eight nets meet
-an odd number of n drains and sources, so its 14 n fingers need four
-diffusion strips, 8.08 um at the kit's contact, spacing and strip-end rules
-(17 sites with gate isolation). Both seeds place it at 18 sites, and routing
-widens it. Seed 7 routes at 21 sites after all eight widenings, and taking
-back the three it can spare brings it to 20. Seed 2 ends at 21.
+The build report, build/reports/layout_CELL.txt, gives each seed's routing,
+the room it kept, the width reached and the cell's one-row floor, which the
+generator derives from the schematic. For the flip-flop the floor is 18
+sites: eight nets meet an odd number of n drains and sources, so its 14 n
+fingers need four diffusion strips, 8.08 um at the kit's contact, spacing and
+strip-end rules (17 sites with gate isolation). Seed 2 places it at 18
+sites, routes it with room everywhere at 26 sites, and takes back all but
+three steps of room, which leaves 19 sites.
 
-The flip-flop's layout takes 817 s on one core for its two seeds
-(`taskset -c 7 lullclock layout lullclock__saff_1 ...` on this machine, while
-other runs used the other cores), against the plan's 5 s. Most of it is the
-router's passes at each widening and each widening taken back. No timed benchmark of a layout that fails
-to route is kept yet. signoff/pending lists both.
+### Layout benchmark
+
+`make bench-layout` draws each case three times, one after another, on one
+core, and matches each routed layout with its schematic in `signoff extract`,
+in a folder of its own under build/bench-layout/. It fails when a case that
+must route doesn't, when the schematic that can't route is not refused by
+the router, or when a layout does not match. Times never fail it.
+
+| case | what it is |
+| --- | --- |
+| saff_1 | the committed flip-flop, cells/lullclock__saff_1.spice |
+| widths_1 to widths_5 | width sets drawn with seed 1 from the sizing loop's search space (src/lullclock/space.py) by tests/cases/layout_bench/draw_width_sets.py; each changes the finger count of 7 to 17 devices, and they have 32 to 41 fingers against the committed 27 |
+| unroutable | tests/cases/layout_bench/unroutable.sp, 20 nets over 40 fingers, written by draw_unroutable.py beside it |
+
+| case | median (s) | runs (s) | width (sites) | signoff extract |
+| --- | --- | --- | --- | --- |
+| saff_1 | 2.38 | 2.44 2.33 2.38 | 19 | match |
+| widths_1 | 3.77 | 3.74 3.77 3.82 | 27 | match |
+| widths_2 | 10.78 | 10.75 10.78 10.88 | 35 | match |
+| widths_3 | 6.49 | 6.49 5.77 6.92 | 31 | match |
+| widths_4 | 3.95 | 3.95 3.61 4.09 | 27 | match |
+| widths_5 | 6.01 | 6.04 6.01 5.87 | 32 | match |
+| unroutable | 5.52 | 5.75 5.52 5.46 | refused | |
+
+The times are whole `lullclock layout` commands, Python's start included, from
+`taskset -c 7 make bench-layout` on this machine with the other cores idle.
+The flip-flop, widths_1, widths_4 and the schematic that can't route meet the
+plan's budgets of 5 s and 10 s. widths_2, widths_3 and widths_5 miss 5 s, and
+signoff/pending lists them. In widths_2 and widths_3 seed 2 can't route and
+seed 7 draws the cell. A profile of one run each of widths_2 and widths_5,
+timing every frame, put most of the routing time in steps of room that could
+not be taken back, each given up only after 150 passes without fewer clashes.
+The first router took 817 s for the flip-flop alone.
 
 ### Pins
 
@@ -215,9 +270,9 @@ OpenROAD's pin access on it. It fails when any pin has no access point.
 | pin | access points |
 | --- | --- |
 | CLK | 3 |
-| D | 1 |
-| Q | 7 |
-| Q_N | 6 |
+| D | 3 |
+| Q | 5 |
+| Q_N | 8 |
 
 These counts come from `python -m lullclock.access lef/lullclock__saff_1.lef`
 on the committed abstract. The router gives each input, whose net reaches
@@ -267,10 +322,10 @@ tests/test_wiring.py checks against a run of signoff's pex check.
 
 | item | budget | drawn flip-flop |
 | --- | --- | --- |
-| wiring in all | 8 fF | 15.12 fF |
-| SB | 1.5 fF | 3.20 fF |
-| RB | 1.5 fF | 2.24 fF |
-| X | 1.2 fF | 1.68 fF |
+| wiring in all | 8 fF | 14.85 fF |
+| SB | 1.5 fF | 3.80 fF |
+| RB | 1.5 fF | 2.04 fF |
+| X | 1.2 fF | 1.30 fF |
 
 The figures are from `make wiring` on the committed layout. None is met yet,
 and signoff/pending lists them.
@@ -288,14 +343,14 @@ parasitics, from the same CI run.
 | --- | --- | --- | --- | --- |
 | counter | benches/counter.sp | 0 states wrong | 0 | 0 |
 | saff_transistors | saff_devices | 25 | 25 | 25 |
-| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.985 | 0.986 |
-| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.029 | 1.033 |
-| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0021 | 0.0019 |
-| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.027 | 0.024 |
-| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.088 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.185 | |
-| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.039 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.110 | 1.189 |
+| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.984 | 0.986 |
+| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.028 | 1.030 |
+| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0022 | 0.0019 |
+| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.033 | 0.030 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.101 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.191 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.057 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.083 | 1.164 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -305,7 +360,7 @@ sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
 and ff and the skewed fs and sf. reports/starting_widths.md holds its
 levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
 one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
-the glitch bench after extraction, which reads 2.7% with one inv_1 and 2.0%
+the glitch bench after extraction, which reads 3.3% with one inv_1 and 2.5%
 with four at tt in the whole signoff run above
 (build/signoff/lullclock/spec/glitch/tt/run.log). Both put the lighter load's
 excursion higher.
