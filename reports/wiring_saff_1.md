@@ -8,10 +8,10 @@ This page gives the wiring capacitance on each net of lullclock__saff_1, summed 
 | extracted netlist | build/extracted/lullclock__saff_1.spice |
 | schematic | cells/lullclock__saff_1.spice |
 | weights | src/lullclock/layout/weights.toml, at 50% activity |
-| generator | lullclock 0.1.0, commit 9aeb17a with no changes |
+| generator | lullclock 0.1.0, commit d4ed7de with no changes |
 | command | `python -m lullclock.wiring lullclock__saff_1 --netlist build/extracted/lullclock__saff_1.spice --schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml -o reports/wiring_saff_1.md` |
 
-The netlist holds 342 capacitors, 188 resistors and 27 transistors. Only the capacitors are counted.
+The netlist holds 337 capacitors, 190 resistors and 27 transistors. Only the capacitors are counted.
 
 ## Nets
 
@@ -21,24 +21,24 @@ The nets are sorted by energy per cycle, largest first. The supplies VGND, VNB, 
 
 | net | wiring (fF) | weight at 50% (fJ per fF per cycle) | energy (fJ per cycle) |
 | --- | --- | --- | --- |
-| X | 1.677 | 4.299 | 7.207 |
-| SB | 3.198 | 1.628 | 5.207 |
-| CLK | 1.113 | 3.371 | 3.753 |
-| RB | 2.242 | 1.618 | 3.628 |
-| Q | 1.616 | 1.067 | 1.725 |
-| A | 0.812 | 1.994 | 1.620 |
-| S | 1.012 | 1.573 | 1.592 |
-| Q_N | 0.919 | 1.445 | 1.328 |
-| B | 0.616 | 1.962 | 1.208 |
-| DB | 1.154 | 0.866 | 0.999 |
-| COM | 0.496 | 1.936 | 0.960 |
-| D | 0.777 | 0.822 | 0.639 |
-| XN | 0.016 | 1.074 | 0.017 |
-| K | 0.011 | 0.380 | 0.004 |
-| VNB | 5.512 | 0.000 | 0.000 |
-| VPB | 3.627 | 0.000 | 0.000 |
-| VPWR | 2.876 | 0.000 | 0.000 |
-| VGND | 2.562 | 0.000 | 0.000 |
+| SB | 3.797 | 1.628 | 6.182 |
+| X | 1.302 | 4.299 | 5.598 |
+| CLK | 1.163 | 3.371 | 3.922 |
+| RB | 2.040 | 1.618 | 3.301 |
+| Q | 1.601 | 1.067 | 1.708 |
+| A | 0.825 | 1.994 | 1.644 |
+| Q_N | 1.076 | 1.445 | 1.555 |
+| S | 0.869 | 1.573 | 1.367 |
+| B | 0.581 | 1.962 | 1.140 |
+| COM | 0.542 | 1.936 | 1.049 |
+| DB | 1.164 | 0.866 | 1.008 |
+| D | 0.811 | 0.822 | 0.667 |
+| XN | 0.017 | 1.074 | 0.018 |
+| K | 0.016 | 0.380 | 0.006 |
+| VNB | 5.271 | 0.000 | 0.000 |
+| VPB | 3.421 | 0.000 | 0.000 |
+| VPWR | 2.782 | 0.000 | 0.000 |
+| VGND | 2.426 | 0.000 | 0.000 |
 
 ## Total
 
@@ -46,7 +46,7 @@ The total counts each capacitor once, as signoff's pex figure lullclock__saff_1.
 
 | figure | wiring (fF) |
 | --- | --- |
-| lullclock__saff_1.wiring_fF | 15.118 |
+| lullclock__saff_1.wiring_fF | 14.852 |
 
 ## Budget
 
@@ -54,7 +54,7 @@ The project's plan sets these limits on the wiring. A row is met at or below its
 
 | row | limit (fF) | value (fF) | result |
 | --- | --- | --- | --- |
-| total | at most 8.000 | 15.118 | not met |
-| SB | at most 1.500 | 3.198 | not met |
-| RB | at most 1.500 | 2.242 | not met |
-| X | at most 1.200 | 1.677 | not met |
+| total | at most 8.000 | 14.852 | not met |
+| SB | at most 1.500 | 3.797 | not met |
+| RB | at most 1.500 | 2.040 | not met |
+| X | at most 1.200 | 1.302 | not met |
