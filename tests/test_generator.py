@@ -410,7 +410,6 @@ class RoomRouter:
     def __init__(self, frame, weights, ports, seed):
         self.frame = frame
         self.grid = None
-        self.clashing = []
         self.taken_up = None
         RoomRouter.frames.append(self)
 
@@ -423,7 +422,6 @@ class RoomRouter:
     def run(self, patience=None):
         if self.frame.extra.get(2, 0) >= 215:
             return SimpleNamespace(passes=len(RoomRouter.frames))
-        self.clashing = [self.frame.xs[2]]
         raise build.route.RouteError("clash")
 
     def polish(self):

@@ -183,4 +183,3 @@ def test_unroutable_refused_by_count():
     with pytest.raises(route.RouteError, match="still clash after") as caught:
         router.run(patience=20)
     print(f"refused: {caught.value}")
-    assert router.clashing

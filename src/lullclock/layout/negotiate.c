@@ -566,11 +566,6 @@ int negotiator_lay(Negotiator *n, int net, const int *used, int used_count, cons
 }
 
 int negotiator_refresh(Negotiator *n) { return find_clashes(n); }
-int negotiator_bad(Negotiator *n, int *out)
-{
-    memcpy(out, n->bad, (size_t)n->bad_count * sizeof(int));
-    return n->bad_count;
-}
 int negotiator_laid(Negotiator *n, int net) { return n->routes[net].laid; }
 int negotiator_used_count(Negotiator *n, int net) { return n->routes[net].used_count; }
 int negotiator_link_count(Negotiator *n, int net) { return n->routes[net].link_count; }

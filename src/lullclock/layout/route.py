@@ -256,8 +256,6 @@ class Core:
             library.negotiator_resume.argtypes = [pointer, real, ctypes.c_uint64, integer]
             library.negotiator_lay.restype = integer
             library.negotiator_lay.argtypes = [pointer, integer, ints, integer, ints, integer]
-            library.negotiator_bad.restype = integer
-            library.negotiator_bad.argtypes = [pointer, ints]
             for name in ("negotiator_laid", "negotiator_used_count", "negotiator_link_count"):
                 getattr(library, name).restype = integer
                 getattr(library, name).argtypes = [pointer, integer]
@@ -287,7 +285,6 @@ class Router:
 
     def __init__(self, frame, weights, ports=(), seed=1):
         self.ports = set(ports)
-        self.clashing = []
         self.frame = frame
         self.grid = Grid(frame)
         self.weights = weights
@@ -521,7 +518,7 @@ class Router:
         goals = np.array([goal for found in terminals for goal in found], dtype=np.int32)
         pins = np.array([terminal[0] == "pin" for net in self.nets for terminal, _ in self.targets[net]],
                         dtype=np.uint8)
-        self.tables = (
+        tables = (
             *self.moves, *self.closed, *self.always,
             np.array(self.column, dtype=np.int32), np.array(self.x, dtype=np.int32), np.array(self.y, dtype=np.int32),
             np.ascontiguousarray(self.allowed.reshape(-1)),
@@ -530,7 +527,7 @@ class Router:
             np.array([self.weight(net) for net in self.nets], dtype=np.float64),
             terminal_start, goal_start, goals, pins)
         library = Core.load()
-        self.core = library.negotiator_new(len(self.elements), len(self.nets), *self.tables,
+        self.core = library.negotiator_new(len(self.elements), len(self.nets), *tables,
                                            STEP_COST, min(WIRE_COST.values()), tech.LEVEL_STEP, seed)
         if not self.core:
             raise MemoryError("the routing core could not allocate its tables")
@@ -567,14 +564,10 @@ class Router:
         if outcome == UNREACHABLE:
             net = self.nets[library.negotiator_failed_net(self.core)]
             x = self.x[library.negotiator_failed_element(self.core)]
-            self.clashing = [x]
             raise RouteError(f"{net} can't reach its terminal at x {x} nm")
         if outcome != STUCK:
             raise MemoryError("the routing core ran out of memory")
-        bad = np.zeros(len(self.elements), dtype=np.int32)
-        count = library.negotiator_bad(self.core, bad)
-        self.clashing = sorted(self.x[element] for element in bad[:count].tolist())
-        raise RouteError(f"{count} elements still clash after {number.value} passes "
+        raise RouteError(f"{library.negotiator_refresh(self.core)} elements still clash after {number.value} passes "
                          f"(fewest {fewest.value}, no fewer for {stale.value} passes)")
 
     def cost(self):
