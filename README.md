@@ -185,12 +185,13 @@ LEF writer refuses a layout that does.
    licon.2 between any two cuts. Wire cost is weighted by net weight too.
    Each net's tree grows from its first terminal to the nearest terminal
    still apart, and each pass routes again only the nets that clash.
-4. The first routing has 0.215 um of room before every gate column, and
-   0.43 um where that fails. Once the cell routes, it takes the room back
-   two columns at a time, and a column at a time where two at once fail, and
-   keeps each narrower cell that still routes.
-5. Every frame takes up the negotiation of the frame before it: its history
-   costs and each route that still holds in the new frame. So the routing
+4. The first routing has 0.215 um of room before every gate column and
+   after the last, and 0.43 um where that fails. Once the cell routes, it
+   takes the room back two columns at a time, and a column at a time where
+   two at once fail, and keeps each narrower cell that still routes.
+5. Each frame, the placement drawn with some room, takes up the negotiation
+   of the frame before it: its history costs and each route that still holds
+   in the new frame. So the routing
    converges once, and a step of room taken back only mends the routes near
    it. A frame is given up once its clash count has not fallen for 100
    passes with room everywhere, or 150 with room taken back.
