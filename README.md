@@ -242,20 +242,25 @@ the router, or when a layout does not match. Times never fail it.
 
 | case | median (s) | runs (s) | width (sites) | signoff extract |
 | --- | --- | --- | --- | --- |
-| saff_1 | 2.38 | 2.44 2.33 2.38 | 19 | match |
-| widths_1 | 3.77 | 3.74 3.77 3.82 | 27 | match |
-| widths_2 | 10.78 | 10.75 10.78 10.88 | 35 | match |
-| widths_3 | 6.49 | 6.49 5.77 6.92 | 31 | match |
-| widths_4 | 3.95 | 3.95 3.61 4.09 | 27 | match |
-| widths_5 | 6.01 | 6.04 6.01 5.87 | 32 | match |
-| unroutable | 5.52 | 5.75 5.52 5.46 | refused | |
+| saff_1 | 2.12 | 2.07 2.12 2.29 | 19 | match |
+| widths_1 | 3.29 | 3.40 2.65 3.29 | 27 | match |
+| widths_2 | 9.90 | 10.79 9.90 9.71 | 35 | match |
+| widths_3 | 5.46 | 5.27 5.46 5.81 | 31 | match |
+| widths_4 | 3.20 | 3.44 3.20 2.93 | 27 | match |
+| widths_5 | 4.67 | 4.74 4.67 4.62 | 32 | match |
+| unroutable | 3.91 | 3.73 3.91 4.87 | refused | |
 
 The times are whole `lullclock layout` commands, Python's start included, from
-`taskset -c 7 make bench-layout` on this machine with the other cores idle.
-The flip-flop, widths_1, widths_4 and the schematic that can't route meet the
-plan's budgets of 5 s and 10 s. widths_2, widths_3 and widths_5 miss 5 s, and
-signoff/pending lists them. In widths_2 and widths_3 seed 2 can't route and
-seed 7 draws the cell. A profile of one run each of widths_2 and widths_5,
+`taskset -c 7 make bench-layout` on commit 4f174f7 on this machine with the
+other cores idle. The flip-flop, widths_1, widths_4 and the schematic that
+can't route meet the plan's budgets of 5 s and 10 s. widths_2 and widths_3
+miss 5 s, and widths_5 sits on it. Times on this machine vary from run to
+run: a second run of the same commit right after it
+(`taskset -c 7 python -m lullclock.layout.benchmark`, without the match) gave
+medians of 2.07, 2.99, 9.41, 6.04, 3.08, 5.23 and 4.65 s in the order of the
+table. signoff/pending lists widths_2, widths_3 and widths_5.
+
+In widths_2 and widths_3 seed 2 can't route and seed 7 draws the cell. A profile of one run each of widths_2 and widths_5,
 timing every frame, put most of the routing time in steps of room that could
 not be taken back, each given up only after 150 passes without fewer clashes.
 The first router took 817 s for the flip-flop alone.
@@ -373,12 +378,13 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 29 s |
-| build (schematic, layout, LEF) | 421 s |
-| test (`make test`, 282 tests) | 596 s |
-| signoff (whole, with the benches) | 482 s |
-| total | 1528 s |
+| install | 19 s |
+| build (schematic, layout, LEF) | 2 s |
+| test (`make test`, 340 tests) | 395 s |
+| signoff (whole, with the benches) | 249 s |
+| total | 665 s |
 
-These times are one run of `.ci/run` on a clean clone of commit ca8bea1 with HOME empty,
-limited to two of this machine's eight cores with `taskset -c 0,1`, while
-a one-core layout timing ran on another.
+These times are one run of `.ci/run` on a clean clone of commit 0870dcd with
+HOME empty, limited to two of this machine's eight cores with
+`taskset -c 0,1`. The build stage took 421 s with the first router on
+poly, li1 and met1.
