@@ -159,7 +159,7 @@ def test_carried_route_refused_where_it_no_longer_holds():
     gone[len(gone) // 2] = -1
     assert router.carried_route(index, gone, links) is None
     apart = links.copy()
-    apart[0] = (links[0][0], links[-1][1]) if links[0][1] != links[-1][1] else (links[0][0], links[0][0])
+    apart[0] = (links[0][0], links[0][0])
     assert router.carried_route(index, used, apart) is None
     terminal = router.targets[router.nets[index]][-1][1]
     assert router.carried_route(index, used[~np.isin(used, terminal)], links) is None

@@ -358,17 +358,15 @@ class Router:
         xs = np.array(self.x, dtype=np.int64)
         ys = np.array(self.y, dtype=np.int64)
         node_count, via_count = len(grid.nodes), len(grid.vias)
-        node_layers = np.array([codes[node[0]] for node in grid.nodes], dtype=np.int64)
-        node_widths = np.array([WIDTH[node[0]] for node in grid.nodes], dtype=np.int64)
+        node_layers = np.array([node[0] for node in grid.nodes])
 
         # Gather every shape with its layer and element; fixed shapes have no element
         layers, shapes, owners = [], [], []
-        nodes = np.arange(node_count)
-        layers.append(node_layers)
-        shapes.append(np.stack([xs[nodes] - node_widths // 2, ys[nodes] - node_widths // 2,
-                                xs[nodes] + node_widths - node_widths // 2,
-                                ys[nodes] + node_widths - node_widths // 2], axis=1))
-        owners.append(nodes)
+        for layer in (POLY, LI, MET1):
+            chosen = np.flatnonzero(node_layers == layer)
+            layers.append(np.full(len(chosen), codes[layer]))
+            shapes.append(boxes(xs[chosen], ys[chosen], (WIDTH[layer], WIDTH[layer])))
+            owners.append(chosen)
         for first, number, parts in ((node_count, via_count, ((MET1, VIA_MET1), ("mcon", CUT))),
                                      (node_count + via_count, len(grid.pads),
                                       ((POLY, PAD_POLY), (LI, PAD_LI), ("licon", CUT)))):
@@ -438,16 +436,15 @@ class Router:
         """Tabulate each node's moves: (node, joint or -1, wire cost of the node, cost of the joint)"""
         grid = self.grid
         count = len(grid.columns)
-        level_index = {level: index for index, level in enumerate(LI_LEVELS)}
-        layer_index = {POLY: 0, LI: 1, MET1: 2}
+        layer_index = {layer: CODE_KINDS[layer] for layer in (POLY, LI, MET1)}
         table = np.full((3, count, len(LI_LEVELS)), -1, dtype=np.int64)
         for element, node in enumerate(grid.nodes):
-            table[layer_index[node[0]], node[1], level_index[node[2]]] = element
+            table[layer_index[node[0]], node[1], LEVEL_INDEX[node[2]]] = element
         joints = {"via": np.full((count, len(LI_LEVELS)), -1, dtype=np.int64),
                   "pad": np.full((count, len(LI_LEVELS)), -1, dtype=np.int64)}
         for element in range(len(grid.nodes), len(self.elements)):
             kind, (column, level) = self.elements[element]
-            joints[kind][column, level_index[level]] = element
+            joints[kind][column, LEVEL_INDEX[level]] = element
         xs = np.array(grid.columns, dtype=np.float64)
 
         sources, targets, joint_list, wires, joint_costs = [], [], [], [], []
