@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/views/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size
 
 all: build
 
@@ -74,6 +74,11 @@ wiring: layout
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# sizing loop: choose the flip-flop's widths and write sizes/chosen.toml and its Pareto report
+TRIALS ?= 200
+size: install
+	$(LULLCLOCK) size lullclock__saff_1 --trials $(TRIALS) --work build/size/lullclock__saff_1
 
 # one-core layout times of the flip-flop, its width sets and a schematic that can't route
 bench-layout: install

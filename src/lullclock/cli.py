@@ -33,6 +33,13 @@ def write_lef(args):
     lef.main(args)
 
 
+def run_size(args):
+    from . import size
+    code = size.run(args)
+    if code:
+        sys.exit(code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lullclock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -55,6 +62,11 @@ def main(argv=None):
     step.add_argument("gds", nargs="+")
     step.add_argument("-o", "--out-dir", required=True)
     step.set_defaults(run=write_lef)
+
+    step = commands.add_parser("size", help="choose a cell's widths for the least energy per clock after layout")
+    from .size import add_arguments
+    add_arguments(step)
+    step.set_defaults(run=run_size)
 
     args = parser.parse_args(argv)
     try:

@@ -11,6 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..extract import extract as run_extract, last_line, prepare as prepare_config
 from ..sizes import SizesError, load_sizes
 from ..space import check_sizes
 
@@ -23,8 +24,6 @@ COMMITTED = Path("cells") / f"{CELL}.spice"
 CASES = Path("tests") / "cases" / "layout_bench"
 WIDTH_SETS = tuple(CASES / f"widths_{number}.toml" for number in range(1, 6))
 UNROUTABLE = CASES / "unroutable.sp"
-CONFIG = Path("signoff") / "lullclock.toml"
-LIMITS = Path("signoff") / "lullclock.limits.toml"
 
 # lullclock in this Python, each step's words appended
 LULLCLOCK = (sys.executable, "-m", "lullclock.cli")
@@ -106,11 +105,6 @@ def subcircuit(path):
     except OSError:
         found = None
     return found.group(1) if found else path.stem
-
-
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1] if lines else "no output"
 
 
 def pinned(core):
@@ -216,45 +210,14 @@ def bench_case(case, work, core, command, say):
     return outcome
 
 
-def in_config(config, cell):
-    """Whether a signoff configuration lists a cell"""
-    data = tomllib.loads(config.read_text())
-    listed = set(data.get("library", {}).get("cells", []))
-    listed |= {entry.get("name") for entry in data.get("cell", [])}
-    return cell in listed
-
-
 def extract(outcome, signoff):
     """Match a routed case's layout to its schematic with signoff extract, the case's folder as the root"""
-    folder, cell = outcome.folder, outcome.cell
     try:
-        # Copy the configuration, and name a cell that it does not list
-        (folder / "signoff").mkdir(exist_ok=True)
-        for path in (CONFIG, LIMITS):
-            shutil.copyfile(path, folder / "signoff" / path.name)
-        config = folder / "signoff" / CONFIG.name
-        if not in_config(config, cell):
-            with config.open("a") as stream:
-                stream.write(f'\n# Added by {PROGRAM} for this case\n[[cell]]\nname = "{cell}"\n')
+        prepare_config(outcome.folder, outcome.cell, PROGRAM)
     except (OSError, tomllib.TOMLDecodeError) as error:
         return "failed", f"configuration not copied: {error}"
-
-    netlist = folder / "build" / "extracted" / f"{cell}.spice"
-    netlist.unlink(missing_ok=True)
-    words = [signoff, "extract", CONFIG.as_posix(), cell]
-    try:
-        done = subprocess.run(words, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        return "failed", f"{signoff} not run: {error.strerror}"
-    output = done.stdout + done.stderr
-    (folder / "extract.log").write_text(f"$ {' '.join(words)}\n# exit {done.returncode}\n{output}")
-
-    # Tell a mismatch from an extraction that did not run
-    if done.returncode == 0 and netlist.is_file():
-        return "match", ""
-    if done.returncode != 0 and "does not match" in output:
-        return "mismatch", last_line(output)
-    return "failed", f"exit {done.returncode}: {last_line(output)}"
+    found = run_extract(outcome.folder, [outcome.cell], signoff)
+    return found.outcome, found.detail
 
 
 def routed_column(runs):
