@@ -12,15 +12,15 @@ CLK is driven through the kit's clkbuf_1 and D through its buf_1, at 100 MHz. Q 
 
 | device | fingers | finger width (um) |
 | --- | --- | --- |
-| P5 | 3 | 0.70 |
-| N8 | 1 | 0.42 |
-| PI1 | 1 | 0.42 |
-| NI1 | 1 | 0.42 |
-| PI2 | 1 | 0.42 |
+| P5 | 1 | 0.78 |
+| N8 | 1 | 0.43 |
+| PI1 | 1 | 0.44 |
+| NI1 | 1 | 0.47 |
+| PI2 | 1 | 0.47 |
 | NI2 | 1 | 0.42 |
-| PI3 | 1 | 0.42 |
+| PI3 | 1 | 0.45 |
 | NI3 | 1 | 0.42 |
-| N5 | 1 | 0.42 |
+| N5 | 1 | 0.44 |
 
 The latch devices are listed. The others are in sizes/chosen.toml.
 
@@ -47,7 +47,7 @@ With D and Q held, each cell gives the largest excursion of Q or Q_N from its ra
 
 | corner | inv_1 loads | 1 held, rise | 1 held, fall | 0 held, rise | 0 held, fall |
 | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 1 | 3.7% Q | 0.7% Q | 1.3% Q | 0.6% Q_N |
-| tt_025C_1v80 | 4 | 2.6% Q | 0.2% Q | 1.0% Q | 0.4% Q_N |
-| ff_n40C_1v95 | 1 | 4.0% Q | 1.0% Q | 1.2% Q | 0.6% Q_N |
-| ff_n40C_1v95 | 4 | 2.8% Q | 0.2% Q | 0.9% Q | 0.4% Q_N |
+| tt_025C_1v80 | 1 | 2.0% Q | 2.7% Q | 1.2% Q | 0.6% Q_N |
+| tt_025C_1v80 | 4 | 1.3% Q | 1.1% Q | 0.9% Q | 0.4% Q_N |
+| ff_n40C_1v95 | 1 | 2.1% Q | 3.3% Q | 1.2% Q | 0.6% Q_N |
+| ff_n40C_1v95 | 4 | 1.4% Q | 1.4% Q | 0.9% Q | 0.4% Q_N |
