@@ -135,9 +135,7 @@ each with a worked failing case, the fix the project took, and the test or
 bench that covers it. Rows R1 to R13 come from the first review of the plan.
 Rows R14 to R18 come from a second review of the plan and the specification.
 Rows R19 to R22 come from a review of the plan's layout revision, and rows R24
-and R26 from a review of the loop's layout step. Rows R23, R25 and R27 of that
-review bear on the sizing loop and its planted fault, and join this table with
-those parts.
+and R23 to R27 from a review of the loop's layout step.
 A row whose test is not built yet says so and names the part that will carry
 it, and signoff/pending lists that part.
 
@@ -212,14 +210,17 @@ it, and signoff/pending lists that part.
      - high
      - The committed widths are enqueued as the first trial, and the test fails
        loudly when nothing is chosen.
-     - Not built yet. The sizing loop and its planted fault will carry it, and
-       signoff/pending lists both.
+     - ``lullclock size`` enqueues sizes/chosen.toml before the sampler starts
+       and measures it first; a run whose trial 0 fails stops with an error
+       (tests/test_size.py, test_two_trial_run_chooses_trial_0). The planted
+       fault's loud failure when nothing is chosen is not built yet, and
+       signoff/pending lists it.
    * - R8
      - Two workers seeded alike on one study drew identical widths.
      - high
      - Worker k seeds its sampler with the run's seed plus k.
-     - Not built yet. The sizing loop will carry it, and signoff/pending lists
-       the loop.
+     - tests/test_size.py, test_two_workers_draw_different_widths, which also
+       checks that one seed draws the same widths on a fresh study.
    * - R9
      - The serial fault stage pushed the CI budget to the 60 minute limit.
      - medium
@@ -231,10 +232,14 @@ it, and signoff/pending lists that part.
        weakest at ff, and neither corner was checked.
      - high
      - The starting widths are proved at ss 1.60 V -40 C and ff 1.95 V -40 C
-       besides tt and ss 1.60 V 100 C. The loop's final re-check takes the same
-       corners when it is built.
-     - tests/test_starting_widths.py. The loop's re-check is not built yet, and
-       signoff/pending lists its corners.
+       besides tt and ss 1.60 V 100 C. The loop's final re-check runs the
+       counter, margin and glitch decks and the setup and hold searches on each
+       candidate's extracted netlist at the same corners, and at fs and sf, and
+       chooses the first candidate that passes them all.
+     - tests/test_starting_widths.py; the re-check records of the chosen run
+       in reports/pareto_saff_1.md; tests/test_size.py
+       (test_recheck_takes_the_first_that_passes,
+       test_no_candidate_passes_and_nothing_is_written).
    * - R11
      - An nfet folded in two at 0.66 to 0.83 um has fingers under 0.42 um, which no
        model bin accepts.
@@ -268,8 +273,14 @@ it, and signoff/pending lists that part.
        test_missing_ngspice_is_a_tool_error; tests/test_prelayout.py,
        test_missing_ngspice_refused). The step bench stops with an error on a
        missing or garbled netlist and on an analysis that stopped early
-       (tests/test_step.py). The loop's own tests are not built yet. The sizing
-       loop will carry them, and signoff/pending lists it.
+       (tests/test_step.py). In the loop, a layout that does not match its
+       schematic is an infeasible trial with its stage kept, and a missing
+       ngspice, netlist or signoff stops the run without writing anything
+       (tests/test_size.py, test_netgen_mismatch_is_a_design_failure,
+       test_design_failure_is_an_infeasible_trial,
+       test_missing_ngspice_is_a_tool_failure,
+       test_missing_signoff_is_a_tool_failure,
+       test_tool_failure_stops_the_run).
    * - R14
      - Q is the storage node, and the write of a 0 into a heavily loaded Q needs CLK
        high long enough. A short CLK high pulse can lose the captured value, and a
@@ -290,8 +301,9 @@ it, and signoff/pending lists that part.
        of a 0 is weakest at sf 100 C, where the keeper PMOS still loses at 2.6 times
        its width and wins at 3.1 times.
      - tests/test_starting_widths.py, whose test_strong_keeper_fails also checks
-       that an oversized keeper fails at sf 100 C. The loop's re-check is not
-       built yet.
+       that an oversized keeper fails at sf 100 C. The loop's final re-check runs
+       every candidate at fs and sf, -40 C and 100 C, on its extracted netlist
+       (the re-check records in reports/pareto_saff_1.md).
    * - R16
      - The area limit of 20.02 um2 is 16 sites. One n row of 14 gates with the
        N5 wiring chosen needs at least three diffusion breaks, so the cell can't fit
@@ -368,6 +380,16 @@ it, and signoff/pending lists that part.
        and CLK against their hand values (VDD^2 per rise) and checks linearity
        at 4 fF. reports/wiring_saff_1.md gives each net's drawn capacitance
        beside its weight.
+   * - R23
+     - A planted fault scores the schematic, but a final re-check that draws the
+       chosen widths again reports their true figure, which the fault test's own
+       re-extraction matches, so the fault is never caught.
+     - high
+     - The loop reports the figures that each step scored and recorded in the
+       study. The re-check adds corner results and never replaces them.
+     - tests/test_size.py, test_two_trial_run_chooses_trial_0, whose report row
+       for the chosen trial is the stand-in step's figure. The planted fault's
+       [[fault]] entry is not built yet, and signoff/pending lists it.
    * - R24
      - A sampled width set changes a finger count, and the first trial's placement
        has no slot for the new finger. Nearly every sample does this, so a layout
@@ -383,6 +405,16 @@ it, and signoff/pending lists that part.
        changes some device's finger count), three times each on one core, and
        matches each layout to its schematic with ``signoff extract``. The
        README gives its table. A time over 5 s stands on signoff/pending.
+   * - R25
+     - Candidates ranked on warm-started layouts would be committed on cold
+       ones, and wiring moves clock-to-Q by about 15 ps per fF, so a candidate on
+       the delay limit could be committed over it.
+     - medium
+     - Withdrawn with the warm start. A step draws its layout cold, so its
+       figures depend on its widths alone.
+     - The planted fault's re-extraction of the chosen widths, which must
+       match the loop's figures within 2%, is not built yet, and
+       signoff/pending lists it.
    * - R26
      - CI draws the flip-flop cold once in the build and about three times in
        each copy of the planted-fault test. At the first router's 817 s a
@@ -397,3 +429,12 @@ it, and signoff/pending lists that part.
        README's benchmark table and CI stage times. tests/test_route.py checks
        the clash table against every pair of shapes, a negotiation taken up by
        another frame, and the refusal of the schematic that can't route.
+   * - R27
+     - With two workers, trial 0 goes to whichever worker asks first, and trial
+       1 is drawn from seed s or s + 1 by that race, so one commit can test
+       different widths from run to run.
+     - medium
+     - A run with one worker takes its trials in its own process, in order. The
+       planted fault's test is to run the loop with one worker.
+     - tests/test_size.py runs its whole loops with one worker. The planted
+       fault's test is not built yet, and signoff/pending lists it.

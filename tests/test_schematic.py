@@ -7,7 +7,7 @@ import pytest
 
 from lullclock.layout.netlist import parse_circuit
 from lullclock.schematic import schematic
-from lullclock.sizes import load_sizes
+from lullclock.sizes import Size, load_sizes
 from lullclock.topology import template
 
 CELL = "lullclock__saff_1"
@@ -18,8 +18,9 @@ MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8_hvt"}
 
 @pytest.fixture(scope="module")
 def written():
-    print(f"write {CELL} from {CHOSEN.name}")
-    sizes = load_sizes(CHOSEN, CELL)
+    """The committed widths with P5 folded into three fingers, so that the reader meets a folded device"""
+    print(f"write {CELL} from {CHOSEN.name}, P5 as three fingers of 0.70 um")
+    sizes = dict(load_sizes(CHOSEN, CELL), P5=Size(3, 0.70))
     return sizes, schematic(CELL, sizes)
 
 

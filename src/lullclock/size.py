@@ -290,6 +290,9 @@ def run(args, say=say_flushed):
 
         # Measure the kit's flip-flop and trial 0 first, since they set every trial's limits
         if "limits" not in study.user_attrs:
+            if len(study.trials) != 1 or study.trials[0].state.name != "WAITING":
+                raise ToolFailure(f"study {cell} has {len(study.trials)} trials and no limits yet; start other "
+                                  "machines once the first run has printed its limits")
             run_first(cell, study, work, kit, args.signoff, args.project, say)
         bounds = study.user_attrs["limits"]
 

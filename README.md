@@ -39,7 +39,7 @@ finger width in sizes/chosen.toml.
 
 The step bench measures one flip-flop, and signoff runs it as the saff_energy
 bench on lullclock__saff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, both as
-`signoff extract` gives them, in one run. The sizing loop will call the same
+`signoff extract` gives them, in one run. The sizing loop calls the same
 code, `lullclock.step`, for each step.
 
 | part | set-up |
@@ -71,46 +71,52 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 78.46 | 65.89 | 1.191 | 62.31 | 52.61 | 1.184 |
-| energy_50 (fJ) | 108.19 | 98.24 | 1.101 | 87.45 | 78.25 | 1.117 |
-| energy_100 (fJ) | 137.93 | 130.54 | 1.057 | 112.58 | 103.83 | 1.084 |
-| clk_q rising Q (ps) | 311.3 | 359.2 | | 504.7 | 577.5 | |
-| clk_q falling Q (ps) | 482.6 | 340.5 | | 874.4 | 569.6 | |
-| setup (ps) | 19.0 | 103.8 | | 24.8 | 194.7 | |
-| hold (ps) | 240.3 | -32.0 | | 394.0 | -44.9 | |
-| setup + clk_q (ps) | 501.6 | 463.0 | 1.083 | 899.2 | 772.2 | 1.164 |
+| energy_0 (fJ) | 72.95 | 65.89 | 1.107 | 58.05 | 52.61 | 1.103 |
+| energy_50 (fJ) | 100.85 | 98.24 | 1.027 | 81.34 | 78.25 | 1.039 |
+| energy_100 (fJ) | 128.75 | 130.54 | 0.986 | 104.63 | 103.83 | 1.008 |
+| clk_q rising Q (ps) | 407.3 | 359.2 | | 632.2 | 577.5 | |
+| clk_q falling Q (ps) | 452.9 | 340.5 | | 805.2 | 569.6 | |
+| setup (ps) | 7.5 | 103.8 | | 1.3 | 194.7 | |
+| hold (ps) | 245.4 | -32.0 | | 425.0 | -44.9 | |
+| setup + clk_q (ps) | 460.4 | 463.0 | 0.994 | 806.5 | 772.2 | 1.044 |
 | area (um2) | 23.77 | 20.02 | | 23.77 | 20.02 | |
 
-The table below follows the flip-flop through its layouts. The first two
-columns are from the same kind of `.ci/run` run on commits 40aefff (met1 and
-met2) and ca8bea1 (the first router on poly, li1 and met1); the last is this
-run, with the router of the layout-speed change.
+The table below follows the flip-flop through its layouts and widths. The
+first three columns are from the same kind of `.ci/run` run on commits
+40aefff (met1 and met2), ca8bea1 (the first router on poly, li1 and met1)
+and c7fca05 (the router of the layout-speed change), all with the starting
+widths; the last is this run, with the widths that the sizing loop chose.
 
-| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites |
-| --- | --- | --- | --- |
-| saff_energy, 50% activity | 1.214 | 1.088 | 1.101 |
-| saff_energy_idle | 1.329 | 1.185 | 1.191 |
-| saff_energy_busy | 1.156 | 1.039 | 1.057 |
-| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 |
-| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 |
-| wiring_fF | 18.56 | 15.12 | 14.85 |
+| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites | loop's widths, 19 sites |
+| --- | --- | --- | --- | --- |
+| saff_energy, 50% activity | 1.214 | 1.088 | 1.101 | 1.027 |
+| saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.107 |
+| saff_energy_busy | 1.156 | 1.039 | 1.057 | 0.986 |
+| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.994 |
+| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.044 |
+| wiring_fF | 18.56 | 15.12 | 14.85 | 13.44 |
 
-The 19-site cell has less wiring capacitance and less of it weighted by the
-net weights below (29.2 against 29.9 fJ per cycle at 50% activity, from
-their wiring reports), and its setup plus clock-to-Q is shorter, but its
-energy per cycle is 1.2% higher at 50% activity. The weights count each
-net's capacitance to ground, and the netlist also holds coupling between
-nets and the resistance of poly wires, which they do not count. Choosing a
-layout by its simulated energy is the sizing loop's work.
+Between the two routers, the 19-site cell has less wiring capacitance and
+less of it weighted by the net weights below (29.2 against 29.9 fJ per cycle
+at 50% activity, from their wiring reports), and its setup plus clock-to-Q
+is shorter, but its energy per cycle is 1.2% higher at 50% activity. The
+weights count each net's capacitance to ground, and the netlist also holds
+coupling between nets and the resistance of poly wires, which they do not
+count. The sizing loop therefore judges each candidate by its simulated
+energy after layout. Its choice writes a 1 through one 0.78 um P5 finger
+instead of three of 0.70 um, which takes load off SB, and it saves 6.8% at
+50% activity on the cell before it.
 
 signoff extracts lullclock__saff_1 with resistances and capacitances, as
 the library asks, and the kit's dfxtp_1 with capacitances only, its default
 for a kit cell. Its help reports capacitance-only extraction 9 to 14% faster
 on a sky130 gate, so the timing comparison leans toward the kit's cell.
 
-The flip-flop misses every energy row and the d-to-q row of the
-specification, and signoff/pending lists each with its value. Its skew
-tolerance, the smaller clock-to-Q less the larger hold, is 71 ps at tt.
+The flip-flop meets saff_energy_busy and saff_d_to_q at tt. It misses
+saff_energy at 50% activity, saff_energy_idle and saff_d_to_q at ss, and
+signoff/pending lists each with its value. Its skew tolerance, the smaller
+clock-to-Q less the larger hold, is 162 ps at tt, against 71 ps with the
+starting widths.
 
 To run the bench alone at one corner:
 
@@ -136,7 +142,8 @@ You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout and
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The install
 builds the router's core from C, so you also need a C compiler and Python's
 headers (Debian's gcc and python3-dev, which `.ci/run` installs where they
-are missing).
+are missing). The install takes Optuna and Matplotlib from PyPI for the
+sizing loop.
 
 Build the library and run sign-off:
 
@@ -161,10 +168,118 @@ Run the tests:
 | net weights | `make weights` | src/lullclock/layout/weights.toml |
 | wiring report | `make wiring` | reports/wiring_saff_1.md |
 | layout benchmark | `make bench-layout` | each case's times, width and match, in build/bench-layout/ |
+| sizing loop | `make size` | sizes/chosen.toml, reports/pareto_saff_1.md and its PNG |
 
 `make views` is the only step that writes the committed views. Sign-off's
 rebuilt check compares them with build/views/, so a stale committed view
 fails instead of being overwritten.
+
+## Sizing loop
+
+`lullclock size lullclock__saff_1` chooses the flip-flop's widths for the
+least energy per clock after layout, and writes them to sizes/chosen.toml.
+`make size` runs it with 200 trials in build/size/lullclock__saff_1. Each
+trial is one step, in a folder of its own under the run folder:
+
+| stage | what it does | a design that fails here | a tool that fails here |
+| --- | --- | --- | --- |
+| schematic | writes the candidate's schematic from its widths | | |
+| layout | draws it with the gdstk generator and writes its LEF | infeasible (layout, abstract) | |
+| extract | `signoff extract` with the step's folder as the project root | a netgen mismatch is infeasible | stops the run |
+| bench | the step bench of the Energy bench section at tt on the extracted netlist | a wrong Q, an early stop or a missing measure is infeasible | a missing ngspice or netlist stops the run |
+
+An infeasible trial keeps its stage and message in the study. A run that
+meets a tool failure exits non-zero and writes nothing.
+
+The loop is an Optuna study that minimises energy_50 under two limits, both
+set by figures measured in the same run:
+
+| limit | value |
+| --- | --- |
+| setup + clock-to-Q | at most the larger of sky130_fd_sc_hd__dfxtp_1's and trial 0's |
+| skew tolerance, the smaller clock-to-Q less the larger hold | at least 100 ps or trial 0's, whichever is smaller |
+
+Trial 0 is the committed sizes/chosen.toml, enqueued before the sampler
+starts, so a run always holds a feasible trial. The run first measures
+dfxtp_1 and trial 0 side by side and keeps the limits in the study. The
+other trials then run in worker processes, as many as the cores by default,
+each with one ngspice thread and its own folder. Worker k seeds Optuna's TPE
+sampler with the run's seed plus k. A run with one worker takes its trials
+in its own process, in order. Each finished trial prints one line with the
+best feasible figure so far.
+
+| option | default | meaning |
+| --- | --- | --- |
+| --trials | 200 | trials in the study, trial 0 included |
+| --workers | the cores | worker processes |
+| --seed | 1 | sampler seed of worker 0 |
+| --work | build/size | run folder; a run folder that holds a study takes it up again |
+| --storage | a journal file in the run folder | any Optuna RDB URL, for workers on several machines |
+| --sizes | sizes/chosen.toml | trial 0, and where the choice is written |
+| --candidates | 8 | best feasible trials re-checked at most |
+
+The journal file holds several local workers at once, where an SQLite file
+locks.
+
+### Final re-check
+
+The best feasible trials are re-checked in turn, least energy first, on
+their extracted netlists. At each corner below the counter, margin and
+glitch decks of benches/ run as signoff runs them, judged by the
+specification's rows, and the step bench's setup and hold searches must
+resolve. The first trial that passes everywhere is chosen. A run where none
+of the candidates passes ends with an error and changes nothing.
+
+| corner | VDD | temperature |
+| --- | --- | --- |
+| tt | 1.80 V | 25 C |
+| ss | 1.60 V | 100 C and -40 C |
+| ff | 1.95 V | -40 C |
+| fs | 1.60 V | -40 C and 100 C |
+| sf | 1.60 V | -40 C and 100 C |
+
+The loop then writes sizes/chosen.toml, naming its run and trial, and
+reports/pareto_saff_1.md with reports/pareto_saff_1.png: energy_50 against
+setup plus clock-to-Q and against area for every feasible trial, the re-check
+records and the Pareto fronts. The figures there are those that each step
+scored; the re-check only adds corner results. `make views` then promotes
+the new schematic and LEF.
+
+### The run
+
+The committed widths come from `make size` on commit 17a9103, that is
+`lullclock size lullclock__saff_1 --trials 200 --workers 8 --seed 1`, on
+this machine with its eight cores. reports/pareto_saff_1.md is its report.
+
+| item | value |
+| --- | --- |
+| trials | 200: 155 feasible, 44 over a limit, 1 failed at the bench, where Q did not cross half VDD after the last two edges of the full-activity run |
+| limits | setup + clock-to-Q at most 501.6 ps, trial 0's; skew tolerance at least 71.0 ps, trial 0's |
+| chosen | trial 144, the first candidate re-checked, which passed at all eight corners |
+| energy_50 | 100.85 fJ, against trial 0's 108.19 fJ and dfxtp_1's 98.24 fJ |
+| setup + clock-to-Q | 460.4 ps, against trial 0's 501.6 ps and dfxtp_1's 463.0 ps |
+| skew tolerance | 161.9 ps, against trial 0's 71.0 ps |
+| area | 23.77 um2, 19 sites, as before |
+| time | 56 min: dfxtp_1 and trial 0 side by side in 98 s, 199 trials in 49.9 min, the re-check in 4.2 min |
+| steps per minute | 4.0 on eight cores, a median step of 117 s |
+
+The loop's figures for trial 144 are those of the step that scored it, and
+signoff's saff_energy bench on the committed cell gives the same figures in
+the CI run below (100.85 fJ, 460.4 ps). The re-check's counter, margin and
+glitch figures at tt and ss equal those of signoff's own runs of the same
+decks in that CI run, to the digits that both print (precharge 0.980 and
+0.982, first capture 1.026 and 1.034, glitch 0.037 and 0.027), so the
+re-check runs the decks as signoff does; its six other corners use the same
+deck writer.
+
+tests/test_size.py runs whole two-trial loops with one worker and a
+stand-in step, to check the choice of trial 0, an infeasible trial that
+keeps its stage, a tool failure that stops the run, the re-check order, a
+run that chooses nothing, a garbled sizes file and a study taken up before
+its limits exist. It runs the real layout and `signoff extract` on a layout
+that does not match its schematic, and the step with ngspice, a netlist or
+signoff missing. No test runs the whole loop on the real step; the run
+above and the planted fault, when it is built, do.
 
 ## Layout generator
 
@@ -222,9 +337,10 @@ the room it kept, the width reached and the cell's one-row floor, which the
 generator derives from the schematic. For the flip-flop the floor is 18
 sites: eight nets meet an odd number of n drains and sources, so its 14 n
 fingers need four diffusion strips, 8.08 um at the kit's contact, spacing and
-strip-end rules (17 sites with gate isolation). Seed 2 places it at 18
-sites, routes it with room everywhere at 26 sites, and takes back all but
-three steps of room, which leaves 19 sites.
+strip-end rules (17 sites with gate isolation). Seed 2 places the
+committed widths at 19 sites, routes them with room everywhere at 26 sites,
+and takes all of that room back. With the starting widths it placed the
+cell at 18 sites and kept three steps of room, which also left 19 sites.
 
 ### Layout benchmark
 
@@ -275,10 +391,10 @@ OpenROAD's pin access on it. It fails when any pin has no access point.
 
 | pin | access points |
 | --- | --- |
-| CLK | 3 |
-| D | 3 |
-| Q | 5 |
-| Q_N | 8 |
+| CLK | 4 |
+| D | 4 |
+| Q | 3 |
+| Q_N | 4 |
 
 These counts come from `python -m lullclock.access lef/lullclock__saff_1.lef`
 on the committed abstract. The router gives each input, whose net reaches
@@ -315,7 +431,10 @@ same weight as 2 fF.
 | K | 0.008 | 0.380 | 0.751 |
 
 The weights are in fJ per fF per cycle, from `make weights` on this machine
-(68 to 75 s on eight cores). X costs more than VDD^2, because load on X
+(68 to 75 s on eight cores), measured on the starting widths. The sizing
+loop's run drew every candidate with this table. tests/test_weights.py
+measures the weights again on the committed schematic of the chosen widths,
+and they agree within its 5%. X costs more than VDD^2, because load on X
 slows it and adds switching on Q. DB and Q_N save up to 0.005 fJ per fF with
 D held, which the table writes as 0.
 
@@ -328,10 +447,10 @@ tests/test_wiring.py checks against a run of signoff's pex check.
 
 | item | budget | drawn flip-flop |
 | --- | --- | --- |
-| wiring in all | 8 fF | 14.85 fF |
-| SB | 1.5 fF | 3.80 fF |
-| RB | 1.5 fF | 2.04 fF |
-| X | 1.2 fF | 1.30 fF |
+| wiring in all | 8 fF | 13.44 fF |
+| SB | 1.5 fF | 2.78 fF |
+| RB | 1.5 fF | 1.97 fF |
+| X | 1.2 fF | 1.39 fF |
 
 The figures are from `make wiring` on the committed layout. None is met yet,
 and signoff/pending lists them.
@@ -349,14 +468,14 @@ parasitics, from the same CI run.
 | --- | --- | --- | --- | --- |
 | counter | benches/counter.sp | 0 states wrong | 0 | 0 |
 | saff_transistors | saff_devices | 25 | 25 | 25 |
-| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.984 | 0.986 |
-| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.028 | 1.030 |
-| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0022 | 0.0019 |
-| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.033 | 0.030 |
-| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.101 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.191 | |
-| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.057 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 1.083 | 1.164 |
+| precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.980 | 0.982 |
+| first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.026 | 1.034 |
+| hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0019 | 0.0017 |
+| output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.037 | 0.027 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.027 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.107 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 0.986 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.994 | 1.044 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -364,9 +483,9 @@ that gates nothing.
 Before layout, `python -m lullclock.prelayout` proves that the widths in
 sizes/chosen.toml write and hold both levels of Q at eight corners, tt, ss
 and ff and the skewed fs and sf. reports/starting_widths.md holds its
-levels and its glitch figures. Its glitch on the schematic, 3.7% of VDD with
-one inv_1 on Q and 2.6% with four at tt, is checked by a second simulation,
-the glitch bench after extraction, which reads 3.3% with one inv_1 and 2.5%
+levels and its glitch figures. Its glitch on the schematic, 2.7% of VDD with
+one inv_1 on Q and 1.3% with four at tt, is checked by a second simulation,
+the glitch bench after extraction, which reads 3.7% with one inv_1 and 2.0%
 with four at tt in the whole signoff run above
 (build/signoff/lullclock/spec/glitch/tt/run.log). Both put the lighter load's
 excursion higher.
