@@ -8,10 +8,10 @@ This page gives the wiring capacitance on each net of lullclock__saff_1, summed 
 | extracted netlist | build/extracted/lullclock__saff_1.spice |
 | schematic | cells/lullclock__saff_1.spice |
 | weights | src/lullclock/layout/weights.toml, at 50% activity |
-| generator | lullclock 0.1.0, commit d4ed7de with no changes |
+| generator | lullclock 0.1.0, commit 481a316 with no changes |
 | command | `python -m lullclock.wiring lullclock__saff_1 --netlist build/extracted/lullclock__saff_1.spice --schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml -o reports/wiring_saff_1.md` |
 
-The netlist holds 337 capacitors, 190 resistors and 27 transistors. Only the capacitors are counted.
+The netlist holds 359 capacitors, 175 resistors and 25 transistors. Only the capacitors are counted.
 
 ## Nets
 
@@ -21,24 +21,24 @@ The nets are sorted by energy per cycle, largest first. The supplies VGND, VNB, 
 
 | net | wiring (fF) | weight at 50% (fJ per fF per cycle) | energy (fJ per cycle) |
 | --- | --- | --- | --- |
-| SB | 3.797 | 1.628 | 6.182 |
-| X | 1.302 | 4.299 | 5.598 |
-| CLK | 1.163 | 3.371 | 3.922 |
-| RB | 2.040 | 1.618 | 3.301 |
-| Q | 1.601 | 1.067 | 1.708 |
-| A | 0.825 | 1.994 | 1.644 |
-| Q_N | 1.076 | 1.445 | 1.555 |
-| S | 0.869 | 1.573 | 1.367 |
-| B | 0.581 | 1.962 | 1.140 |
-| COM | 0.542 | 1.936 | 1.049 |
-| DB | 1.164 | 0.866 | 1.008 |
-| D | 0.811 | 0.822 | 0.667 |
-| XN | 0.017 | 1.074 | 0.018 |
-| K | 0.016 | 0.380 | 0.006 |
-| VNB | 5.271 | 0.000 | 0.000 |
-| VPB | 3.421 | 0.000 | 0.000 |
-| VPWR | 2.782 | 0.000 | 0.000 |
-| VGND | 2.426 | 0.000 | 0.000 |
+| X | 1.386 | 4.299 | 5.957 |
+| SB | 2.779 | 1.628 | 4.524 |
+| RB | 1.966 | 1.618 | 3.181 |
+| CLK | 0.736 | 3.371 | 2.480 |
+| Q_N | 1.198 | 1.445 | 1.732 |
+| B | 0.791 | 1.962 | 1.552 |
+| Q | 1.030 | 1.067 | 1.099 |
+| A | 0.519 | 1.994 | 1.035 |
+| COM | 0.523 | 1.936 | 1.012 |
+| S | 0.528 | 1.573 | 0.830 |
+| DB | 0.887 | 0.866 | 0.768 |
+| D | 0.924 | 0.822 | 0.760 |
+| K | 0.088 | 0.380 | 0.034 |
+| XN | 0.018 | 1.074 | 0.019 |
+| VNB | 5.131 | 0.000 | 0.000 |
+| VPB | 3.400 | 0.000 | 0.000 |
+| VPWR | 2.584 | 0.000 | 0.000 |
+| VGND | 2.394 | 0.000 | 0.000 |
 
 ## Total
 
@@ -46,7 +46,7 @@ The total counts each capacitor once, as signoff's pex figure lullclock__saff_1.
 
 | figure | wiring (fF) |
 | --- | --- |
-| lullclock__saff_1.wiring_fF | 14.852 |
+| lullclock__saff_1.wiring_fF | 13.441 |
 
 ## Budget
 
@@ -54,7 +54,7 @@ The project's plan sets these limits on the wiring. A row is met at or below its
 
 | row | limit (fF) | value (fF) | result |
 | --- | --- | --- | --- |
-| total | at most 8.000 | 14.852 | not met |
-| SB | at most 1.500 | 3.797 | not met |
-| RB | at most 1.500 | 2.040 | not met |
-| X | at most 1.200 | 1.302 | not met |
+| total | at most 8.000 | 13.441 | not met |
+| SB | at most 1.500 | 2.779 | not met |
+| RB | at most 1.500 | 1.966 | not met |
+| X | at most 1.200 | 1.386 | not met |
