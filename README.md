@@ -497,13 +497,14 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 19 s |
-| build (schematic, layout, LEF) | 2 s |
-| test (`make test`, 340 tests) | 395 s |
-| signoff (whole, with the benches) | 249 s |
-| total | 665 s |
+| install | 30 s |
+| build (schematic, layout, LEF) | 3 s |
+| test (`make test`, 375 tests) | 449 s |
+| signoff (whole, with the benches) | 296 s |
+| total | 778 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 0870dcd with
+These times are one run of `.ci/run` on a clean clone of commit bdc7d37 with
 HOME empty, limited to two of this machine's eight cores with
-`taskset -c 0,1`. The build stage took 421 s with the first router on
+`taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
+signoff/pending. The build stage took 421 s with the first router on
 poly, li1 and met1.
