@@ -362,3 +362,28 @@ def test_study_without_limits_is_not_taken_up(tmp_path, monkeypatch, capsys):
     said = capsys.readouterr().out
     print(said)
     assert "no limits yet" in said
+
+
+def test_recheck_without_ngspice_is_a_tool_failure(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "margin.sp").write_text(DECK)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(sizing.ToolFailure) as failure:
+        recheck.run_deck("margin", recheck.CORNERS[0], [], tmp_path / "run", {"margin.sb_rb_min": (0.9, None)},
+                         tmp_path, "/kit")
+    print(failure.value)
+    assert "ngspice" in str(failure.value)
+
+
+def test_tool_failure_in_a_worker_process_stops_the_others(tmp_path):
+    """Two spawned workers without signoff: the first to fail stops the run"""
+    size.load_study(CELL, tmp_path, None, 1, 0)
+    kit = sizing.Kit({name: tmp_path / "absent.spice" for name in (sizing.REFERENCE, *sizing.DRIVERS)})
+    bounds = {"d_to_q": 500.0, "skew_tolerance": 70.0}
+    with pytest.raises(sizing.ToolFailure) as failure:
+        size.run_workers(CELL, str(tmp_path), None, 1, 4, 2, kit, bounds, "nosuchsignoff", str(ROOT))
+    print(failure.value)
+    assert f"exit code {size.TOOL_EXIT}" in str(failure.value)
+    study = size.load_study(CELL, tmp_path, None, 1, 0)
+    print(f"{len(study.trials)} trials started of 4")
+    assert len(study.trials) < 4

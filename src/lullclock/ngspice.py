@@ -134,8 +134,8 @@ def check_run(output, returncode, analyses):
     return values
 
 
-def simulate(deck, folder, analyses):
-    """Run one deck in batch mode in its own folder and return its measures"""
+def run_batch(deck, folder):
+    """Run one deck in batch mode in its own folder; return its output and exit code"""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise ToolError("ngspice not found on PATH")
@@ -151,7 +151,13 @@ def simulate(deck, folder, analyses):
         raise ToolError(f"{folder}: can't start {ngspice}: {error}") from None
     output = done.stdout + "\n" + done.stderr
     (folder / "ngspice.log").write_text(output)
+    return output, done.returncode
+
+
+def simulate(deck, folder, analyses):
+    """Run one deck in batch mode in its own folder and return its measures"""
+    output, returncode = run_batch(deck, folder)
     try:
-        return check_run(output, done.returncode, analyses)
+        return check_run(output, returncode, analyses)
     except SimulationError as error:
         raise type(error)(f"{folder}: {error}") from None

@@ -1,15 +1,13 @@
 """Final re-check of a sizing candidate at the corners beyond tt"""
 
 import re
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .deck import models, pdk_root
-from .ngspice import MEASURE_LINE, SPICEINIT, SimulationError, ToolError, ngspice_says
+from .ngspice import MEASURE_LINE, SimulationError, ToolError, ngspice_says, run_batch
 from .prelayout import CORNERS
 from .sizing import ToolFailure
 from .spice import SpiceError, value
@@ -122,22 +120,16 @@ def run_deck(bench, corner, netlists, folder, rows, project, root):
     text = deck_text(path, corner, netlists, root)
     stop = stop_time(text, path)
     names = [figure.partition(".")[2] for figure in rows if figure.startswith(f"{bench}.")]
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ToolFailure("ngspice not found on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.cir").write_text(text)
-    done = subprocess.run([ngspice, "-b", "bench.cir"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + "\n" + done.stderr
-    (folder / "ngspice.log").write_text(output)
+    try:
+        output, returncode = run_batch(text, folder)
+    except ToolError as error:
+        raise ToolFailure(str(error)) from None
     try:
         values = printed(output, names + [FINAL])
         if values[FINAL] < stop * (1 - 1e-9):
             raise SimulationError(f"stopped at {values[FINAL]:.4g} s of {stop:.4g} s ({ngspice_says(output)})")
-        if done.returncode != 0:
-            raise SimulationError(f"ngspice exited with {done.returncode} ({ngspice_says(output)})")
+        if returncode != 0:
+            raise SimulationError(f"ngspice exited with {returncode} ({ngspice_says(output)})")
     except SimulationError as error:
         result.failures.append(f"{folder}: {error}")
         return result

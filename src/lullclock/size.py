@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import sys
 import threading
+from multiprocessing.connection import wait
 from pathlib import Path
 
 from . import recheck as rechecking
@@ -214,13 +215,16 @@ def run_workers(cell, work, url, seed, remaining, workers, kit, bounds, signoff,
                                                            signoff, project))
             process.start()
             processes.append(process)
-    failed = None
-    for process in processes:
-        process.join()
-        if process.exitcode != 0 and failed is None:
-            failed = process.exitcode
-            for other in processes:
-                if other.is_alive():
+    # Wait for whichever worker ends first, so that a tool failure stops the others at once
+    failed, running = None, list(processes)
+    while running:
+        ended = wait([process.sentinel for process in running])
+        for process in [process for process in running if process.sentinel in ended]:
+            process.join()
+            running.remove(process)
+            if process.exitcode != 0 and failed is None:
+                failed = process.exitcode
+                for other in running:
                     other.terminate()
     if failed is not None:
         raise ToolFailure(f"a worker stopped with exit code {failed}")
