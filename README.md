@@ -277,8 +277,9 @@ stand-in step, to check the choice of trial 0, an infeasible trial that
 keeps its stage, a tool failure that stops the run, the re-check order, a
 run that chooses nothing, a garbled sizes file and a study taken up before
 its limits exist. It runs the real layout and `signoff extract` on a layout
-that does not match its schematic, and the step with ngspice, a netlist or
-signoff missing. No test runs the whole loop on the real step; the run
+that does not match its schematic, the step with ngspice, a netlist or
+signoff missing, and two worker processes without signoff, whose first
+tool failure stops the run. No test runs the whole loop on the real step; the run
 above and the planted fault, when it is built, do.
 
 ## Layout generator
@@ -497,13 +498,13 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 30 s |
+| install | 31 s |
 | build (schematic, layout, LEF) | 3 s |
-| test (`make test`, 375 tests) | 449 s |
-| signoff (whole, with the benches) | 296 s |
-| total | 778 s |
+| test (`make test`, 377 tests) | 411 s |
+| signoff (whole, with the benches) | 275 s |
+| total | 720 s |
 
-These times are one run of `.ci/run` on a clean clone of commit bdc7d37 with
+These times are one run of `.ci/run` on a clean clone of commit 9162ded with
 HOME empty, limited to two of this machine's eight cores with
 `taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
 signoff/pending. The build stage took 421 s with the first router on
