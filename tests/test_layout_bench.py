@@ -253,25 +253,17 @@ def test_real_layout_of_an_inverter(tmp_path):
     assert [run.width for run in outcome.runs] == [3, 3, 3]
 
 
-def test_unroutable_case_that_routes_fails(tmp_path):
-    cases = [benchmark.Case("unroutable", False, schematic=schematic(tmp_path, "unroutable"))]
+@pytest.mark.parametrize("behaviour, problem", [
+    ("", "routed, but this schematic must be refused"),
+    ("CRASH", "without a 'lullclock layout:' line"),
+    ("UNREADABLE", "refused before routing"),
+])
+def test_unroutable_case_not_refused_by_the_router_fails(tmp_path, behaviour, problem):
+    cases = [benchmark.Case("unroutable", False, schematic=schematic(tmp_path, "unroutable", behaviour))]
     outcome, = run_bench(tmp_path, cases)
+    print(outcome.problems)
     assert outcome.failed
-    assert "routed, but this schematic must be refused" in outcome.problems[0]
-
-
-def test_unroutable_case_that_crashes_fails(tmp_path):
-    cases = [benchmark.Case("unroutable", False, schematic=schematic(tmp_path, "unroutable", "CRASH"))]
-    outcome, = run_bench(tmp_path, cases)
-    assert outcome.failed
-    assert "without a 'lullclock layout:' line" in outcome.problems[0]
-
-
-def test_unroutable_case_refused_before_routing_fails(tmp_path):
-    cases = [benchmark.Case("unroutable", False, schematic=schematic(tmp_path, "unroutable", "UNREADABLE"))]
-    outcome, = run_bench(tmp_path, cases)
-    assert outcome.failed
-    assert "refused before routing" in outcome.problems[0]
+    assert problem in outcome.problems[0]
 
 
 def test_refused_ordinary_case_fails(tmp_path):

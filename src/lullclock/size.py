@@ -255,13 +255,6 @@ def choose(cell, study, work, kit, candidates, workers, project, say):
     return None, records
 
 
-def main(argv=None):
-    import argparse
-    parser = argparse.ArgumentParser(prog="lullclock size", description=__doc__)
-    add_arguments(parser)
-    return run(parser.parse_args(argv))
-
-
 def add_arguments(parser):
     parser.add_argument("cell")
     parser.add_argument("--trials", type=int, default=200, help="trials in the study, trial 0 included")
@@ -326,7 +319,3 @@ def run(args, say=say_flushed):
     written = pareto.write(cell, study, chosen, records, args.reports, run_name)
     say(f"size: chose trial {chosen.number}, {chosen.value:.2f} fJ; wrote {args.sizes} and {', '.join(written)}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,7 +1,6 @@
 """One step of the sizing loop: schematic, layout, extraction and step bench"""
 
 import contextlib
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,8 +23,6 @@ PROGRAM = "lullclock size"
 
 # The step bench's corner
 PROCESS, VDD, TEMPERATURE = "tt", 1.8, 25
-
-WIDTH_LINE = re.compile(r"^width: (\d+) sites", re.MULTILINE)
 
 
 class DesignFailure(Exception):
@@ -138,7 +135,7 @@ def run_step(cell, sizes, folder, kit, signoff="signoff", project=".", source="a
         area = lef_area([lef], cell)
     except SpiceError as error:
         raise DesignFailure("abstract", str(error)) from None
-    width = WIDTH_LINE.search("\n".join(report))
+    width = build.WIDTH_LINE.search("\n".join(report))
 
     # Match and extract it with signoff, this folder as the root
     try:

@@ -14,6 +14,7 @@ from pathlib import Path
 from ..extract import extract as run_extract, last_line, prepare as prepare_config
 from ..sizes import SizesError, load_sizes
 from ..space import check_sizes
+from .build import WIDTH_LINE
 
 PROGRAM = "bench-layout"
 CELL = "lullclock__saff_1"
@@ -29,7 +30,6 @@ UNROUTABLE = CASES / "unroutable.sp"
 LULLCLOCK = (sys.executable, "-m", "lullclock.cli")
 REFUSAL = "lullclock layout:"
 ROUTING_REFUSAL = "no seed routes"
-REPORT_WIDTH = re.compile(r"^width: (\d+) sites", re.MULTILINE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 
 
@@ -162,7 +162,7 @@ def time_layout(cell, folder, core, command):
             return Run(seconds, done.returncode, errors[-1])
         return Run(seconds, done.returncode, f"crash: {last_line(done.stderr)}")
     try:
-        found = REPORT_WIDTH.search(report.read_text())
+        found = WIDTH_LINE.search(report.read_text())
     except OSError:
         found = None
     if not gds.is_file():

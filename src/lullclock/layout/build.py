@@ -1,6 +1,7 @@
 """Layout generator entry point"""
 
 import datetime
+import re
 from pathlib import Path
 
 import gdstk
@@ -25,6 +26,9 @@ TAKE_BACK_TOGETHER = 2
 # room taken back, is given up
 ROOMY_PATIENCE = 100
 TAKE_BACK_PATIENCE = 150
+
+# The report's width line, which the layout benchmark and the sizing loop read
+WIDTH_LINE = re.compile(r"^width: (\d+) sites", re.MULTILINE)
 
 # Stamp every GDS with one fixed date, so that a rebuilt GDS is byte-identical
 # and the committed LEF and the rebuilt-view check stay stable
