@@ -498,13 +498,13 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 31 s |
+| install | 32 s |
 | build (schematic, layout, LEF) | 3 s |
-| test (`make test`, 377 tests) | 411 s |
-| signoff (whole, with the benches) | 275 s |
-| total | 720 s |
+| test (`make test`, 377 tests) | 384 s |
+| signoff (whole, with the benches) | 251 s |
+| total | 670 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 9162ded with
+These times are one run of `.ci/run` on a clean clone of commit 0c97bdc with
 HOME empty, limited to two of this machine's eight cores with
 `taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
 signoff/pending. The build stage took 421 s with the first router on
