@@ -14,7 +14,7 @@ SCHEMATICS := $(CELLS:%=build/views/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/views/lef/%.lef)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop
 
 all: build
 
@@ -79,6 +79,11 @@ signoff: build
 TRIALS ?= 200
 size: install
 	$(LULLCLOCK) size lullclock__saff_1 --trials $(TRIALS) --work build/size/lullclock__saff_1
+
+# the sizing loop's own check: two trials, then the choice rebuilt and measured afresh
+# Put this tree's src first, since the virtual environment may belong to another copy of the project
+check-loop: install
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m lullclock.cli check-loop lullclock__saff_1 --work build/check-loop
 
 # one-core layout times of the flip-flop, its width sets and a schematic that can't route
 bench-layout: install

@@ -212,9 +212,10 @@ it, and signoff/pending lists that part.
        loudly when nothing is chosen.
      - ``lullclock size`` enqueues sizes/chosen.toml before the sampler starts
        and measures it first; a run whose trial 0 fails stops with an error
-       (tests/test_size.py, test_two_trial_run_chooses_trial_0). The planted
-       fault's loud failure when nothing is chosen is not built yet, and
-       signoff/pending lists it.
+       (tests/test_size.py, test_two_trial_run_chooses_trial_0).
+       ``make check-loop`` runs both trials as candidates and exits 1 with
+       "the loop chose nothing" when the loop ends without a choice
+       (tests/test_check_loop.py, test_loop_that_chose_nothing_fails_loudly).
    * - R8
      - Two workers seeded alike on one study drew identical widths.
      - high
@@ -226,7 +227,9 @@ it, and signoff/pending lists that part.
      - medium
      - Two loop steps instead of four, a 10 ns step in the long margin phases, and a
        budget row of its own for the faults.
-     - .ci/run prints each stage's time, and the README records them.
+     - ``make check-loop`` runs two trials and re-checks at ss 1.60 V 100 C
+       only. .ci/run prints each stage's time, the faults check's time from
+       signoff's report included, and the README records them.
    * - R10
      - The ratioed write was reported hardest at ss 1.60 V -40 C, and the keeper
        weakest at ff, and neither corner was checked.
@@ -280,7 +283,10 @@ it, and signoff/pending lists that part.
        test_design_failure_is_an_infeasible_trial,
        test_missing_ngspice_is_a_tool_failure,
        test_missing_signoff_is_a_tool_failure,
-       test_tool_failure_stops_the_run).
+       test_tool_failure_stops_the_run). The score_prelayout [[fault]] names
+       the message that ``make check-loop`` prints on a mismatch, so a crash of
+       the patched copy fails the faults check instead of counting as a catch
+       (tests/test_check_loop.py, test_fault_entry_names_the_mismatch_message).
    * - R14
      - Q is the storage node, and the write of a 0 into a heavily loaded Q needs CLK
        high long enough. A short CLK high pulse can lose the captured value, and a
@@ -388,8 +394,10 @@ it, and signoff/pending lists that part.
      - The loop reports the figures that each step scored and recorded in the
        study. The re-check adds corner results and never replaces them.
      - tests/test_size.py, test_two_trial_run_chooses_trial_0, whose report row
-       for the chosen trial is the stand-in step's figure. The planted fault's
-       [[fault]] entry is not built yet, and signoff/pending lists it.
+       and chosen.json record for the chosen trial are the stand-in step's
+       figures. In CI, signoff's faults check runs ``make check-loop``, which
+       compares those recorded figures with a fresh extraction, on a clean
+       copy and on one with tests/faults/score_prelayout.patch.
    * - R24
      - A sampled width set changes a finger count, and the first trial's placement
        has no slot for the new finger. Nearly every sample does this, so a layout
@@ -412,9 +420,10 @@ it, and signoff/pending lists that part.
      - medium
      - Withdrawn with the warm start. A step draws its layout cold, so its
        figures depend on its widths alone.
-     - The planted fault's re-extraction of the chosen widths, which must
-       match the loop's figures within 2%, is not built yet, and
-       signoff/pending lists it.
+     - ``make check-loop`` draws and extracts the chosen widths again in a
+       fresh folder and requires energy_50 within 2% and clk_q within 2% or
+       1 ps of the loop's figures. It runs in every CI run through signoff's
+       faults check.
    * - R26
      - CI draws the flip-flop cold once in the build and about three times in
        each copy of the planted-fault test. At the first router's 817 s a
@@ -436,5 +445,7 @@ it, and signoff/pending lists that part.
      - medium
      - A run with one worker takes its trials in its own process, in order. The
        planted fault's test is to run the loop with one worker.
-     - tests/test_size.py runs its whole loops with one worker. The planted
-       fault's test is not built yet, and signoff/pending lists it.
+     - tests/test_size.py runs its whole loops with one worker, and
+       ``make check-loop`` runs the real loop with one worker
+       (tests/test_check_loop.py,
+       test_loop_arguments_run_two_trials_on_one_worker).

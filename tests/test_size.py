@@ -1,6 +1,7 @@
 """Sizing loop: limits, study, choice and its failures"""
 
 import argparse
+import json
 import os
 import shutil
 import stat
@@ -99,7 +100,7 @@ def arguments(tmp_path, trials=2, sizes_text=None):
     sizes_path.write_text(sizes_text if sizes_text is not None else COMMITTED.read_text())
     return argparse.Namespace(cell=CELL, trials=trials, workers=1, seed=1, work=str(tmp_path / "run"),
                               storage=None, sizes=str(sizes_path), reports=str(tmp_path / "reports"),
-                              candidates=3, signoff="signoff", project=str(ROOT))
+                              candidates=3, recheck_corners=None, signoff="signoff", project=str(ROOT))
 
 
 class StandIn:
@@ -136,6 +137,8 @@ def test_two_trial_run_chooses_trial_0(tmp_path, monkeypatch):
     text = Path(args.sizes).read_text()
     print(text.splitlines()[1])
     assert "trial 0" in text.splitlines()[1] and "--trials 2" in text
+    record = json.loads((Path(args.work) / size.CHOSEN).read_text())
+    assert record["trial"] == 0 and record["figures"]["energy_50"] == BASE["energy_50"]
     report = (tmp_path / "reports" / "pareto_saff_1.md").read_text()
     assert "| trial 0, chosen |" in report
     assert (tmp_path / "reports" / "pareto_saff_1.png").stat().st_size > 0

@@ -40,6 +40,13 @@ def run_size(args):
         sys.exit(code)
 
 
+def run_check_loop(args):
+    from . import check_loop
+    code = check_loop.run(args)
+    if code:
+        sys.exit(code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lullclock")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +74,11 @@ def main(argv=None):
     from .size import add_arguments
     add_arguments(step)
     step.set_defaults(run=run_size)
+
+    step = commands.add_parser("check-loop", help="run the sizing loop briefly and measure its choice afresh")
+    from .check_loop import add_arguments
+    add_arguments(step)
+    step.set_defaults(run=run_check_loop)
 
     args = parser.parse_args(argv)
     try:

@@ -152,8 +152,19 @@ def run_setup(cell, corner, netlists, folder):
     return result
 
 
-def recheck(cell, netlist, drivers, folder, workers, project=".", say=print):
-    """Run every proof deck and the setup search at every corner; return the results"""
+def corners_named(names):
+    """The re-check's corners by name, all of them where NAMES is empty"""
+    if not names:
+        return CORNERS
+    known = {corner.name: corner for corner in CORNERS}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ToolFailure(f"no re-check corner {', '.join(unknown)}; the corners are {', '.join(known)}")
+    return tuple(known[name] for name in names)
+
+
+def recheck(cell, netlist, drivers, folder, workers, project=".", say=print, corners=CORNERS):
+    """Run every proof deck and the setup search at each corner; return the results"""
     rows = spec_rows(project)
     root = pdk_root()
     netlists = [Path(netlist), *drivers]
@@ -162,7 +173,7 @@ def recheck(cell, netlist, drivers, folder, workers, project=".", say=print):
     folder = Path(folder)
     jobs = []
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for corner in CORNERS:
+        for corner in corners:
             for bench in DECKS:
                 jobs.append(pool.submit(run_deck, bench, corner, netlists, folder / corner.name / bench, rows,
                                         project, root))

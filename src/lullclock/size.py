@@ -19,6 +19,9 @@ SKEW_FLOOR = 100.0
 # Exit codes of a worker process
 TOOL_EXIT = 3
 
+# The chosen trial's step figures, written in the run folder
+CHOSEN = "chosen.json"
+
 SIZES_HEADER = "# Chosen widths: fingers times finger width, in um, L = 0.15 um\n"
 
 
@@ -241,14 +244,14 @@ def write_sizes(path, cell, sizes, run):
     Path(path).write_text(text)
 
 
-def choose(cell, study, work, kit, candidates, workers, project, say):
+def choose(cell, study, work, kit, candidates, workers, project, say, corners=rechecking.CORNERS):
     """Re-check the best feasible trials in turn; return the first that passes and every record"""
     records = []
     for trial in ranked(study.get_trials())[:candidates]:
         folder = Path(work) / "recheck" / f"trial-{trial.number:04d}"
         netlist = Path(trial.user_attrs["folder"]) / "build" / "extracted" / f"{cell}.spice"
-        say(f"size: re-checking trial {trial.number} ({trial.value:.2f} fJ) at {len(rechecking.CORNERS)} corners")
-        results = rechecking.recheck(cell, netlist, kit.drivers, folder, workers, project, say)
+        say(f"size: re-checking trial {trial.number} ({trial.value:.2f} fJ) at {len(corners)} corners")
+        results = rechecking.recheck(cell, netlist, kit.drivers, folder, workers, project, say, corners)
         records.append({"trial": trial.number, "results": [result.record() for result in results]})
         if all(result.passed for result in results):
             return trial, records
@@ -265,6 +268,8 @@ def add_arguments(parser):
     parser.add_argument("--sizes", default="sizes/chosen.toml", help="trial 0, and where the choice is written")
     parser.add_argument("--reports", default="reports", help="folder for the Pareto report and plot")
     parser.add_argument("--candidates", type=int, default=8, help="best feasible trials re-checked at most")
+    parser.add_argument("--recheck-corners", nargs="+", metavar="CORNER",
+                        help="re-check at these corners only, named as tt_025C_1v80; default all eight")
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--project", default=".", help="project root holding signoff/ and benches/")
 
@@ -278,6 +283,7 @@ def run(args, say=say_flushed):
     try:
         first = load_sizes(args.sizes, cell)
         check_sizes(cell, first, str(args.sizes))
+        corners = rechecking.corners_named(args.recheck_corners)
         work.mkdir(parents=True, exist_ok=True)
         study = load_study(cell, work, args.storage, args.seed, 0)
         if not study.trials:
@@ -304,7 +310,7 @@ def run(args, say=say_flushed):
         if not ranked(study.get_trials()):
             say(f"size: no feasible trial in {len(study.trials)}")
             return 1
-        chosen, records = choose(cell, study, work, kit, args.candidates, args.workers, args.project, say)
+        chosen, records = choose(cell, study, work, kit, args.candidates, args.workers, args.project, say, corners)
         (work / "recheck.json").write_text(json.dumps(records, indent=1) + "\n")
     except (SizesError, ToolFailure) as error:
         say(f"size: {error}")
@@ -313,9 +319,11 @@ def run(args, say=say_flushed):
         say(f"size: none of the {len(records)} best feasible trials passes the re-check; nothing written")
         return 1
 
-    # Write the choice and the Pareto report
+    # Write the choice, its step figures and the Pareto report
     sizes = sizes_of(cell, chosen.params)
     write_sizes(args.sizes, cell, sizes, f"{run_name}, trial {chosen.number}")
+    record = {"cell": cell, "trial": chosen.number, "run": run_name, "figures": chosen.user_attrs["figures"]}
+    (work / CHOSEN).write_text(json.dumps(record, indent=1) + "\n")
     written = pareto.write(cell, study, chosen, records, args.reports, run_name)
     say(f"size: chose trial {chosen.number}, {chosen.value:.2f} fJ; wrote {args.sizes} and {', '.join(written)}")
     return 0

@@ -217,6 +217,7 @@ best feasible figure so far.
 | --storage | a journal file in the run folder | any Optuna RDB URL, for workers on several machines |
 | --sizes | sizes/chosen.toml | trial 0, and where the choice is written |
 | --candidates | 8 | best feasible trials re-checked at most |
+| --recheck-corners | all eight | re-check at these corners only, named as tt_025C_1v80 |
 
 The journal file holds several local workers at once, where an SQLite file
 locks.
@@ -238,8 +239,9 @@ of the candidates passes ends with an error and changes nothing.
 | fs | 1.60 V | -40 C and 100 C |
 | sf | 1.60 V | -40 C and 100 C |
 
-The loop then writes sizes/chosen.toml, naming its run and trial, and
-reports/pareto_saff_1.md with reports/pareto_saff_1.png: energy_50 against
+The loop then writes sizes/chosen.toml, naming its run and trial,
+chosen.json in the run folder with the figures that the chosen trial's step
+scored, and reports/pareto_saff_1.md with reports/pareto_saff_1.png: energy_50 against
 setup plus clock-to-Q and against area for every feasible trial, the re-check
 records and the Pareto fronts. The figures there are those that each step
 scored; the re-check only adds corner results. `make views` then promotes
@@ -279,8 +281,41 @@ run that chooses nothing, a garbled sizes file and a study taken up before
 its limits exist. It runs the real layout and `signoff extract` on a layout
 that does not match its schematic, the step with ngspice, a netlist or
 signoff missing, and two worker processes without signoff, whose first
-tool failure stops the run. No test runs the whole loop on the real step; the run
-above and the planted fault, when it is built, do.
+tool failure stops the run. The unit tests do not run the whole loop on the
+real step; `make check-loop` below does, in every CI run.
+
+### Checking the loop
+
+`make check-loop` runs the loop on the real step for two trials and checks
+that the figures it scored belong to the widths it chose. It works in
+build/check-loop, which it empties first, and never writes sizes/ or
+reports/.
+
+| stage | what it does |
+| --- | --- |
+| loop | `lullclock size` from a copy of sizes/chosen.toml: 2 trials (trial 0 and one sampled point), one worker, seed 1, both trials candidates, re-checked at ss 1.60 V 100 C only |
+| rebuild | the chosen widths alone, in build/check-loop/fresh: `lullclock schematic`, `lullclock layout`, then `signoff extract` of the cell and the bench's drivers |
+| bench | `python -m lullclock.step` on the fresh netlists at tt, the bench that signoff's saff_energy row runs |
+| compare | energy_50 within 2%, and clk_q within 2% or 1 ps, whichever is larger, of the figures in the loop's chosen.json |
+
+It runs one worker because with several the sampled widths depend on which
+worker took trial 0. It exits 1 and prints "differs from the loop's step"
+for each figure out of tolerance. It also exits 1, without that message,
+when the loop chose nothing or stopped on a tool failure.
+
+The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
+the project keeps the virtual environment, whose editable install points at
+the tree it was made in.
+
+tests/faults/score_prelayout.patch is a deliberate test bug. It makes each
+step measure the candidate's schematic instead of its extracted netlist, so
+the loop scores figures without wiring. signoff's faults check
+(`[[fault]]` in signoff/lullclock.toml) runs `make check-loop` on a clean
+copy of the project, which must pass, and on a copy with the patch applied,
+which must fail and print the mismatch message; a crash of the patched copy
+is not a catch. tests/test_check_loop.py covers each tolerance one step past
+its edge in both senses, a missing or garbled loop record, a loop that chose
+nothing, and that the patch still applies.
 
 ## Layout generator
 
