@@ -141,7 +141,19 @@ def test_two_trial_run_chooses_trial_0(tmp_path, monkeypatch):
     assert record["trial"] == 0 and record["figures"]["energy_50"] == BASE["energy_50"]
     report = (tmp_path / "reports" / "pareto_saff_1.md").read_text()
     assert "| trial 0, chosen |" in report
+    assert "at tt 1.80 V 25 C, ss 1.60 V 100 C, ss 1.60 V -40 C" in report
     assert (tmp_path / "reports" / "pareto_saff_1.png").stat().st_size > 0
+
+
+def test_report_names_only_the_corners_rechecked(tmp_path, monkeypatch):
+    StandIn(monkeypatch)
+    args = arguments(tmp_path)
+    args.recheck_corners = ["ss_100C_1v60"]
+    assert size.run(args) == 0
+    report = (tmp_path / "reports" / "pareto_saff_1.md").read_text()
+    line = next(line for line in report.splitlines() if "re-checked in turn" in line)
+    print(line)
+    assert "at ss 1.60 V 100 C. At each corner" in line
 
 
 def test_design_failure_is_an_infeasible_trial(tmp_path, monkeypatch):

@@ -70,9 +70,8 @@ def figure_row(name, figures, value=None):
             f"{figures['d_to_q']:.1f} | {figures['skew_tolerance']:.1f} | {area} |")
 
 
-def corner_list():
-    from .prelayout import CORNERS
-    return ", ".join(f"{corner.process} {corner.vdd:.2f} V {corner.temperature:g} C" for corner in CORNERS)
+def corner_list(corners):
+    return ", ".join(f"{corner.process} {corner.vdd:.2f} V {corner.temperature:g} C" for corner in corners)
 
 
 # Re-check figures of the chosen trial, by bench
@@ -100,7 +99,7 @@ def chosen_table(records, chosen):
     return lines
 
 
-def write(cell, study, chosen, records, folder, run):
+def write(cell, study, chosen, records, folder, run, corners):
     """Write reports/pareto_SHORT.md and its PNG; return their paths"""
     short = cell.rsplit("__", 1)[-1]
     folder = Path(folder)
@@ -153,7 +152,7 @@ def write(cell, study, chosen, records, folder, run):
         "## Re-check",
         "",
         "The best feasible trials were re-checked in turn, least energy first, on their extracted netlists "
-        f"at {corner_list()}. At each corner the counter, margin and glitch decks were judged by the "
+        f"at {corner_list(corners)}. At each corner the counter, margin and glitch decks were judged by the "
         "specification's rows, and the setup and hold searches of the step bench had to resolve. The first "
         "trial that passed everywhere was chosen.",
         "",

@@ -324,6 +324,6 @@ def run(args, say=say_flushed):
     write_sizes(args.sizes, cell, sizes, f"{run_name}, trial {chosen.number}")
     record = {"cell": cell, "trial": chosen.number, "run": run_name, "figures": chosen.user_attrs["figures"]}
     (work / CHOSEN).write_text(json.dumps(record, indent=1) + "\n")
-    written = pareto.write(cell, study, chosen, records, args.reports, run_name)
+    written = pareto.write(cell, study, chosen, records, args.reports, run_name, corners)
     say(f"size: chose trial {chosen.number}, {chosen.value:.2f} fJ; wrote {args.sizes} and {', '.join(written)}")
     return 0
