@@ -303,13 +303,13 @@ worker took trial 0. It exits 1 and prints "differs from the loop's step"
 for each figure out of tolerance. It also exits 1, without that message,
 when the loop chose nothing or stopped on a tool failure.
 
-In the CI run below, on commit b2ebf3d, signoff's faults check ran it on
-both copies, one after the other, in 896 s on two cores:
+In the CI run below, on commit 2f0226b, signoff's faults check ran it on
+both copies, one after the other, in 929 s on two cores:
 
 | copy | trial 1 | chosen | energy_50, loop / rebuilt | clk_q, loop / rebuilt | verdict | time |
 | --- | --- | --- | --- | --- | --- | --- |
-| clean | over the delay limit, 477.1 ps | trial 0 | 100.853 / 100.853 fJ | 452.9 / 452.9 ps | pass | 521 s |
-| with score_prelayout.patch | under the skew floor, 51.2 ps | trial 0 | 70.834 / 100.853 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 370 s |
+| clean | over the delay limit, 477.1 ps | trial 0 | 100.853 / 100.853 fJ | 452.9 / 452.9 ps | pass | 524 s |
+| with score_prelayout.patch | under the skew floor, 51.2 ps | trial 0 | 70.834 / 100.853 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 401 s |
 
 The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
 the project keeps the virtual environment, whose editable install points at
@@ -541,14 +541,14 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 29 s |
-| build (schematic, layout, LEF) | 2 s |
-| test (`make test`, 406 tests) | 442 s |
-| signoff (whole, with the benches and the faults) | 1117 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 896 s |
-| total | 1590 s |
+| install | 34 s |
+| build (schematic, layout, LEF) | 3 s |
+| test (`make test`, 407 tests) | 428 s |
+| signoff (whole, with the benches and the faults) | 1233 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 929 s |
+| total | 1698 s |
 
-These times are one run of `.ci/run` on a clean clone of commit b2ebf3d with
+These times are one run of `.ci/run` on a clean clone of commit 2f0226b with
 HOME empty, limited to two of this machine's eight cores with
 `taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
 signoff/pending. The build stage took 421 s with the first router on
