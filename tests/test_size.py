@@ -10,7 +10,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from lullclock import recheck, size, sizing
+from lullclock import recheck, size, sizing, trials
 from lullclock.layout import build
 from lullclock.pareto import front
 from lullclock.schematic import schematic
@@ -69,9 +69,9 @@ def frozen(number, value, constraints):
 
 @pytest.mark.parametrize("energies", [(110.0, 105.0), (105.0, 110.0)])
 def test_ranked_least_energy_first(energies):
-    trials = [frozen(0, energies[0], {"d_to_q": -1.0}), frozen(1, energies[1], {"d_to_q": -1.0}),
-              frozen(2, 90.0, {"d_to_q": 0.5})]
-    order = [trial.number for trial in size.ranked(trials)]
+    frozen_trials = [frozen(0, energies[0], {"d_to_q": -1.0}), frozen(1, energies[1], {"d_to_q": -1.0}),
+                     frozen(2, 90.0, {"d_to_q": 0.5})]
+    order = [trial.number for trial in trials.ranked(frozen_trials)]
     print(f"energies {energies}: order {order}")
     assert order == sorted((0, 1), key=lambda number: energies[number])
 

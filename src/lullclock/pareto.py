@@ -4,6 +4,8 @@ import subprocess
 from collections import Counter
 from pathlib import Path
 
+from .trials import ranked
+
 AXES = (("d_to_q", "setup + clock-to-Q (ps)"), ("area", "area (um2)"))
 
 
@@ -33,7 +35,6 @@ def front(points):
 
 
 def feasible_trials(study):
-    from .size import ranked
     return ranked(study.get_trials(deepcopy=False))
 
 

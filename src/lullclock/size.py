@@ -8,10 +8,11 @@ import threading
 from multiprocessing.connection import wait
 from pathlib import Path
 
-from . import recheck as rechecking
+from . import pareto, recheck as rechecking
 from .sizes import Size, SizesError, format_sizes, load_sizes
 from .sizing import DesignFailure, ToolFailure, extract_kit, measure_reference, run_step
 from .space import check_sizes, search_space
+from .trials import feasible, ranked
 
 # The skew tolerance asked of every trial, ps, unless trial 0's is smaller
 SKEW_FLOOR = 100.0
@@ -63,16 +64,6 @@ def constraints(figures, bounds):
     """Optuna's constraint values by name, each at most 0 where the trial keeps its limit"""
     return {"d_to_q": figures["d_to_q"] - bounds["d_to_q"],
             "skew_tolerance": bounds["skew_tolerance"] - figures["skew_tolerance"]}
-
-
-def feasible(trial):
-    values = trial.constraints
-    return trial.state.name == "COMPLETE" and bool(values) and all(value <= 0 for value in values.values())
-
-
-def ranked(trials):
-    """Feasible trials, least energy first, then by trial number"""
-    return sorted((trial for trial in trials if feasible(trial)), key=lambda trial: (trial.value, trial.number))
 
 
 # Study
@@ -276,7 +267,6 @@ def add_arguments(parser):
 
 def run(args, say=say_flushed):
     """Run the study, re-check its best trials and write the choice; return the exit code"""
-    from . import pareto
     cell, work = args.cell, Path(args.work).resolve()
     args.project = str(Path(args.project).resolve())
     run_name = pareto.run_name(args)

@@ -1,0 +1,3 @@
+"""Loop whose import line is cut short"""
+
+from . import (

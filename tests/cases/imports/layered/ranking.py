@@ -1,0 +1,5 @@
+"""Ranking under both the loop and the report"""
+
+
+def ranked(trials):
+    return sorted(trials)
