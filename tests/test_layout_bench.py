@@ -20,7 +20,8 @@ CELL = "lullclock__saff_1"
 ROOT = Path(__file__).parents[1]
 CHOSEN = ROOT / "sizes" / "chosen.toml"
 BENCH_CASES = ROOT / "tests" / "cases" / "layout_bench"
-WIDTH_SETS = sorted(BENCH_CASES.glob("widths_*.toml"))
+WIDTH_SETS = sorted(BENCH_CASES.glob("widths_[0-9].toml"))
+REFUSED_SETS = sorted(BENCH_CASES.glob("widths_refused_*.toml"))
 INVERTER = ROOT / "tests" / "cases" / "generator" / "inv_min.sp"
 CORE = min(os.sched_getaffinity(0))
 
@@ -199,6 +200,24 @@ def test_width_sets_in_space():
     assert changing >= 3
 
 
+def test_refused_width_sets_in_space():
+    assert [path.name for path in REFUSED_SETS] == ["widths_refused_1.toml"]
+    assert [ROOT / path for path in benchmark.REFUSED_SETS] == REFUSED_SETS
+    for path in REFUSED_SETS:
+        first = path.read_text().splitlines()[0]
+        print(f"{path.name}: {first}")
+        assert first.startswith("# Width set of the review repairs issue")
+        check_sizes(CELL, load_sizes(path, CELL), path.name)
+
+
+def test_standard_cases_route_every_width_set():
+    cases = {case.name: case for case in benchmark.standard_cases()}
+    print(f"standard cases: {', '.join(cases)}")
+    for path in WIDTH_SETS + REFUSED_SETS:
+        assert cases[path.stem].routes and ROOT / cases[path.stem].widths == path
+    assert cases["saff_1"].routes and not cases["unroutable"].routes
+
+
 def test_width_sets_are_the_generator_s():
     spec = importlib.util.spec_from_file_location("draw_width_sets", BENCH_CASES / "draw_width_sets.py")
     script = importlib.util.module_from_spec(spec)
@@ -251,6 +270,16 @@ def test_real_layout_of_an_inverter(tmp_path):
     print(benchmark.table(outcomes, False))
     assert not outcome.failed
     assert [run.width for run in outcome.runs] == [3, 3, 3]
+
+
+def test_refused_width_set_routes_and_matches(tmp_path, monkeypatch):
+    monkeypatch.setattr(benchmark, "RUNS", 1)
+    cases = [benchmark.Case(path.stem, True, widths=path) for path in REFUSED_SETS]
+    outcomes = benchmark.bench(cases, tmp_path / "work", CORE, match=True, say=lambda text: print(f"  {text}"))
+    print(benchmark.table(outcomes, True))
+    for outcome in outcomes:
+        assert not outcome.failed, outcome.problems
+        assert outcome.match == "match"
 
 
 @pytest.mark.parametrize("behaviour, problem", [

@@ -24,6 +24,8 @@ RUNS = 3
 COMMITTED = Path("cells") / f"{CELL}.spice"
 CASES = Path("tests") / "cases" / "layout_bench"
 WIDTH_SETS = tuple(CASES / f"widths_{number}.toml" for number in range(1, 6))
+# Width sets that an earlier generator refused, each kept as a case that must route
+REFUSED_SETS = (CASES / "widths_refused_1.toml",)
 UNROUTABLE = CASES / "unroutable.sp"
 
 # lullclock in this Python, each step's words appended
@@ -79,9 +81,9 @@ def median(values):
 
 
 def standard_cases():
-    """The committed flip-flop, the five width sets and the schematic that can't route"""
+    """The committed flip-flop, the width sets and the schematic that can't route"""
     cases = [Case("saff_1", True, schematic=COMMITTED)]
-    cases += [Case(path.stem, True, widths=path) for path in WIDTH_SETS]
+    cases += [Case(path.stem, True, widths=path) for path in WIDTH_SETS + REFUSED_SETS]
     cases.append(Case("unroutable", False, schematic=UNROUTABLE))
     return cases
 

@@ -11,8 +11,9 @@ from . import floor, frame as frames, place, route
 from .draw import draw
 from .netlist import read_circuit
 
-# Placement seeds, tried in turn until one routes
-PLACEMENT_SEEDS = (2, 7)
+# Placement seeds, tried in turn until one routes. Keep 2 and 7 first, since they
+# drew every layout before the others were added, so that each of those stays as it was
+PLACEMENT_SEEDS = (2, 7, 1, 3, 4, 5)
 PLACEMENT_STEPS = (6000, 6000)
 
 # Routing room: the first routing has this much room before every column, and
