@@ -357,8 +357,9 @@ LEF writer refuses a layout that does.
 6. Once the narrowest frame routes, it routes each net again around all the
    others, from each of its terminals as the root, and keeps the cheapest
    tree that clashes with nothing.
-7. It tries placement seed 2, and seed 7 only where seed 2 can't route. The
-   seed sets both the placement and the router's net order.
+7. It tries placement seeds 2, 7, 1, 3, 4 and 5 in turn, and keeps the first
+   cell that routes. The seed sets both the placement and the router's net
+   order.
 
 The negotiation runs in C (src/lullclock/layout/negotiate.c, which pip builds
 as the module lullclock.layout._negotiate). The Python side builds, once per
@@ -398,6 +399,7 @@ the router, or when a layout does not match. Times never fail it.
 | --- | --- |
 | saff_1 | the committed flip-flop, cells/lullclock__saff_1.spice |
 | widths_1 to widths_5 | width sets drawn with seed 1 from the sizing loop's search space (src/lullclock/space.py) by tests/cases/layout_bench/draw_width_sets.py; each changes the finger count of 7 to 17 devices, and they have 32 to 41 fingers against the committed 27 |
+| widths_refused_1 | a width set of the same search space, drawn with a seed the project has not used, that the generator refused with seeds 2 and 7 alone (tests/cases/layout_bench/widths_refused_1.toml) |
 | unroutable | tests/cases/layout_bench/unroutable.sp, 20 nets over 40 fingers, written by draw_unroutable.py beside it |
 
 | case | median (s) | runs (s) | width (sites) | signoff extract |
