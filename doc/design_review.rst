@@ -411,8 +411,11 @@ it, and signoff/pending lists that part.
        of the search space (tests/cases/layout_bench/widths_1.toml to
        widths_5.toml, drawn with seed 1 by draw_width_sets.py; every set
        changes some device's finger count), three times each on one core, and
-       matches each layout to its schematic with ``signoff extract``. The
-       README gives its table. A time over 5 s stands on signoff/pending.
+       matches each layout to its schematic with ``signoff extract``. It also
+       draws widths_refused_1.toml, a set that placement seeds 2 and 7 alone
+       could not route, which tests/test_layout_bench.py draws and matches
+       once in every test run. The README gives its table. A time over 5 s
+       stands on signoff/pending.
    * - R25
      - Candidates ranked on warm-started layouts would be committed on cold
        ones, and wiring moves clock-to-Q by about 15 ps per fF, so a candidate on

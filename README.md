@@ -404,23 +404,36 @@ the router, or when a layout does not match. Times never fail it.
 
 | case | median (s) | runs (s) | width (sites) | signoff extract |
 | --- | --- | --- | --- | --- |
-| saff_1 | 2.12 | 2.07 2.12 2.29 | 19 | match |
-| widths_1 | 3.29 | 3.40 2.65 3.29 | 27 | match |
-| widths_2 | 9.90 | 10.79 9.90 9.71 | 35 | match |
-| widths_3 | 5.46 | 5.27 5.46 5.81 | 31 | match |
-| widths_4 | 3.20 | 3.44 3.20 2.93 | 27 | match |
-| widths_5 | 4.67 | 4.74 4.67 4.62 | 32 | match |
-| unroutable | 3.91 | 3.73 3.91 4.87 | refused | |
+| saff_1 | 1.71 | 1.71 1.71 1.62 | 19 | match |
+| widths_1 | 4.77 | 4.77 4.72 4.91 | 27 | match |
+| widths_2 | 15.66 | 15.77 15.66 13.19 | 35 | match |
+| widths_3 | 11.29 | 10.93 11.61 11.29 | 31 | match |
+| widths_4 | 6.02 | 6.20 6.02 5.49 | 27 | match |
+| widths_5 | 7.25 | 7.25 7.80 6.73 | 32 | match |
+| widths_refused_1 | 10.68 | 13.44 10.68 8.90 | 32 | match |
+| unroutable | 17.40 | 16.28 17.40 18.30 | refused | |
 
 The times are whole `lullclock layout` commands, Python's start included, from
-`taskset -c 7 make bench-layout` on commit 4f174f7 on this machine with the
-other cores idle. The flip-flop, widths_1, widths_4 and the schematic that
-can't route meet the plan's budgets of 5 s and 10 s. widths_2 and widths_3
-miss 5 s, and widths_5 sits on it. Times on this machine vary from run to
-run: a second run of the same commit right after it
-(`taskset -c 7 python -m lullclock.layout.benchmark`, without the match) gave
-medians of 2.07, 2.99, 9.41, 6.04, 3.08, 5.23 and 4.65 s in the order of the
-table. signoff/pending lists widths_2, widths_3 and widths_5.
+`taskset -c 7 python -m lullclock.layout.benchmark --match` on commit b68b4bb
+on this machine with the other cores idle. Only the flip-flop and widths_1
+meet the plan's budget of 5 s. The schematic that can't route misses its
+10 s, because the generator now places and routes six seeds before it
+refuses, and placing its 40 fingers takes about 2 s a seed. signoff/pending
+lists each miss.
+
+Times on this machine vary from run to run by up to half. In the same
+session, a second run of b68b4bb without the match gave medians of 2.09,
+4.31, 11.24, 7.80, 4.47, 7.41, 9.76 and 22.05 s in the order of the table,
+and commit f609afd, which tries seeds 2 and 7 only, gave 1.61, 4.43, 11.88,
+6.93, 4.30, 6.20 and 5.92 s for the cases it has (the unroutable one last).
+Every case that seeds 2 or 7 route draws the same layout with both commits.
+
+In widths_refused_1 seeds 2, 7 and 1 can't route and seed 3 draws the cell.
+With seed 2, the p gate of P1, a 0.47 um finger between wider ones, is split
+from the n gate of N3 below it, and its poly has no way to the other CLK
+terminals with 215 or 430 nm of room. Room moves the columns apart, but the
+wider fingers' diffusion still closes in on both sides and N3's gate poly
+from below.
 
 In widths_2 and widths_3 seed 2 can't route and seed 7 draws the cell. A profile of one run each of widths_2 and widths_5,
 timing every frame, put most of the routing time in steps of room that could
