@@ -11,8 +11,8 @@ from . import floor, frame as frames, place, route
 from .draw import draw
 from .netlist import read_circuit
 
-# Placement seeds, tried in turn until one routes. Keep 2 and 7 first, since they
-# drew every layout before the others were added, so that each of those stays as it was
+# Placement seeds, tried in turn until one routes. Keep 2 and 7 first, so that every
+# cell they route keeps the layout that its committed views were drawn from
 PLACEMENT_SEEDS = (2, 7, 1, 3, 4, 5)
 PLACEMENT_STEPS = (6000, 6000)
 
