@@ -303,13 +303,16 @@ worker took trial 0. It exits 1 and prints "differs from the loop's step"
 for each figure out of tolerance. It also exits 1, without that message,
 when the loop chose nothing or stopped on a tool failure.
 
-In the CI run below, on commit 2f0226b, signoff's faults check ran it on
-both copies, one after the other, in 929 s on two cores:
+In a CI run on commit 2f0226b, signoff's faults check ran it on both
+copies, one after the other, in 929 s on two cores:
 
 | copy | trial 1 | chosen | energy_50, loop / rebuilt | clk_q, loop / rebuilt | verdict | time |
 | --- | --- | --- | --- | --- | --- | --- |
 | clean | over the delay limit, 477.1 ps | trial 0 | 100.853 / 100.853 fJ | 452.9 / 452.9 ps | pass | 524 s |
 | with score_prelayout.patch | under the skew floor, 51.2 ps | trial 0 | 70.834 / 100.853 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 401 s |
+
+The CI run of the CI section below, on commit d278e9a, gave the same
+figures, in 781 s for the clean copy and 623 s for the patched one.
 
 The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
 the project keeps the virtual environment, whose editable install points at
@@ -556,15 +559,20 @@ runs `make test` and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 34 s |
+| install | 38 s |
 | build (schematic, layout, LEF) | 3 s |
-| test (`make test`, 407 tests) | 428 s |
-| signoff (whole, with the benches and the faults) | 1233 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 929 s |
-| total | 1698 s |
+| test (`make test`, 414 tests) | 488 s |
+| signoff (whole, with the benches and the faults) | 1745 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1408 s |
+| total | 2274 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 2f0226b with
+These times are one run of `.ci/run` on a clean clone of commit d278e9a with
 HOME empty, limited to two of this machine's eight cores with
 `taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
-signoff/pending. The build stage took 421 s with the first router on
-poly, li1 and met1.
+signoff/pending. The same run on commit 2f0226b took 1698 s, with 428 s of
+tests, 1233 s of signoff and 929 s of faults. The sign-off figures and the
+loop check's figures are the same in both runs. Between the two commits the
+loop's ranking moved to a module of its own, and the generator gained seeds
+that the flip-flop and the loop check's trials never reach, since seed 2 or 7
+routes each of them. The slower stages of the second run are therefore most
+likely this machine's spread from run to run.
