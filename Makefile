@@ -13,8 +13,12 @@ SOURCES := $(wildcard src/lullclock/*.py src/lullclock/layout/*.py src/lullclock
 SCHEMATICS := $(CELLS:%=build/views/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/views/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBRARIES := build/views/lib/lullclock__tt_025C_1v80.lib build/views/lib/lullclock__ss_100C_1v60.lib
+MODELS := $(CELLS:%=build/views/verilog/%.v)
+JOBS ?= $(shell nproc)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop lib verilog
 
 all: build
 
@@ -56,11 +60,30 @@ weights: install
 		--netlist $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 		--work build/weights -o src/lullclock/layout/weights.toml
 
+# extracted netlists, with rc parasitics, for the characterisation
+build/extracted/%.spice: build/gds/%.gds build/views/cells/%.spice
+	$(SIGNOFF) extract $(CONFIG) $*
+
+# Liberty at tt and ss from the extracted netlists, one ngspice thread a session
+lib: $(LIBRARIES)
+
+$(LIBRARIES) &: $(EXTRACTED) $(ABSTRACTS) signoff/lullclock.limits.toml $(SOURCES) | install
+	$(PYTHON) -m lullclock.characterise $(CELLS) --netlist $(EXTRACTED) --lef $(ABSTRACTS) \
+		--jobs $(JOBS) --out build/views/lib --work build/characterise
+
+# Verilog models with delays, setup, hold and widths from the tt Liberty
+verilog: $(MODELS)
+
+$(MODELS) &: build/views/lib/lullclock__tt_025C_1v80.lib $(SOURCES) | install
+	$(PYTHON) -m lullclock.verilog $< --out build/views/verilog
+
 # promote built views over the committed ones
-views: build
-	mkdir -p cells lef
+views: build lib verilog
+	mkdir -p cells lef lib verilog
 	cp $(SCHEMATICS) cells/
 	cp $(ABSTRACTS) lef/
+	cp $(LIBRARIES) lib/
+	cp $(MODELS) verilog/
 
 extract: build
 	$(SIGNOFF) extract $(CONFIG)
@@ -72,7 +95,7 @@ wiring: layout
 		--schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml \
 		-o reports/wiring_saff_1.md
 
-signoff: build
+signoff: build lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
 # sizing loop: choose the flip-flop's widths and write sizes/chosen.toml and its Pareto report

@@ -258,13 +258,16 @@ it, and signoff/pending lists that part.
      - An operating point of an unset keeper pair sits at its metastable point and
        draws a million times the leakage.
      - medium
-     - Benches start from .ic states. Leakage will come from operating points with
+     - Benches start from .ic states. Leakage comes from operating points with
        .nodeset, refusing any storage node between 10% and 90% of VDD.
      - The pre-layout and signoff benches start from .ic, and
        tests/test_prelayout.py (test_deck_starts_from_a_written_state) checks
-       the pre-layout deck. The leakage reader and its mid-rail test are not
-       built yet. The Liberty characterisation will carry them, and
-       signoff/pending lists it.
+       the pre-layout deck. tests/test_characterise.py
+       (test_leakage_with_a_mid_rail_storage_node_refused,
+       test_leakage_off_its_state_refused) checks the leakage reader, and
+       tests/test_characterise_runs.py
+       (test_leakage_agrees_with_a_transient_from_the_other_state) compares
+       one state with a transient that writes it from the other stored state.
    * - R13
      - A step whose tool failed was scored as an infeasible design, so a broken
        set-up looked like an empty design space.
@@ -295,8 +298,11 @@ it, and signoff/pending lists that part.
      - Characterise the minimum CLK high and low widths at Q's largest Liberty load,
        for both data values at tt and ss, and write them as min_pulse_width with
        that load as Q's max_capacitance.
-     - Not built yet. The Liberty characterisation will carry it, and
-       signoff/pending lists it.
+     - The characteriser takes both widths with 61.8 fF on Q, Q's
+       max_capacitance, and tests/test_characterise_runs.py
+       (test_pulse_search_agrees_with_a_sweep) sweeps the high width at that
+       load. signoff's arcs check simulates the width with 0.5 fF on Q and
+       calls it too much, which stands on signoff/pending with its reason.
    * - R15
      - At fs the write of a 1 through P5 and at sf the write of a 0 through N8 and
        INV1 are weakest, and the plan checked neither skewed corner.
@@ -324,10 +330,12 @@ it, and signoff/pending lists that part.
        moved. A CLK to Q_N table taken with Q lightly loaded is optimistic when Q
        drives a long net.
      - medium
-     - Model Q_N in Liberty with an arc from Q, so that Q's load and slew count, and
-       check it once against simulation at Q's smallest and largest loads.
-     - Not built yet. The Liberty characterisation will carry it, and
-       signoff/pending lists it.
+     - Characterise CLK to Q_N with Q at a stated load, 0.5 fF, and measure once
+       how far the table is off at Q's smallest and largest loads.
+     - tests/test_characterise_runs.py
+       (test_q_n_table_off_at_q_smallest_and_largest_loads). At tt the table is
+       exact with Q at 0.5 fF and about 63% short with Q at 61.8 fF, which the
+       README's Q_N section states.
    * - R18
      - With D and Q held high, a lighter Q load gives a deeper dip on Q at the clock
        edges, and a bench loaded with four inv_1 inputs hides the worst case.

@@ -132,6 +132,24 @@ def test_stop_time_met_within_rounding():
     assert check_run(output(first, second), 0, [FIRST, SECOND])["second_final_time"] < 2e-9
 
 
+@pytest.mark.parametrize("printed, accepted", [("1.999999e-09", True), ("1.999997e-09", False)])
+def test_stop_time_at_print_precision(printed, accepted):
+    print(f"final time {printed} against a stop of 2e-9 and an allowance of a part in 1e6")
+    first, second = whole()
+    second[1] = f"second_final_time = {printed}"
+    if accepted:
+        check_run(output(first, second), 0, [FIRST, SECOND])
+    else:
+        refused(output(first, second), [FIRST, SECOND], "analysis second stopped at")
+
+
+def test_analysis_without_a_final_time():
+    print("an operating point, which prints no final time")
+    point = Analysis("point", 0.0, ("a",), timed=False)
+    text = "lullclock point begin\na = 1.5\nlullclock point end\n"
+    assert check_run(text, 0, [point]) == {"a": 1.5}
+
+
 def test_error_exit_refused():
     print("error exit with every measure printed")
     refused(output(*whole()) + "\nError: something broke", [FIRST, SECOND], "exited with 1", "something broke",

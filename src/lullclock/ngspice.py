@@ -34,6 +34,7 @@ class Analysis:
     name: str
     stop: float
     measures: tuple
+    timed: bool = True  # an operating point prints no final time
 
     @property
     def final(self):
@@ -41,7 +42,7 @@ class Analysis:
 
     @property
     def names(self):
-        return (self.final, *self.measures)
+        return (self.final, *self.measures) if self.timed else tuple(self.measures)
 
 
 def begin(name):
@@ -121,7 +122,8 @@ def check_run(output, returncode, analyses):
             match = MEASURE_LINE.fullmatch(line)
             if match and match.group(1) == analysis.final:
                 reached = float(match.group(2))
-        if reached is not None and reached < analysis.stop * (1 - 1e-9):
+        # Allow for print's seven digits
+        if reached is not None and reached < analysis.stop * (1 - 1e-6):
             raise SimulationError(f"analysis {analysis.name} stopped at {reached:.4g} s of "
                                   f"{analysis.stop:.4g} s ({ngspice_says(output)})")
         block = parse_block(lines, analysis.names, output)

@@ -160,8 +160,11 @@ Run the tests:
 | schematic | `make cells` | build/views/cells/CELL.spice |
 | layout | `make layout` | build/gds/CELL.gds and build/reports/layout_CELL.txt |
 | abstract | `make lef` | build/views/lef/CELL.lef |
-| promote | `make views` | copies the built views over cells/ and lef/ |
 | extraction | `make extract` | build/extracted/CELL.spice |
+| Liberty | `make lib` | build/views/lib/lullclock__tt_025C_1v80.lib and lullclock__ss_100C_1v60.lib |
+| Verilog | `make verilog` | build/views/verilog/CELL.v, from the tt Liberty |
+| promote | `make views` | copies the built views over cells/, lef/, lib/ and verilog/ |
+| datasheet | `python -m lullclock.datasheet lullclock__saff_1` | the datasheet table below, from lib/ and the kit's Liberty |
 | sign-off | `make signoff` | build/signoff/lullclock/report.json |
 | energy bench | `signoff sim signoff/lullclock.toml saff_energy` | the saff_energy figures at tt and ss |
 | pin access | `make access` | a table of each pin's access points, from OpenROAD |
@@ -516,6 +519,87 @@ tests/test_wiring.py checks against a run of signoff's pex check.
 
 The figures are from `make wiring` on the committed layout. None is met yet,
 and signoff/pending lists them.
+
+## Liberty and Verilog
+
+`make lib` characterises each cell on the netlist that `signoff extract`
+writes, with rc parasitics, at the specification's corners. It runs ngspice
+sessions in parallel, one thread each and up to `JOBS` at once (default: the
+cores you have). Each session loads the models once and runs many analyses
+of one copy of the cell, so searches and tables are bounded by counts, never
+by time.
+
+| corner | process | VDD | temperature | file |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.80 V | 25 C | lib/lullclock__tt_025C_1v80.lib |
+| ss | ss | 1.60 V | 100 C | lib/lullclock__ss_100C_1v60.lib |
+
+| figure | how it is taken |
+| --- | --- |
+| CLK to Q and CLK to Q_N delay and slew | straight ramps on CLK, 50% to 50% delays and 20% to 80% slews, over the kit dfxtp_1's CLK slews at the same corner and the kit's loads up to 61.8 fF, filled to 7 points; the other output at 0.5 fF |
+| added points | after the grid, a load or slew is added (at most two on each axis) where the curve through three points leaves the straight line by more than the arcs check allows, 5% or 2 ps |
+| setup and hold | 3 by 3 over CLK and D slews: the least offset at which Q is right within 10% of VDD and clock-to-Q is within 10% of its value with D moved long before or after, 14 halvings |
+| minimum CLK high and low | the same rule for both data values, with Q at its max_capacitance, 61.8 fF (design review R14) |
+| internal power | supply energy less leakage and half the loads' CV2 on each edge; Q and Q_N each take half the capture at 0.5 fF and what their own load adds; CLK carries the edges that leave Q as it is, `when` D&Q and !D&!Q |
+| leakage | one operating point of eight copies, one for each CLK, D and stored state, with .nodeset on Q, Q_N, SB and RB, at gmin 1e-15 S; a storage node between 10% and 90% of VDD fails the run (design review R12) |
+| pin capacitance | charge from the CLK or D source over the swing, rising and falling |
+
+A run that stops short of its end time, a missing measure, an unparsed line,
+a wrong level after an edge or a figure outside the writer's bounds fails
+the whole characterisation with ngspice's message, and nothing is written.
+
+`make verilog` writes each cell's model from the tt Liberty file. Its
+specify block holds each delay at the table entry nearest 0.05 ns and 9 fF,
+and each $setuphold and $width at its table's largest entry.
+
+### Q_N
+
+INV2 drives Q_N from Q, so Q_N moves only after Q's whole load has. The
+Q_N tables hold Q at 0.5 fF. test_q_n_table_off_at_q_smallest_and_largest_loads
+measures the tt table at a CLK slew of 0.053 ns and 9 fF on Q_N: with Q at
+0.5 fF the table is exact, and with Q at 61.8 fF it is 63.8% short for Q_N
+rising (691 ps against 1908 ps) and 62.3% short for Q_N falling (398 ps
+against 1055 ps). Load Q lightly when you time a path from Q_N.
+
+### Datasheet
+
+From `python -m lullclock.datasheet lullclock__saff_1` on the lib/ files
+that `make views` wrote in the commit that added them, beside the kit's Liberty at the
+same corner. Clock-to-Q is at a CLK slew of 0.05 ns with 9 fF on Q, and
+setup, hold and widths at the tables' smallest slews, 0.01 ns.
+
+| corner | figure | lullclock__saff_1 | sky130_fd_sc_hd__dfxtp_1 | unit |
+| --- | --- | --- | --- | --- |
+| tt | clock-to-Q, Q rising | 402.0 | 342.6 | ps |
+| tt | clock-to-Q, Q falling | 462.3 | 318.7 | ps |
+| tt | setup, D rising | -10.3 | 50.8 | ps |
+| tt | setup, D falling | 25.7 | 103.3 | ps |
+| tt | hold, D rising | 135.8 | -28.5 | ps |
+| tt | hold, D falling | 182.4 | -46.8 | ps |
+| tt | minimum CLK high | 1122.9 | 168.7 | ps |
+| tt | minimum CLK low | 339.7 | 208.2 | ps |
+| tt | CLK capacitance | 2.6 | 1.8 | fF |
+| tt | D capacitance | 2.8 | 1.7 | fF |
+| tt | mean leakage | 17.1 | 8.4 | pW |
+| ss | clock-to-Q, Q rising | 632.6 | 681.8 | ps |
+| ss | clock-to-Q, Q falling | 820.6 | 610.2 | ps |
+| ss | setup, D rising | -18.6 | 122.8 | ps |
+| ss | setup, D falling | 24.2 | 260.2 | ps |
+| ss | hold, D rising | 257.0 | -67.6 | ps |
+| ss | hold, D falling | 310.3 | -96.9 | ps |
+| ss | minimum CLK high | 2141.8 | 375.2 | ps |
+| ss | minimum CLK low | 516.6 | 454.3 | ps |
+| ss | CLK capacitance | 2.6 | 1.7 | fF |
+| ss | D capacitance | 2.8 | 1.6 | fF |
+| ss | mean leakage | 24.7 | 14652.0 | pW |
+
+The minimum CLK high width is taken with 61.8 fF on Q, where writing a 0
+into the loaded storage node sets it. With 0.5 fF on Q it is about 250 ps at
+tt. The kit states no load for its widths.
+
+### Characterisation time
+
+The CI section below gives the characterise stage's time on two cores.
 
 ## Sign-off
 
