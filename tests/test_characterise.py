@@ -164,11 +164,10 @@ def test_timing_deck_asks_for_every_measure(bench):
 def test_garbled_output_line_fails_the_run(bench):
     run = Timing(bench, 0.01, 0.0005, 0.0005)
     values = timing_values(run)
-    lines = ["lullclock " + run.name + " begin", f"{run.analysis_name}_final_time = {run.stop:e}"
-             if hasattr(run, "analysis_name") else f"{run.name}_final_time = {run.stop:e}"]
+    lines = [f"lullclock {run.name} begin", f"{run.name}_final_time = {run.stop:e}"]
     lines += [f"{name} = {value:e}" for name, value in values.items()]
     lines[5] = lines[5].replace("=", "= garbled")
-    lines.append("lullclock " + run.name + " end")
+    lines.append(f"lullclock {run.name} end")
     with pytest.raises(SimulationError, match="unparsed measure output"):
         check_run("\n".join(lines), 0, run.run().analyses)
 

@@ -768,8 +768,8 @@ def sessions(bench, parts, count, tag):
              [analysis for run in bin_runs for analysis in run.analyses]) for index, (_, bin_runs) in enumerate(bins)]
 
 
-def run_sessions(jobs, work, log=print):
-    """Run (corner, name, deck, analyses) sessions in parallel; return each corner's printed measures"""
+def run_sessions(found, jobs, work, log=print):
+    """Run (corner, name, deck, analyses) sessions, JOBS at once; return each corner's printed measures"""
     values = {}
 
     def one(job):
@@ -779,9 +779,9 @@ def run_sessions(jobs, work, log=print):
         log(f"characterise: {corner} {name}: {len(analyses)} analyses in {time.monotonic() - started:.0f} s")
         return corner, found
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs[0])) as pool:
-        for corner, found in pool.map(one, jobs[1]):
-            values.setdefault(corner, {}).update(found)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for corner, printed in pool.map(one, found):
+            values.setdefault(corner, {}).update(printed)
     return values
 
 
@@ -976,7 +976,6 @@ def library_text(cell, area, figures):
     lines += ['    ff ("IQ", "IQ_N") {', '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
 
     # CLK
-    rise_cap, fall_cap = figures.capacitance["CLK"]
     lines += ['    pin ("CLK") {', '      direction : "input";', '      clock : "true";',
               *capacitance_lines(figures.capacitance["CLK"], f"{where} CLK"),
               '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
@@ -1040,9 +1039,9 @@ def capacitance_lines(pair, where):
 
 # Command
 
-def characterise(cell, netlists, corners, root, area, jobs, work, header=None, fixture=(), log=print):
+def characterise(cell, netlists, corners, root, jobs, work, log=print):
     """Figures of one cell at each corner"""
-    benches = {corner.name: Bench(cell, netlists, corner, header and header(corner), fixture) for corner in corners}
+    benches = {corner.name: Bench(cell, netlists, corner) for corner in corners}
     plans = {corner.name: plan_for(corner, root) for corner in corners}
     per_corner = max(1, math.ceil(jobs / len(corners)))
 
@@ -1056,7 +1055,7 @@ def characterise(cell, netlists, corners, root, area, jobs, work, header=None, f
         parts[corner.name] = (leakage, runs, captures)
         first += [(corner.name, *session) for session in sessions(bench, runs + captures, per_corner, "grid")]
     log(f"characterise: {cell}, {len(first)} sessions on {jobs} cores")
-    values = run_sessions((jobs, first), work, log)
+    values = run_sessions(first, jobs, work, log)
 
     # Pass two: loads and slews where a table bends sharply
     second = []
@@ -1075,7 +1074,7 @@ def characterise(cell, netlists, corners, root, area, jobs, work, header=None, f
             runs += extra
             second += [(corner.name, *session) for session in sessions(bench, extra, per_corner, "bends")]
     if second:
-        for corner, found in run_sessions((jobs, second), work, log).items():
+        for corner, found in run_sessions(second, jobs, work, log).items():
             values[corner].update(found)
 
     found = {}
@@ -1109,7 +1108,7 @@ def main(argv=None):
             raise CharacterisationError(f"{args.limits} has no corner {', '.join(missing)}")
         corners = [known[name] for name in names]
         area = lef_area([args.lef], args.cell)
-        found = characterise(args.cell, args.netlist, corners, pdk_root(), area, args.jobs, args.work)
+        found = characterise(args.cell, args.netlist, corners, pdk_root(), args.jobs, args.work)
         texts = {corner.name: library_text(args.cell, area, found[corner.name]) for corner in corners}
     except (SimulationError, SpiceError, liberty.LibertyError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
