@@ -399,3 +399,43 @@ def test_garbled_liberty_refused(text, message):
 def test_missing_liberty_refused(tmp_path):
     with pytest.raises(liberty.LibertyError, match="no such file"):
         liberty.read(tmp_path / "absent.lib")
+
+
+# Sessions
+
+class Part:
+    """A stand-in run of a given cost"""
+
+    def __init__(self, name, cost):
+        self.name, self.cost = name, cost
+
+    def run(self):
+        return characterise.Run([characterise.Analysis(self.name, 1e-9, ())], [f"* {self.name}"], self.cost)
+
+
+def test_sessions_hold_every_run_once_and_balance_the_cost(bench):
+    parts = [Part(f"run{index}", cost) for index, cost in enumerate((5, 4, 3, 3, 2, 1))]
+    found = characterise.sessions("tt", bench, parts, 2, "grid")
+    names = sorted(analysis.name for session in found for analysis in session.analyses)
+    print([(session.name, session.cost) for session in found])
+    assert names == sorted(part.name for part in parts)
+    assert sorted(session.cost for session in found) == [9, 9]
+
+
+def test_more_sessions_than_runs_asked():
+    found = characterise.sessions("tt", Bench(CELL, [SCHEMATIC], TT, header=[]), [Part("only", 1)], 4, "grid")
+    assert len(found) == 1
+
+
+@pytest.mark.parametrize("costs", [(1.0, 3.0), (3.0, 1.0)])
+def test_longest_session_starts_first_in_both_orders(monkeypatch, tmp_path, costs):
+    started = []
+
+    def stand_in(deck_text, folder, analyses):
+        started.append(deck_text)
+        return {}
+
+    monkeypatch.setattr(characterise, "simulate", stand_in)
+    found = [characterise.Session("tt", f"s{cost:g}", f"deck {cost:g}", [], cost) for cost in costs]
+    characterise.run_sessions(found, 1, tmp_path)
+    assert started == ["deck 3", "deck 1"]

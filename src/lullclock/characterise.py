@@ -756,31 +756,43 @@ def searches(bench, plan):
     return found
 
 
-def sessions(bench, parts, count, tag):
+@dataclass
+class Session:
+    corner: str
+    name: str
+    deck: str
+    analyses: list
+    cost: float  # simulated time over the step, summed over its runs
+
+
+def sessions(corner, bench, parts, count, tag):
     """Split the parts' runs into COUNT decks of about equal simulated time"""
-    runs = sorted(((part, part.run()) for part in parts), key=lambda item: -item[1].cost)
+    runs = sorted((part.run() for part in parts), key=lambda run: -run.cost)
     bins = [[0.0, []] for _ in range(max(1, min(count, len(runs))))]
-    for part, run in runs:
+    for run in runs:
         smallest = min(bins, key=lambda item: item[0])
         smallest[0] += run.cost
         smallest[1].append(run)
-    return [(f"{tag}_{index}", bench.deck(f"{tag} session {index}", bin_runs),
-             [analysis for run in bin_runs for analysis in run.analyses]) for index, (_, bin_runs) in enumerate(bins)]
+    return [Session(corner, f"{tag}_{index}", bench.deck(f"{tag} session {index}", bin_runs),
+                    [analysis for run in bin_runs for analysis in run.analyses], cost)
+            for index, (cost, bin_runs) in enumerate(bins)]
 
 
 def run_sessions(found, jobs, work, log=print):
-    """Run (corner, name, deck, analyses) sessions, JOBS at once; return each corner's printed measures"""
+    """Run sessions, JOBS at once and the longest first; return each corner's printed measures"""
     values = {}
 
-    def one(job):
-        corner, name, deck_text, analyses = job
+    def one(session):
         started = time.monotonic()
-        found = simulate(deck_text, Path(work) / corner / name, analyses)
-        log(f"characterise: {corner} {name}: {len(analyses)} analyses in {time.monotonic() - started:.0f} s")
-        return corner, found
+        printed = simulate(session.deck, Path(work) / session.corner / session.name, session.analyses)
+        log(f"characterise: {session.corner} {session.name}: {len(session.analyses)} analyses in "
+            f"{time.monotonic() - started:.0f} s")
+        return session.corner, printed
 
+    # Start the longest sessions first, so that the corners share the cores evenly
+    ordered = sorted(found, key=lambda session: -session.cost)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for corner, printed in pool.map(one, found):
+        for corner, printed in pool.map(one, ordered):
             values.setdefault(corner, {}).update(printed)
     return values
 
@@ -1043,17 +1055,16 @@ def characterise(cell, netlists, corners, root, jobs, work, log=print):
     """Figures of one cell at each corner"""
     benches = {corner.name: Bench(cell, netlists, corner) for corner in corners}
     plans = {corner.name: plan_for(corner, root) for corner in corners}
-    per_corner = max(1, math.ceil(jobs / len(corners)))
 
-    # Pass one: leakage, the grid and the searches
+    # Pass one: leakage, the grid and the searches, each corner in as many sessions as jobs
     first, parts = [], {}
     for corner in corners:
         bench, plan = benches[corner.name], plans[corner.name]
         leakage = Leakage(bench)
-        first.append((corner.name, "leakage", leakage.deck(), [leakage.analysis()]))
+        first.append(Session(corner.name, "leakage", leakage.deck(), [leakage.analysis()], 0.0))
         runs, captures = timings(bench, plan, plan.slews, plan.loads), searches(bench, plan)
         parts[corner.name] = (leakage, runs, captures)
-        first += [(corner.name, *session) for session in sessions(bench, runs + captures, per_corner, "grid")]
+        first += sessions(corner.name, bench, runs + captures, jobs, "grid")
     log(f"characterise: {cell}, {len(first)} sessions on {jobs} cores")
     values = run_sessions(first, jobs, work, log)
 
@@ -1072,7 +1083,7 @@ def characterise(cell, netlists, corners, root, jobs, work, log=print):
                      if (run.slew, run.q_load, run.q_n_load) not in
                      {(known.slew, known.q_load, known.q_n_load) for known in runs}]
             runs += extra
-            second += [(corner.name, *session) for session in sessions(bench, extra, per_corner, "bends")]
+            second += sessions(corner.name, bench, extra, jobs, "bends")
     if second:
         for corner, found in run_sessions(second, jobs, work, log).items():
             values[corner].update(found)

@@ -525,9 +525,10 @@ and signoff/pending lists them.
 `make lib` characterises each cell on the netlist that `signoff extract`
 writes, with rc parasitics, at the specification's corners. It runs ngspice
 sessions in parallel, one thread each and up to `JOBS` at once (default: the
-cores you have). Each session loads the models once and runs many analyses
-of one copy of the cell, so searches and tables are bounded by counts, never
-by time.
+cores you have), and splits each corner into `JOBS` sessions of about equal
+simulated time, started longest first. Each session loads the models once
+and runs many analyses of one copy of the cell, so searches and tables are
+bounded by counts, never by time.
 
 | corner | process | VDD | temperature | file |
 | --- | --- | --- | --- | --- |
