@@ -98,6 +98,15 @@ def test_bend_along_slews_reads_columns():
     assert bend_points(index, [list(row) for row in zip(*rows)], True) == [0.5, 1.5]
 
 
+@pytest.mark.parametrize("first, second", [(0.01, 0.02), (0.02, 0.01)])
+def test_sharper_bend_comes_first_in_both_orders(first, second):
+    index = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rows = [[0.0, first, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, second, 0.0]]
+    found = bend_points(index, rows, True)
+    print(f"bends of {first} and {second} ns: {found}")
+    assert found[:2] == ([0.5, 1.5] if first > second else [2.5, 3.5])
+
+
 # Worst of two
 
 @pytest.mark.parametrize("a, b", [(0.3, 0.2), (0.2, 0.3), (-0.1, -0.4), (-0.4, -0.1)])

@@ -137,8 +137,9 @@ against other calculations.
 
 ## Set-up
 
-You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout and
-`signoff`, the project's sign-off command, with PDK_ROOT holding sky130A.
+You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout,
+Yosys and `signoff`, the project's sign-off command, with PDK_ROOT holding
+sky130A.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The install
 builds the router's core from C, so you also need a C compiler and Python's
 headers (Debian's gcc and python3-dev, which `.ci/run` installs where they
