@@ -17,8 +17,9 @@ boundary, from the `.ci/run` run of the CI section below. It misses the
 specification's limit of dfxtp_1's area, and signoff/pending holds that row.
 signoff's saff_area row itself reads 29.18 um2, because it measures the
 bounding box of all layers, nwell and rail overhang included.
-The inverters, buffers and clock buffers of the plan are not drawn yet, and
-signoff/pending lists them.
+The cell's views are cells/ (schematic), lef/, lib/ (Liberty at tt and ss)
+and verilog/. The inverters, buffers and clock buffers of the plan are not
+drawn yet, and signoff/pending lists them.
 
 ### The flip-flop
 
@@ -559,14 +560,14 @@ and each $setuphold and $width at its table's largest entry.
 INV2 drives Q_N from Q, so Q_N moves only after Q's whole load has. The
 Q_N tables hold Q at 0.5 fF. test_q_n_table_off_at_q_smallest_and_largest_loads
 measures the tt table at a CLK slew of 0.053 ns and 9 fF on Q_N: with Q at
-0.5 fF the table is exact, and with Q at 61.8 fF it is 63.8% short for Q_N
+0.5 fF the table matches ngspice within 0.1%, and with Q at 61.8 fF it is 63.8% short for Q_N
 rising (691 ps against 1908 ps) and 62.3% short for Q_N falling (398 ps
 against 1055 ps). Load Q lightly when you time a path from Q_N.
 
 ### Datasheet
 
 From `python -m lullclock.datasheet lullclock__saff_1` on the lib/ files
-that `make views` wrote in the commit that added them, beside the kit's Liberty at the
+that `make views` wrote in commit 6c96ad4, beside the kit's Liberty at the
 same corner. Clock-to-Q is at a CLK slew of 0.05 ns with 9 fF on Q, and
 setup, hold and widths at the tables' smallest slews, 0.01 ns.
 
@@ -595,19 +596,27 @@ setup, hold and widths at the tables' smallest slews, 0.01 ns.
 | ss | D capacitance | 2.8 | 1.6 | fF |
 | ss | mean leakage | 24.7 | 14652.0 | pW |
 
-The minimum CLK high width is taken with 61.8 fF on Q, where writing a 0
-into the loaded storage node sets it. With 0.5 fF on Q it is about 250 ps at
-tt. The kit states no load for its widths.
+The minimum CLK high width is taken with 61.8 fF on Q, where writing into
+the loaded storage node sets it. signoff's arcs check runs the width with
+0.5 fF on Q and finds the cell working at 786 ps at tt, 30% short of the
+table, so that item stands on signoff/pending. The kit states no load for
+its widths.
 
 ### Characterisation time
 
-The CI section below gives the characterise stage's time on two cores.
+On two cores the characterise stage of the CI run below took 442 s for
+both corners. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
+other runs used the rest of the machine, the characterisation of commit
+0e3973c took 354 s and wrote libraries byte-identical to the committed ones.
 
 ## Sign-off
 
 `signoff run signoff/lullclock.toml` runs every check. signoff/pending lists
 each item that fails now with its reason, and every cell, bench and fault of
-the plan that is not built yet. CI prints that list.
+the plan that is not built yet. CI prints that list. Its liberty, logic and
+arcs checks judge lib/ and verilog/ against fresh ngspice runs at tt and ss,
+and its rebuilt check compares them with the views that `make lib verilog`
+has just built.
 
 These are the figures of the flip-flop's benches after extraction, with rc
 parasitics, from the same CI run.
@@ -641,24 +650,28 @@ excursion higher.
 ## CI
 
 `.ci/run` installs the package in a virtual environment, rebuilds every view,
-runs `make test` and runs sign-off whole. Its stage times on this machine:
+runs `make test`, characterises the Liberty views and writes the Verilog from
+them, and runs sign-off whole. Its stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 38 s |
-| build (schematic, layout, LEF) | 3 s |
-| test (`make test`, 414 tests) | 488 s |
-| signoff (whole, with the benches and the faults) | 1745 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1408 s |
-| total | 2274 s |
+| install | 46 s |
+| build (schematic, layout, LEF) | 4 s |
+| test (`make test`, 506 tests) | 740 s |
+| characterise (`make lib verilog`, tt and ss) | 442 s |
+| signoff (whole, with the benches and the faults) | 2009 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1516 s |
+| total | 3241 s |
 
-These times are one run of `.ci/run` on a clean clone of commit d278e9a with
+These times are one run of `.ci/run` on a clean clone of commit f0858f7 with
 HOME empty, limited to two of this machine's eight cores with
 `taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
-signoff/pending. The same run on commit 2f0226b took 1698 s, with 428 s of
-tests, 1233 s of signoff and 929 s of faults. The sign-off figures and the
-loop check's figures are the same in both runs. Between the two commits the
-loop's ranking moved to a module of its own, and the generator gained seeds
-that the flip-flop and the loop check's trials never reach, since seed 2 or 7
-routes each of them. The slower stages of the second run are therefore most
-likely this machine's spread from run to run.
+signoff/pending. A clean-clone run of commit 6c96ad4, whose characteriser
+gave each corner one session on two cores, took 2841 s, with 606 s of tests,
+500 s of characterisation and 1186 s of faults. The run before the Liberty
+views, on commit d278e9a, took 2274 s. Times on this machine vary by up to
+half from run to run.
+
+At 3241 s CI is six minutes inside its 60-minute limit on two cores. The
+faults stage, four step benches on each of two copies, is the largest part,
+and the faster step bench of the plan is what wins that time back.
