@@ -672,6 +672,10 @@ gave each corner one session on two cores, took 2841 s, with 606 s of tests,
 views, on commit d278e9a, took 2274 s. Times on this machine vary by up to
 half from run to run.
 
-At 3241 s CI is six minutes inside its 60-minute limit on two cores. The
+A clean-clone run of commit 1e5c0bd, which changes only this README and the
+reasons of two rows in signoff/pending, took 2447 s in the same set-up: 561 s
+of tests, 291 s of characterisation, 1552 s of signoff and 1225 s of faults.
+
+At 3241 s CI was six minutes inside its 60-minute limit on two cores. The
 faults stage, four step benches on each of two copies, is the largest part,
 and the faster step bench of the plan is what wins that time back.
