@@ -448,3 +448,17 @@ def test_longest_session_starts_first_in_both_orders(monkeypatch, tmp_path, cost
     found = [characterise.Session("tt", f"s{cost:g}", f"deck {cost:g}", [], cost) for cost in costs]
     characterise.run_sessions(found, 1, tmp_path)
     assert started == ["deck 3", "deck 1"]
+
+
+def test_load_index_keeps_its_end_with_many_kit_loads():
+    loads = load_index([0.001 * (index + 1) for index in range(10)], end=0.0095, size=7)
+    print(loads)
+    assert loads[-1] == 0.0095 and len(loads) == 10
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_timing_lookup_needs_exactly_one_arc(count):
+    arcs = " ".join('timing () { timing_type : "setup_rising"; }' for _ in range(count))
+    pin = liberty.parse(f'pin (D) {{ {arcs} }}', "case")
+    with pytest.raises(liberty.LibertyError, match=f"{count} setup_rising arcs, not one"):
+        pin.timing("setup_rising")

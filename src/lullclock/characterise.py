@@ -7,14 +7,14 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
 from .deck import KIT, close_block, models, number, open_block, pdk_root
 from .ngspice import Analysis, SimulationError, begin, end, simulate
 from .spice import SpiceError, read_subcircuits
-from .step import LEVEL, PUSHOUT, level_right
+from .step import LEVEL, PUSHOUT, judge_capture, lef_area, level_right
 
 # Library thresholds: delays at 50%, slews from 20% to 80% of the swing
 THRESHOLD = 0.5
@@ -104,11 +104,8 @@ def kit_indices(path):
     cell = liberty.read(path).one("cell", KIT_CELL)
     arc = cell.one("pin", "Q").one("timing")
     (slews, loads), _ = liberty.table(arc.one("cell_rise"))
-    setup = [group for group in cell.one("pin", "D").find("timing")
-             if group.attributes.get("timing_type") == "setup_rising"]
-    if len(setup) != 1:
-        raise CharacterisationError(f"{path}: {KIT_CELL} has {len(setup)} setup_rising arcs")
-    (constraint, _), _ = liberty.table(setup[0].one("rise_constraint"))
+    setup = cell.one("pin", "D").timing("setup_rising")
+    (constraint, _), _ = liberty.table(setup.one("rise_constraint"))
     return slews, loads, constraint
 
 
@@ -119,7 +116,7 @@ def load_index(kit_loads, end=LOAD_END, size=TABLE_SIZE):
         ratios = [(b / a, index) for index, (a, b) in enumerate(zip(loads, loads[1:]))]
         _, widest = max(ratios)
         loads.insert(widest + 1, math.sqrt(loads[widest] * loads[widest + 1]))
-    return loads[:size] if len(loads) > size else loads
+    return loads
 
 
 def bend_points(index, rows, along_rows):
@@ -163,17 +160,12 @@ def pwl(points):
     return " ".join(f"{number(t)} {number(v)}" for t, v in points)
 
 
-@dataclass
 class Edges:
     """A piecewise-linear input built edge by edge, each edge given by its 50% time"""
 
-    start: float
-    vdd: float
-    points: list = field(default_factory=list)
-
-    def __post_init__(self):
-        self.points = [(0.0, self.start)]
-        self.level = self.start
+    def __init__(self, start):
+        self.points = [(0.0, start)]
+        self.level = start
 
     def to(self, middle, slew, level):
         full = ramp(slew)
@@ -318,7 +310,7 @@ class Timing:
 
     def sources(self):
         vdd, slew = self.bench.vdd, self.slew * 1e-9
-        clock, data = Edges(0.0, vdd), Edges(0.0, vdd)
+        clock, data = Edges(0.0), Edges(0.0)
         for event in self.events:
             if event.startswith(("still", "capture")):
                 clock.to(self.middle(event), slew, vdd)
@@ -516,17 +508,29 @@ class Captures:
                       f"    let {name}_pass = 1", "  end", "end", f"print {name}_pass"]
         return lines + close_block(name)
 
+    def reference(self):
+        """Control lines of the capture at the window's top, whose clock-to-Q sets $limit"""
+        prefix = self.search.name
+        edge, _ = self.search.times()
+        _, high = self.search.window()
+        return [f"set x = {number(high)}", *self.capture(f"{prefix}_reference", False),
+                f"let limit = {number(1 + PUSHOUT)} * ({prefix}_reference_cross - {number(edge)})",
+                'set limit = "$&limit"', "destroy all"]
+
+    def analysis(self, name, judged=True):
+        _, stop = self.search.times()
+        parts = ("offset", "q", "cross", "pass") if judged else ("offset", "q", "cross")
+        return Analysis(name, stop, tuple(f"{name}_{part}" for part in parts))
+
     def run(self):
         search = self.search
         prefix = search.name
         low, high = search.window()
-        edge, stop = search.times()
+        _, stop = search.times()
         lines = ["", f"* {search.kind} search {prefix}"]
 
         # Time the reference capture, then check both ends and halve
-        lines += [f"set x = {number(high)}", *self.capture(f"{prefix}_reference", False),
-                  f"let limit = {number(1 + PUSHOUT)} * ({prefix}_reference_cross - {number(edge)})",
-                  'set limit = "$&limit"', "destroy all"]
+        lines += self.reference()
         lines += [f"set x = {number(low)}", *self.capture(f"{prefix}_low", True), "destroy all"]
         lines += [f"set x = {number(high)}", *self.capture(f"{prefix}_high", True), "destroy all"]
         lines += [f"set lower = {number(low)}", f"set upper = {number(high)}"]
@@ -536,29 +540,19 @@ class Captures:
             lines += self.capture(name, True)
             lines += [f"if {name}_pass > 0.5", '  set upper = "$x"', "else", '  set lower = "$x"', "end",
                       "destroy all"]
-        analyses = []
-        for name in self.names():
-            measures = [f"{name}_offset", f"{name}_q", f"{name}_cross"]
-            if not name.endswith("_reference"):
-                measures.append(f"{name}_pass")
-            analyses.append(Analysis(name, stop, tuple(measures)))
+        analyses = [self.analysis(name, not name.endswith("_reference")) for name in self.names()]
         return Run(analyses, lines, stop * len(analyses))
 
     def sweep(self, offsets):
         """A reference capture, then one capture at each offset or width in s, with no halving"""
         prefix = self.search.name
-        edge, stop = self.search.times()
-        _, high = self.search.window()
-        lines = ["", f"* {self.search.kind} sweep {prefix}", f"set x = {number(high)}",
-                 *self.capture(f"{prefix}_reference", False),
-                 f"let limit = {number(1 + PUSHOUT)} * ({prefix}_reference_cross - {number(edge)})",
-                 'set limit = "$&limit"', "destroy all"]
-        analyses = [Analysis(f"{prefix}_reference", stop, (f"{prefix}_reference_offset", f"{prefix}_reference_q",
-                                                           f"{prefix}_reference_cross"))]
+        _, stop = self.search.times()
+        lines = ["", f"* {self.search.kind} sweep {prefix}", *self.reference()]
+        analyses = [self.analysis(f"{prefix}_reference", False)]
         for index, offset in enumerate(offsets):
             name = f"{prefix}_sweep_{index}"
             lines += [f"set x = {number(offset)}", *self.capture(name, True), "destroy all"]
-            analyses.append(Analysis(name, stop, tuple(f"{name}_{part}" for part in ("offset", "q", "cross", "pass"))))
+            analyses.append(self.analysis(name))
         return Run(analyses, lines, stop * len(analyses))
 
     def swept(self, values, offsets):
@@ -583,9 +577,8 @@ class Captures:
         flag = values[f"{name}_pass"]
         if flag not in (0, 1):
             raise CharacterisationError(f"{name}: pass flag {flag}")
-        late = values[f"{name}_cross"] - edge
-        mine = level_right(search.bit, values[f"{name}_q"], vdd) and late <= limit
-        near = abs(late - limit) <= 0.05e-12
+        mine = judge_capture(search.bit, values[f"{name}_q"], edge, values[f"{name}_cross"], limit, vdd)
+        near = abs(values[f"{name}_cross"] - edge - limit) <= 0.05e-12
         if mine != bool(flag) and not near:
             raise CharacterisationError(f"{name}: the session judged {int(flag)}, the reader {int(mine)}")
         return bool(flag)
@@ -630,6 +623,11 @@ def state_name(state):
     return "leak_" + "".join(str(level) for level in state)
 
 
+def storage_nets(name):
+    """Nets of Q, Q_N, SB and RB of one state's copy in the leakage deck"""
+    return {"q": f"q_{name}", "q_n": f"qn_{name}", "sb": f"x{name}.sb", "rb": f"x{name}.rb"}
+
+
 def storage_levels(clock, stored):
     """Levels of Q, Q_N, SB and RB, in shares of VDD, in a state
 
@@ -656,7 +654,7 @@ class Leakage:
             clock, data, stored = state
             name = state_name(state)
             levels = storage_levels(clock, stored)
-            nodes = {"q": f"q_{name}", "q_n": f"qn_{name}", "sb": f"x{name}.sb", "rb": f"x{name}.rb"}
+            nodes = storage_nets(name)
             lines += [f"* {when(*state)}",
                       f"vp_{name} vp_{name} 0 {number(vdd)}",
                       f"vc_{name} c_{name} 0 {number(clock * vdd)}",
@@ -672,8 +670,7 @@ class Leakage:
             name = state_name(state)
             lines += [f"let {name}_power = -({number(vdd)} * i(vp_{name}) + {number(clock * vdd)} * i(vc_{name})"
                       f" + {number(data * vdd)} * i(vd_{name}))", f"print {name}_power"]
-            for node, net in (("q", f"q_{name}"), ("q_n", f"qn_{name}"), ("sb", f"x{name}.sb"),
-                              ("rb", f"x{name}.rb")):
+            for node, net in storage_nets(name).items():
                 lines += [f"let {name}_{node} = v({net})", f"print {name}_{node}"]
         lines += ['echo "lullclock leakage end"', ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -954,23 +951,17 @@ def library_text(cell, area, figures):
     lines += ["  slew_derate_from_library : 1;", "  nom_process : 1;", f"  nom_voltage : {vdd};",
               f"  nom_temperature : {corner.temperature:g};", f'  default_operating_conditions : "{corner.label}";',
               f'  operating_conditions ("{corner.label}") {{', "    process : 1;", f"    voltage : {vdd};",
-              f"    temperature : {corner.temperature:g};", "  }",
-              f'  lu_table_template ("delay_{n}_{m}") {{', '    variable_1 : "input_net_transition";',
-              '    variable_2 : "total_output_net_capacitance";',
-              f'    index_1 ("{", ".join(str(x + 1) for x in range(n))}");',
-              f'    index_2 ("{", ".join(str(x + 1) for x in range(m))}");', "  }",
-              f'  lu_table_template ("constraint_{k}_{k}") {{', '    variable_1 : "related_pin_transition";',
-              '    variable_2 : "constrained_pin_transition";',
-              f'    index_1 ("{", ".join(str(x + 1) for x in range(k))}");',
-              f'    index_2 ("{", ".join(str(x + 1) for x in range(k))}");', "  }",
-              f'  lu_table_template ("pulse_{k}") {{', '    variable_1 : "related_pin_transition";',
-              f'    index_1 ("{", ".join(str(x + 1) for x in range(k))}");', "  }",
-              f'  power_lut_template ("power_{n}_{m}") {{', '    variable_1 : "input_transition_time";',
-              '    variable_2 : "total_output_net_capacitance";',
-              f'    index_1 ("{", ".join(str(x + 1) for x in range(n))}");',
-              f'    index_2 ("{", ".join(str(x + 1) for x in range(m))}");', "  }",
-              f'  power_lut_template ("power_{n}") {{', '    variable_1 : "input_transition_time";',
-              f'    index_1 ("{", ".join(str(x + 1) for x in range(n))}");', "  }"]
+              f"    temperature : {corner.temperature:g};", "  }"]
+
+    # Table templates
+    delay = ("input_net_transition", "total_output_net_capacitance")
+    power = ("input_transition_time", "total_output_net_capacitance")
+    constrained = ("related_pin_transition", "constrained_pin_transition")
+    lines += template("lu_table_template", f"delay_{n}_{m}", delay, (n, m))
+    lines += template("lu_table_template", f"constraint_{k}_{k}", constrained, (k, k))
+    lines += template("lu_table_template", f"pulse_{k}", constrained[:1], (k,))
+    lines += template("power_lut_template", f"power_{n}_{m}", power, (n, m))
+    lines += template("power_lut_template", f"power_{n}", power[:1], (n,))
 
     # Cell, supplies, state and leakage
     mean = sum(figures.leakage.values()) / len(figures.leakage)
@@ -1043,6 +1034,15 @@ def library_text(cell, area, figures):
     return "\n".join(lines) + "\n"
 
 
+def template(group, name, variables, sizes):
+    """A table template whose index points are numbered"""
+    lines = [f'  {group} ("{name}") {{']
+    lines += [f'    variable_{axis} : "{variable}";' for axis, variable in enumerate(variables, 1)]
+    lines += [f'    index_{axis} ("{", ".join(str(x + 1) for x in range(size))}");'
+              for axis, size in enumerate(sizes, 1)]
+    return lines + ["  }"]
+
+
 def capacitance_lines(pair, where):
     rise, fall = (liberty.checked("capacitance", value, where) for value in pair)
     return [f"      capacitance : {liberty.figure((rise + fall) / 2)};",
@@ -1111,7 +1111,6 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        from .step import lef_area
         known = read_corners(args.limits)
         names = args.corner or list(known)
         missing = [name for name in names if name not in known]

@@ -30,13 +30,6 @@ def interpolated(group, slew=SLEW, load=LOAD):
     return top + (bottom - top) * a
 
 
-def timing(pin, kind):
-    found = [group for group in pin.find("timing") if group.attributes.get("timing_type") == kind]
-    if len(found) != 1:
-        raise liberty.LibertyError(f"pin {pin.names[0]} has {len(found)} {kind} arcs")
-    return found[0]
-
-
 def first(group):
     """The entry at the smallest slews"""
     indices, rows = liberty.table(group)
@@ -47,7 +40,7 @@ def figures(cell):
     """Datasheet figures of one flip-flop, in ps, fF and pW"""
     q = cell.one("pin", "Q").one("timing")
     data, clock = cell.one("pin", "D"), cell.one("pin", "CLK")
-    setup, hold, pulse = timing(data, "setup_rising"), timing(data, "hold_rising"), timing(clock, "min_pulse_width")
+    setup, hold, pulse = data.timing("setup_rising"), data.timing("hold_rising"), clock.timing("min_pulse_width")
     return {
         "clock-to-Q, Q rising": interpolated(q.one("cell_rise")) * 1e3,
         "clock-to-Q, Q falling": interpolated(q.one("cell_fall")) * 1e3,

@@ -33,6 +33,13 @@ class Group:
             raise LibertyError(f"{self.kind} {' '.join(self.names)}: {len(found)} groups {label}, not one")
         return found[0]
 
+    def timing(self, kind):
+        """The one timing group of a pin with this timing_type"""
+        found = [group for group in self.find("timing") if group.attributes.get("timing_type") == kind]
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} {' '.join(self.names)}: {len(found)} {kind} arcs, not one")
+        return found[0]
+
     def number(self, key):
         if key not in self.attributes:
             raise LibertyError(f"{self.kind} {' '.join(self.names)} has no {key}")

@@ -108,13 +108,11 @@ def model(cell, library_name):
             elif kind in ("setup_rising", "setup_falling"):
                 continue
             elif kind in ("hold_rising", "hold_falling"):
-                setups = [group for group in pin.find("timing")
-                          if group.attributes.get("timing_type") == kind.replace("hold", "setup")
-                          and group.attributes.get("related_pin") == related]
-                if len(setups) != 1:
-                    raise ModelError(f"{where}: {len(setups)} matching setup arcs")
+                setups = pin.timing(kind.replace("hold", "setup"))
+                if setups.attributes.get("related_pin") != related:
+                    raise ModelError(f"{where}: the setup arc is related to another pin")
                 for data_edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
-                    setup = largest(setups[0].one(table))
+                    setup = largest(setups.one(table))
                     hold = largest(timing.one(table))
                     lines.append(f"        $setuphold({edge(kind)} {related}, {data_edge} {pin.names[0]}, "
                                  f"{setup:.3f}, {hold:.3f});")
