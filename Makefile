@@ -18,7 +18,7 @@ LIBRARIES := build/views/lib/lullclock__tt_025C_1v80.lib build/views/lib/lullclo
 MODELS := $(CELLS:%=build/views/verilog/%.v)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop lib verilog
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop lib verilog block block-compare
 
 all: build
 
@@ -85,6 +85,24 @@ views: build lib verilog
 	cp $(LIBRARIES) lib/
 	cp $(MODELS) verilog/
 
+# routed block: lullclock_demo through OpenROAD-flow-scripts on the built views, then its masters counted
+BLOCK_WORK := build/block
+BLOCK_ODB := $(BLOCK_WORK)/results/sky130hd/lullclock_demo/base/6_final.odb
+KIT_LIBERTY = $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BLOCK_LIBERTY := build/views/lib/lullclock__tt_025C_1v80.lib
+
+block: layout lef $(LIBRARIES) | install
+	block/flow.sh block/config.mk $(BLOCK_WORK)
+	$(PYTHON) -m lullclock.block check $(BLOCK_ODB) --liberty $(KIT_LIBERTY) --liberty $(BLOCK_LIBERTY) \
+		$(CELLS:%=--cell %) --flip-flops 23 --work $(BLOCK_WORK)/check
+
+# the block's core on the kit's flip-flops beside lullclock_demo, written to reports/block_demo.md
+block-compare: block
+	block/flow.sh block/compare.mk build/block-compare
+	$(PYTHON) -m lullclock.block compare --block $(BLOCK_WORK) --kit build/block-compare \
+		--liberty $(KIT_LIBERTY) --block-liberty $(BLOCK_LIBERTY) --work build/block-compare/power \
+		-o reports/block_demo.md
+
 extract: build
 	$(SIGNOFF) extract $(CONFIG)
 
@@ -95,7 +113,7 @@ wiring: layout
 		--schematic cells/lullclock__saff_1.spice --weights src/lullclock/layout/weights.toml \
 		-o reports/wiring_saff_1.md
 
-signoff: build lib verilog
+signoff: build lib verilog block
 	$(SIGNOFF) run $(CONFIG)
 
 # sizing loop: choose the flip-flop's widths and write sizes/chosen.toml and its Pareto report

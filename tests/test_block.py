@@ -1,0 +1,262 @@
+"""Routed block census and comparison tests"""
+
+import fnmatch
+import json
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from lullclock import block
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases" / "block"
+PLATFORM = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hd"
+KIT_LIBERTY = PLATFORM / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+SAFF = "lullclock__saff_1"
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+NAMES = {SAFF, KIT_FLOP, "sky130_fd_sc_hd__inv_1", "lullclock__inv_1"}
+SEQUENTIAL = {SAFF, KIT_FLOP}
+
+
+def census_text(*rows, end=True):
+    """Census script output: a row is master, class, status and instance"""
+    lines = ["OpenROAD banner", "[INFO ODB-0227] LEF file: x.lef"]
+    lines += [f"{block.MARK} {' '.join(row)}" for row in rows]
+    if end:
+        lines.append(f"{block.MARK} end")
+    return "\n".join(lines) + "\n"
+
+
+def census(**counts):
+    """A census of placed instances, every master of class CORE"""
+    found = block.Census(Counter(counts))
+    found.classes = {master: "CORE" for master in counts}
+    return found
+
+
+def judge(found, library=(SAFF,), minimum=23):
+    faults = block.faults(found, NAMES, SEQUENTIAL, list(library), minimum)
+    print(f"  faults: {faults}")
+    return faults
+
+
+# census output
+
+def test_census_counts_placed_instances_per_master():
+    text = census_text((SAFF, "CORE", "PLACED", "core.shift_0"), (SAFF, "CORE", "FIXED", "core.shift_1"),
+                       ("sky130_fd_sc_hd__fill_1", "CORE_SPACER", "PLACED", "FILLER_0"))
+    found = block.parse_census(text)
+    assert found.counts == Counter({SAFF: 2, "sky130_fd_sc_hd__fill_1": 1})
+    assert found.classes["sky130_fd_sc_hd__fill_1"] == "CORE_SPACER"
+    assert found.unplaced == []
+
+
+def test_census_lists_unplaced_instances():
+    found = block.parse_census(census_text((SAFF, "CORE", "NONE", "core.shift_0"),
+                                           (SAFF, "CORE", "PLACED", "core.shift_1")))
+    assert found.unplaced == ["core.shift_0"]
+    assert found.counts[SAFF] == 1
+
+
+@pytest.mark.parametrize("text, words", [
+    (census_text((SAFF, "CORE", "PLACED", "a"), end=False), "ends before"),
+    (census_text((SAFF, "CORE", "PLACED")), "can't read"),
+    (census_text((SAFF, "CORE", "PLACED", "a", "b")), "can't read"),
+    (census_text() + f"{block.MARK} {SAFF} CORE PLACED late\n", "after its end"),
+    (census_text(), "no instance"),
+    ("", "ends before"),
+])
+def test_census_refuses_garbled_output(text, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.parse_census(text)
+
+
+def test_census_refuses_a_missing_database(tmp_path):
+    with pytest.raises(block.BlockError, match="no database"):
+        block.read_census(tmp_path / "absent.odb", tmp_path)
+
+
+def test_census_reads_a_database_built_from_a_case_def(tmp_path):
+    # Build an OpenDB database of five kit cells, one of them unplaced
+    script = tmp_path / "build.tcl"
+    script.write_text(f"read_lef {{{PLATFORM / 'lef' / 'sky130_fd_sc_hd.tlef'}}}\n"
+                      f"read_lef {{{PLATFORM / 'lef' / 'sky130_fd_sc_hd_merged.lef'}}}\n"
+                      f"read_def {{{CASES / 'tiny.def'}}}\n"
+                      f"write_db {{{tmp_path / 'tiny.odb'}}}\n")
+    subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], check=True,
+                   stdout=subprocess.DEVNULL, timeout=120)
+
+    found = block.read_census(tmp_path / "tiny.odb", tmp_path / "census")
+    print(f"  counts {dict(found.counts)}, unplaced {found.unplaced}")
+    assert found.counts == Counter({"sky130_fd_sc_hd__inv_1": 2, KIT_FLOP: 1,
+                                    "sky130_fd_sc_hd__tapvpwrvgnd_1": 1})
+    assert found.classes["sky130_fd_sc_hd__tapvpwrvgnd_1"] == "CORE_WELLTAP"
+    assert found.unplaced == ["inverter_2"]
+
+
+# judging the census
+
+def test_a_block_of_lullclock_flip_flops_passes():
+    assert judge(census(**{SAFF: 23, "sky130_fd_sc_hd__inv_1": 4})) == []
+
+
+def test_one_flip_flop_short_fails():
+    faults = judge(census(**{SAFF: 22}))
+    assert faults == ["22 flip-flops placed, fewer than 23"]
+
+
+def test_a_kit_flip_flop_fails():
+    faults = judge(census(**{SAFF: 23, KIT_FLOP: 1}))
+    assert len(faults) == 1 and KIT_FLOP in faults[0] and "not a lullclock cell" in faults[0]
+
+
+def test_a_kit_flip_flop_fails_in_either_order_of_masters():
+    # Put the kit flip-flop first, then last, in the census
+    first = block.Census(Counter({KIT_FLOP: 1, SAFF: 23}), {KIT_FLOP: "CORE", SAFF: "CORE"})
+    last = block.Census(Counter({SAFF: 23, KIT_FLOP: 1}), {SAFF: "CORE", KIT_FLOP: "CORE"})
+    assert judge(first) == judge(last) != []
+
+
+def test_a_row_cell_without_instance_fails():
+    faults = judge(census(**{SAFF: 23}), library=(SAFF, "lullclock__inv_1"))
+    assert faults == ["row cell lullclock__inv_1 has no instance"]
+
+
+def test_no_lullclock_flip_flop_fails_twice():
+    faults = judge(census(**{KIT_FLOP: 23}))
+    assert len(faults) == 2
+    assert any("row cell lullclock__saff_1" in fault for fault in faults)
+
+
+def test_a_master_without_liberty_fails_unless_physical_only():
+    found = census(**{SAFF: 23, "mystery_cell": 1, "sky130_fd_sc_hd__fill_1": 3})
+    found.classes["sky130_fd_sc_hd__fill_1"] = "CORE_SPACER"
+    assert judge(found) == ["mystery_cell has no Liberty cell"]
+
+
+def test_an_unplaced_instance_fails():
+    found = census(**{SAFF: 23})
+    found.unplaced = ["core.lfsr_3"]
+    assert judge(found) == ["instance core.lfsr_3 is not placed"]
+
+
+def test_liberty_cells_finds_flip_flops_latches_and_state_tables():
+    names, sequential = block.liberty_cells([CASES / "cells.lib"])
+    assert names == {"case_dff", "case_latch", "case_state", "case_inv"}
+    assert sequential == {"case_dff", "case_latch", "case_state"}
+
+
+def test_check_refuses_a_garbled_liberty(tmp_path, capsys):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) { cell (\"a\") { area : 1;\n")
+    code = block.main(["check", str(tmp_path / "absent.odb"), "--liberty", str(garbled), "--cell", SAFF])
+    err = capsys.readouterr().err
+    print(f"  exit {code}: {err.strip()}")
+    assert code == 1 and "ends inside a group" in err
+
+
+def test_kit_sequential_list_excludes_every_kit_flip_flop_and_latch_and_nothing_else():
+    # Read the patterns of block/kit_sequential.mk and the platform's own dont-use list
+    text = (ROOT / "block" / "kit_sequential.mk").read_text()
+    patterns = re.findall(r"(sky130_fd_sc_hd__\S+)", text)
+    platform = re.findall(r"(sky130_fd_sc_hd__\S+)", (PLATFORM / "config.mk").read_text())
+    names, sequential = block.liberty_cells([KIT_LIBERTY])
+    print(f"  {len(patterns)} patterns, {len(sequential)} of {len(names)} kit cells hold state")
+
+    def excluded(name, among):
+        return any(fnmatch.fnmatchcase(name, pattern) for pattern in among)
+
+    missed = sorted(name for name in sequential if not excluded(name, patterns + platform))
+    caught = sorted(name for name in names - sequential if excluded(name, patterns))
+    assert missed == [], f"kit cells that hold state and stay usable: {missed}"
+    assert caught == [], f"kit cells without state that the list excludes: {caught}"
+
+
+# comparison report
+
+POWER_OUTPUT = f"""\
+{block.MARK} period 10.0000 1
+{block.MARK} power
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential           8.5287e-05 7.5771e-06 3.9346e-10 9.2865e-05  45.9%
+Clock                3.0571e-05 3.4432e-05 2.6125e-11 6.5004e-05  32.1%
+----------------------------------------------------------------
+Total                1.4996e-04 5.2474e-05 6.3584e-10 2.0243e-04 100.0%
+                          74.1%      25.9%       0.0%
+{block.MARK} end
+"""
+
+
+def test_power_takes_the_total_column_of_the_total_row():
+    assert block.parse_power(POWER_OUTPUT) == pytest.approx(2.0243e-04)
+    assert block.parse_period(POWER_OUTPUT) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("text, words", [
+    (POWER_OUTPUT.replace(f"{block.MARK} end\n", ""), "ended before"),
+    (POWER_OUTPUT.replace("Total                1.4996e-04", "Sum                  1.4996e-04"), "0 Total rows"),
+    (POWER_OUTPUT.replace("2.0243e-04", "-nan"), "can't read total power"),
+    (POWER_OUTPUT.replace("Total                1.4996e-04 5.2474e-05 6.3584e-10 2.0243e-04 100.0%",
+                          "Total                1.4996e-04 5.2474e-05\nTotal 1 2 3 4"), "2 Total rows"),
+])
+def test_power_refuses_garbled_reports(text, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.parse_power(text)
+
+
+@pytest.mark.parametrize("line, words", [
+    (f"{block.MARK} period 10.0000 2", "2 clocks"),
+    (f"{block.MARK} period ten 1", "can't read the clock period"),
+    (f"{block.MARK} period inf 1", "can't read the clock period"),
+    ("", "no clock period"),
+])
+def test_period_refuses_other_clocks_and_garbled_lines(line, words):
+    with pytest.raises(block.BlockError, match=words):
+        block.parse_period(line + "\n")
+
+
+def test_metrics_refuse_missing_and_garbled_reports(tmp_path):
+    with pytest.raises(block.BlockError, match="no flow report"):
+        block.read_metrics(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{\"finish__timing__setup__ws\": ")
+    with pytest.raises(block.BlockError, match="can't read"):
+        block.read_metrics(garbled)
+    with pytest.raises(block.BlockError, match="has no"):
+        block.metric({}, "finish__timing__setup__ws", garbled)
+    with pytest.raises(block.BlockError, match="not a number"):
+        block.metric({"finish__timing__setup__ws": "N/A"}, "finish__timing__setup__ws", garbled)
+    with pytest.raises(block.BlockError, match="not a number"):
+        block.metric({"finish__timing__setup__ws": float("nan")}, "finish__timing__setup__ws", garbled)
+
+
+def test_report_puts_each_run_in_its_own_column():
+    runs = [block.Run("lullclock_demo", "lullclock_demo", Path("a"), []),
+            block.Run("kit flip-flops", "lullclock_demo_core", Path("b"), [])]
+    names = [name for name, *_ in block.METRICS] + ["hold_buffers", "power_uw"]
+    found = {"lullclock_demo": {name: 1.0 for name in names},
+             "kit flip-flops": {name: 2.0 for name in names}}
+    found["lullclock_demo"]["setup_slack"] = 6.712
+    found["kit flip-flops"]["setup_slack"] = 6.757
+    lines = block.report(runs, found, 0.1, 10.0)
+    print("\n".join(lines))
+    assert "| worst setup slack at tt (ns) | 6.712 | 6.757 |" in lines
+    assert "| flip-flops | 1 | 2 |" in lines
+
+
+def test_figures_need_every_metric(tmp_path):
+    run = block.Run("lullclock_demo", "lullclock_demo", tmp_path, [])
+    logs = run.logs("6_report.json").parent
+    logs.mkdir(parents=True)
+    metrics = {key: 1.0 for _, key, _, _ in block.METRICS}
+    del metrics["finish__timing__hold__ws"]
+    (logs / "6_report.json").write_text(json.dumps(metrics))
+    with pytest.raises(block.BlockError, match="finish__timing__hold__ws"):
+        block.figures(run, 0.1, tmp_path / "power")
