@@ -134,8 +134,9 @@ The table keeps the faults found in the lullclock plan before design work,
 each with a worked failing case, the fix the project took, and the test or
 bench that covers it. Rows R1 to R13 come from the first review of the plan.
 Rows R14 to R18 come from a second review of the plan and the specification.
-Rows R19 to R22 come from a review of the plan's layout revision, and rows R24
-and R23 to R27 from a review of the loop's layout step.
+Rows R19 to R22 come from a review of the plan's layout revision, rows R23 to
+R27 from a review of the loop's layout step, and rows R28 to R31 from a review
+of the block-first order.
 A row whose test is not built yet says so and names the part that will carry
 it, and signoff/pending lists that part.
 
@@ -460,3 +461,54 @@ it, and signoff/pending lists that part.
        ``make check-loop`` runs the real loop with one worker
        (tests/test_check_loop.py,
        test_loop_arguments_run_two_trials_on_one_worker).
+   * - R28
+     - This ORFS has no CTS_BUF_CELL. scripts/cts.tcl reads only CTS_BUF_LIST,
+       and the gcd run used two buffer types (clkbuf_8 at the root, clkbuf_16
+       at the sinks). With drives 2, 4 and 8 in the library, at least two
+       clock-buffer drives would have no instance, and signoff's routed check
+       fails on a row cell that has none.
+     - high
+     - CTS_BUF_LIST names the lullclock clock buffers, and every drive of every
+       lullclock buffer, inverter and clock buffer is also instantiated by hand
+       in the block's wrapper with dont_touch. The library has no clock buffer
+       yet, so the block's clock tree is the kit's until the feeding-cells issue
+       adds lullclock__clkbuf_1.
+     - ``make block`` ends with ``python -m lullclock.block check``, which
+       counts the masters of the final database and fails on a row cell with
+       no instance (tests/test_block.py,
+       test_a_row_cell_without_instance_fails). CI runs it on every commit.
+   * - R29
+     - The CI budget summed 28 minutes measured and 25 to come, but left out the
+       buffers bench, the shift register, the routed check's DRC and LVS, and
+       the per-cell checks of 12 more cells. With them CI passes 60 minutes on
+       2 cores.
+     - high
+     - The budget lists every stage to come, the buffers bench measures only
+       delay at ss, and the step bench is made faster before drives 2, 4 and 8
+       are added.
+     - The README's CI table, on 2 cores, with the block stage and the routed
+       check. The faster step bench is on signoff/pending (plan:step:speed).
+   * - R30
+     - An LFSR seeded by an asynchronous reset stops Yosys: with a flip-flop
+       that has no clear or preset and every kit flip-flop excluded,
+       "$_DFF_PN0_ cannot be legalized".
+     - medium
+     - The block's RTL has no asynchronous set or reset and loads the LFSR's
+       seed synchronously. The README says that asynchronous resets can't be
+       mapped until a flip-flop with reset exists.
+     - The block's flow in CI (``make block``) and its master count, which
+       fails on any flip-flop that is not a lullclock cell
+       (tests/test_block.py, test_a_kit_flip_flop_fails).
+       tests/test_block.py also checks that block/kit_sequential.mk excludes
+       every kit cell that holds state and no other.
+   * - R31
+     - Once lullclock inverters and buffers are instantiated by hand in the
+       block, the kit comparison flow, which reads the same RTL without the
+       lullclock Liberty, stops in synthesis on a module that is not part of
+       the design.
+     - medium
+     - The core is block/lullclock_demo_core.v and the wrapper
+       block/lullclock_demo.v. The kit flow (block/compare.mk) reads the core's
+       file alone.
+     - reports/block_demo.md, which ``make block-compare`` writes with both
+       columns.

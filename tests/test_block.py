@@ -186,6 +186,7 @@ Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
 Sequential           8.5287e-05 7.5771e-06 3.9346e-10 9.2865e-05  45.9%
+Combinational        3.4100e-05 1.0465e-05 2.1626e-10 4.4564e-05  22.0%
 Clock                3.0571e-05 3.4432e-05 2.6125e-11 6.5004e-05  32.1%
 ----------------------------------------------------------------
 Total                1.4996e-04 5.2474e-05 6.3584e-10 2.0243e-04 100.0%
@@ -194,14 +195,19 @@ Total                1.4996e-04 5.2474e-05 6.3584e-10 2.0243e-04 100.0%
 """
 
 
-def test_power_takes_the_total_column_of_the_total_row():
-    assert block.parse_power(POWER_OUTPUT) == pytest.approx(2.0243e-04)
+def test_power_takes_the_total_column_of_each_group():
+    power = block.parse_power(POWER_OUTPUT)
+    assert power["Total"] == pytest.approx(2.0243e-04)
+    assert power["Sequential"] == pytest.approx(9.2865e-05)
+    assert power["Clock"] == pytest.approx(6.5004e-05)
+    assert power["Combinational"] == pytest.approx(4.4564e-05)
     assert block.parse_period(POWER_OUTPUT) == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("text, words", [
     (POWER_OUTPUT.replace(f"{block.MARK} end\n", ""), "ended before"),
     (POWER_OUTPUT.replace("Total                1.4996e-04", "Sum                  1.4996e-04"), "0 Total rows"),
+    (POWER_OUTPUT.replace("Clock                3.0571e-05", "Clocks               3.0571e-05"), "0 Clock rows"),
     (POWER_OUTPUT.replace("2.0243e-04", "-nan"), "can't read total power"),
     (POWER_OUTPUT.replace("Total                1.4996e-04 5.2474e-05 6.3584e-10 2.0243e-04 100.0%",
                           "Total                1.4996e-04 5.2474e-05\nTotal 1 2 3 4"), "2 Total rows"),
@@ -240,14 +246,17 @@ def test_metrics_refuse_missing_and_garbled_reports(tmp_path):
 def test_report_puts_each_run_in_its_own_column():
     runs = [block.Run("lullclock_demo", "lullclock_demo", Path("a"), []),
             block.Run("kit flip-flops", "lullclock_demo_core", Path("b"), [])]
-    names = [name for name, *_ in block.METRICS] + ["hold_buffers", "power_uw"]
+    names = [name for name, *_ in block.METRICS] + ["hold_buffers"]
+    names += [f"power_{group.lower()}" for group in block.POWER_GROUPS]
     found = {"lullclock_demo": {name: 1.0 for name in names},
              "kit flip-flops": {name: 2.0 for name in names}}
     found["lullclock_demo"]["setup_slack"] = 6.712
     found["kit flip-flops"]["setup_slack"] = 6.757
-    lines = block.report(runs, found, 0.1, 10.0)
+    lines = block.report(runs, found, 0.1, 10.0, "abc1234")
     print("\n".join(lines))
     assert "| worst setup slack at tt (ns) | 6.712 | 6.757 |" in lines
+    assert "| power at tt, total (uW) | 1.00 | 2.00 |" in lines
+    assert "abc1234" in lines[2]
     assert "| flip-flops | 1 | 2 |" in lines
 
 
