@@ -139,8 +139,9 @@ against other calculations.
 ## Set-up
 
 You need the chip machine's tools on PATH: ngspice, Magic, Netgen, KLayout,
-Yosys and `signoff`, the project's sign-off command, with PDK_ROOT holding
-sky130A.
+Yosys, OpenROAD and `signoff`, the project's sign-off command, with PDK_ROOT
+holding sky130A and FLOW_HOME holding OpenROAD-flow-scripts with its sky130hd
+platform.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The install
 builds the router's core from C, so you also need a C compiler and Python's
 headers (Debian's gcc and python3-dev, which `.ci/run` installs where they
@@ -167,6 +168,8 @@ Run the tests:
 | Verilog | `make verilog` | build/views/verilog/CELL.v, from the tt Liberty |
 | promote | `make views` | copies the built views over cells/, lef/, lib/ and verilog/ |
 | datasheet | `python -m lullclock.datasheet lullclock__saff_1` | the datasheet table below, from lib/ and the kit's Liberty |
+| routed block | `make block` | build/block/, with lullclock_demo's final database and GDS, and its master count |
+| kit comparison | `make block-compare` | reports/block_demo.md, from a second run of the block's core on the kit's flip-flops |
 | sign-off | `make signoff` | build/signoff/lullclock/report.json |
 | energy bench | `signoff sim signoff/lullclock.toml saff_energy` | the saff_energy figures at tt and ss |
 | pin access | `make access` | a table of each pin's access points, from OpenROAD |
@@ -609,6 +612,145 @@ both corners. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
 other runs used the rest of the machine, the characterisation of commit
 0e3973c took 354 s and wrote libraries byte-identical to the committed ones.
 
+## Routed block
+
+block/ holds lullclock_demo, a small synchronous block whose flip-flops are
+all lullclock__saff_1. `make block` places and routes it with
+OpenROAD-flow-scripts on the sky130hd platform, beside the kit's cells, and
+signoff's routed check runs DRC (Magic and KLayout) and LVS on its GDS. It
+shows that the flip-flop's pins, rails and abstract work in a real row.
+
+| part | flip-flops | function |
+| --- | --- | --- |
+| shift register | 4 | shift_in to shift_out, the chain of the proofs |
+| up counter | 3 | counts on each clock while count_enable is high |
+| LFSR | 16 | x^16 + x^14 + x^13 + x^11 + 1, takes seed on the clock while load is high |
+
+| port | direction | bits | purpose |
+| --- | --- | --- | --- |
+| clk | input | 1 | the block's one clock, 10 ns in block/lullclock_demo.sdc |
+| shift_in | input | 1 | the shift register's input |
+| count_enable | input | 1 | lets the counter count |
+| load | input | 1 | loads seed into the LFSR |
+| seed | input | 16 | the LFSR's start value |
+| shift_out | output | 1 | the shift register's last stage |
+| count | output | 3 | the counter |
+| random_bit | output | 1 | the LFSR's last stage |
+
+The SDC delays every input and output by 2 ns, a fifth of the period.
+
+### How the block is built
+
+| file | holds |
+| --- | --- |
+| block/lullclock_demo_core.v | the core: shift register, counter and LFSR |
+| block/lullclock_demo.v | the wrapper around the core, where hand-placed lullclock cells will go |
+| block/config.mk | the flow's set-up for lullclock_demo |
+| block/compare.mk | the same set-up for the core alone on the kit's flip-flops |
+| block/common.mk | what the two share: platform, SDC and 40% core utilisation |
+| block/kit_sequential.mk | the kit's flip-flops, latches, scan flip-flops and clock-gating latches |
+| block/flow.sh | runs the flow on one configuration in an emptied work folder |
+
+block/config.mk adds the lullclock views as built, build/views/lef/,
+build/views/lib/lullclock__tt_025C_1v80.lib and build/gds/, through
+ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. Every cell of
+block/kit_sequential.mk goes into DONT_USE_CELLS, so Yosys maps each flip-flop
+to lullclock__saff_1 through its Liberty. Logic, port buffers and the clock
+tree are the kit's cells until the library has its own. The kit's tap and
+fill cells fill the rows.
+
+`make block` runs block/flow.sh, which empties build/block, runs the flow on
+all the cores that `nproc` gives, and prints the time of each stage. It then
+counts the masters of the final database with
+`python -m lullclock.block check`, which fails on any of these:
+
+- a flip-flop or latch that is not a lullclock cell;
+- fewer than 23 flip-flops placed;
+- a row cell of the library with no instance;
+- an instance that is not placed;
+- a master with no Liberty cell that is not a tap or fill cell.
+
+CI runs `make block` before `signoff run`. The routed check reads
+build/block/results/sky130hd/lullclock_demo/base/6_final.odb and 6_final.gds.
+ORFS's own LVS target fails as installed and is not used.
+
+### Asynchronous resets
+
+The library has no flip-flop with a set or reset yet, so a block with
+asynchronous resets can't be mapped to it. With every kit flip-flop excluded,
+Yosys stops with "$_DFF_PN0_ cannot be legalized" (design review R30). Load
+start values synchronously, as lullclock_demo loads its LFSR's seed.
+
+### Results
+
+From the block run of `make block-compare` on commit 2e06d40, on six of this
+machine's cores (`taskset -c 2-7`). The flow's time on two cores is in the CI
+section.
+
+| figure | lullclock_demo |
+| --- | --- |
+| standard-cell area | 1149.8 um2, of which the flip-flops 546.8 um2 |
+| core area | 1981.9 um2, 16 rows |
+| cells, taps included | 103, with 27 taps and 157 fill cells beside them |
+| flip-flops | 23, all lullclock__saff_1 |
+| worst setup slack at tt | 6.712 ns |
+| worst hold slack at tt | 0.142 ns |
+| hold buffers inserted | 0 |
+| flow time | 95 s on six cores, from an empty work folder |
+
+The block is timed at tt only, the corner of the platform's Liberty.
+
+### Beside the kit's flip-flops
+
+`make block-compare` runs the core alone through the same set-up with the
+kit's flip-flops allowed, and writes reports/block_demo.md, which names its
+commit. It is a comparison, not a gate, and CI does not run it. On commit
+2e06d40, Yosys mapped the kit run's 23 flip-flops to 20 dfxtp_1 and 3
+edfxtp_1, the counter's enable folded into the flip-flop.
+
+| figure | lullclock_demo | kit flip-flops |
+| --- | --- | --- |
+| standard-cell area (um2) | 1149.8 | 1047.2 |
+| worst setup slack at tt (ns) | 6.712 | 6.757 |
+| worst hold slack at tt (ns) | 0.142 | 0.339 |
+| power, flip-flops (uW) | 92.86 | 107.11 |
+| power, clock tree (uW) | 65.00 | 40.36 |
+| power, logic (uW) | 44.56 | 25.24 |
+| power, total (uW) | 202.43 | 172.71 |
+
+Power is OpenSTA's at 0.1 transitions per clock period on each input but the
+clock. Read it with these in mind:
+
+- The flip-flop row compares lullclock's Liberty with the kit's, which was
+  characterised with other models (see the leakage under Datasheet). On the
+  same models after extraction, the saff_energy bench puts lullclock__saff_1
+  at 1.027 x dfxtp_1 per cycle at 50% activity.
+- Q is the latch node, with no output buffer (design review R4 and R5). In
+  the routed block its edges are slow: OpenSTA gives the 23 lullclock Q pins
+  slews of 0.16 to 0.27 ns, against 0.03 to 0.10 ns on the kit run's
+  flip-flops. The logic draws 44.56 uW against 25.24 uW, both its internal
+  and its switching power being higher. The lullclock block also has two more
+  mux2 for the counter's enable, which the kit run folds into edfxtp_1. No
+  run here separates the two causes.
+- The clock tree carries 23 CLK pins of 2.6 fF against dfxtp_1's 1.8 fF. CTS
+  also balanced the tree with a clkbuf_16 as a dummy load in lullclock_demo
+  and a clkbuf_1 in the kit run.
+
+A hand calculation checks the power figures once. The three nets that the
+clock buffers drive hold 105.2 fF in all in the lullclock block, pins and
+extracted wire, the mean of OpenSTA's rising and falling figures. C V^2 f at 1.8 V and 100 MHz gives 34.07 uW, and OpenSTA's
+switching power of the clock group is 34.43 uW, 1% apart.
+
+### What the block showed
+
+- Every flip-flop leaves Q_N open but one, so the flow warns of a one-pin net
+  for each (RSZ-0104). The nets are legal and carry no wire.
+- The flow buffered every port with the kit's clkdlybuf4s50_1, 24 in each
+  block. That is the flow's choice of port buffer on this platform, not the
+  library's.
+- The detailed router reached every lullclock__saff_1 pin, and its last
+  pass ended with no violation.
+
 ## Sign-off
 
 `signoff run signoff/lullclock.toml` runs every check. signoff/pending lists
@@ -616,7 +758,9 @@ each item that fails now with its reason, and every cell, bench and fault of
 the plan that is not built yet. CI prints that list. Its liberty, logic and
 arcs checks judge lib/ and verilog/ against fresh ngspice runs at tt and ss,
 and its rebuilt check compares them with the views that `make lib verilog`
-has just built.
+has just built. Its routed check runs DRC and LVS on the GDS of
+lullclock_demo, which `make block` has just routed, and checks that the block
+uses the flip-flop as now drawn.
 
 These are the figures of the flip-flop's benches after extraction, with rc
 parasitics, from the same CI run.
