@@ -750,6 +750,15 @@ switching power of the clock group is 34.43 uW, 1% apart.
   library's.
 - The detailed router reached every lullclock__saff_1 pin, and its last
   pass ended with no violation.
+- The counter's low bit feeds its own Q_N back through a mux2 while its Q
+  drives 9.2 fF, a mux2, a half adder and a port buffer. The Q_N tables hold
+  Q at 0.5 fF (see Q_N above), so the flow times CLK to Q_N rising at 570 ps,
+  the table's figure at that path's 0.147 ns clock slew and 2.6 fF. ngspice on
+  the extracted cell, with the characteriser's timing bench, gives 571 ps
+  with Q at 0.5 fF and 751 ps with Q at 9.2 fF, so the flow's figure is 24%
+  short. The path has 9.26 ns of slack here. These two ngspice figures come
+  from a probe run at tt that is not committed; design review R17 and its
+  test cover the same error at Q's largest load.
 
 ## Sign-off
 
@@ -795,31 +804,36 @@ excursion higher.
 
 `.ci/run` installs the package in a virtual environment, rebuilds every view,
 runs `make test`, characterises the Liberty views and writes the Verilog from
-them, and runs sign-off whole. Its stage times on this machine:
+them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
+stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 46 s |
+| install | 47 s |
 | build (schematic, layout, LEF) | 4 s |
-| test (`make test`, 506 tests) | 740 s |
-| characterise (`make lib verilog`, tt and ss) | 442 s |
-| signoff (whole, with the benches and the faults) | 2009 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1516 s |
-| total | 3241 s |
+| test (`make test`, 543 tests) | 675 s |
+| characterise (`make lib verilog`, tt and ss) | 425 s |
+| block (`make block`, the flow and the master count) | 132 s |
+| signoff (whole, with the benches and the faults) | 2060 s |
+| routed, inside signoff (DRC and LVS of the block) | 70 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1511 s |
+| total | 3343 s |
 
-These times are one run of `.ci/run` on a clean clone of commit f0858f7 with
+These times are one run of `.ci/run` on a clean clone of commit 13742c9 with
 HOME empty, limited to two of this machine's eight cores with
-`taskset -c 0,1`. It ended SIGNOFF OPEN, every failure on a row of
-signoff/pending. A clean-clone run of commit 6c96ad4, whose characteriser
-gave each corner one session on two cores, took 2841 s, with 606 s of tests,
-500 s of characterisation and 1186 s of faults. The run before the Liberty
-views, on commit d278e9a, took 2274 s. Times on this machine vary by up to
-half from run to run.
+`taskset -c 2,3`, while a second CI run used cores 0 and 1. It ended
+SIGNOFF OPEN, every failure on a row of signoff/pending. In the block stage
+the flow itself took 85 s by its own stage times and 129 s from the start of
+block/flow.sh to its end. The second run, a clean clone of commit 1757258
+(the block without its report and README) on `taskset -c 0,1`, took 3212 s:
+593 s of tests, 415 s of characterisation, 140 s of block, 2027 s of signoff,
+58 s of routed and 1530 s of faults.
 
-A clean-clone run of commit 1e5c0bd, which changes only this README and the
-reasons of two rows in signoff/pending, took 2447 s in the same set-up: 561 s
-of tests, 291 s of characterisation, 1552 s of signoff and 1225 s of faults.
+Earlier runs in the same set-up, without the block: commit f0858f7 took
+3241 s, commit 1e5c0bd 2447 s and commit 06eb2c9 2254 s. Times on this
+machine vary by up to half from run to run.
 
-At 3241 s CI was six minutes inside its 60-minute limit on two cores. The
-faults stage, four step benches on each of two copies, is the largest part,
-and the faster step bench of the plan is what wins that time back.
+At 3343 s CI is four minutes inside its 60-minute limit on two cores. The
+block and its routed check add about 200 s of it. The faults stage, four step
+benches on each of two copies, is the largest part, and the faster step bench
+of the plan is what wins that time back.
