@@ -1,3 +1,4 @@
+# Case for the block census test: four placed kit cells and one left unplaced
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
