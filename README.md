@@ -637,7 +637,8 @@ shows that the flip-flop's pins, rails and abstract work in a real row.
 | count | output | 3 | the counter |
 | random_bit | output | 1 | the LFSR's last stage |
 
-The SDC delays every input and output by 2 ns, a fifth of the period.
+The SDC delays every input but the clock, and every output, by 2 ns, a fifth
+of the period.
 
 ### How the block is built
 
