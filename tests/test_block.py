@@ -269,3 +269,11 @@ def test_figures_need_every_metric(tmp_path):
     (logs / "6_report.json").write_text(json.dumps(metrics))
     with pytest.raises(block.BlockError, match="finish__timing__hold__ws"):
         block.figures(run, 0.1, tmp_path / "power")
+
+
+def test_census_refuses_a_garbled_database(tmp_path):
+    garbled = tmp_path / "garbled.odb"
+    garbled.write_text("not an OpenDB database\n")
+    with pytest.raises(block.BlockError, match="openroad failed: .*(ERROR|Error)") as refused:
+        block.read_census(garbled, tmp_path / "census")
+    print(f"  refused: {refused.value}")

@@ -448,7 +448,12 @@ def table(results):
     """Lines of a table of pins and their access points"""
     entries = [("cell", "pin", "access points")]
     entries += [(result.cell, result.pin, str(result.points)) for result in results]
-    widths = [max(len(entry[column]) for entry in entries) for column in range(3)]
+    return aligned(entries)
+
+
+def aligned(entries):
+    """Lines of a table whose columns are padded to their widest entry"""
+    widths = [max(len(entry[column]) for entry in entries) for column in range(len(entries[0]))]
     return ["  ".join(text.ljust(width) for text, width in zip(entry, widths)).rstrip()
             for entry in entries]
 

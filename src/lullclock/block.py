@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty
+from .access import aligned, openroad_says
 
 # Lines of the Tcl scripts' reports start with this word
 MARK = "lullclock-block"
@@ -76,7 +77,7 @@ def run_openroad(script, folder, name):
         raise BlockError(f"openroad ran past {TIMEOUT} s (log {log})") from None
     log.write_text(done.stdout)
     if done.returncode:
-        raise BlockError(f"openroad failed with exit {done.returncode} (log {log})")
+        raise BlockError(f"openroad failed: {openroad_says(done.stdout)} (log {log})")
     return done.stdout
 
 
@@ -153,9 +154,7 @@ def census_lines(census, library):
     ordered = sorted(census.counts, key=lambda master: (master not in library, master))
     entries = [("master", "class", "instances")]
     entries += [(master, census.classes[master], str(census.counts[master])) for master in ordered]
-    widths = [max(len(entry[column]) for entry in entries) for column in range(3)]
-    return ["  ".join(text.ljust(width) for text, width in zip(entry, widths)).rstrip()
-            for entry in entries]
+    return aligned(entries)
 
 
 def check(args):
