@@ -709,20 +709,13 @@ commit. It is a comparison, not a gate, and CI does not run it. On commit
 2e06d40, Yosys mapped the kit run's 23 flip-flops to 20 dfxtp_1 and 3
 edfxtp_1, the counter's enable folded into the flip-flop.
 
-| figure | lullclock_demo | kit flip-flops |
-| --- | --- | --- |
-| standard-cell area (um2) | 1149.8 | 1047.2 |
-| worst setup slack at tt (ns) | 6.712 | 6.757 |
-| worst hold slack at tt (ns) | 0.142 | 0.339 |
-| power, flip-flops (uW) | 92.86 | 107.11 |
-| power, clock tree (uW) | 65.00 | 40.36 |
-| power, logic (uW) | 44.56 | 25.24 |
-| power, total (uW) | 202.43 | 172.71 |
+The report gives area, flip-flops, slack, hold buffers and power for both
+blocks. On that run the lullclock block took 1149.8 um2 of cells against
+1047.2 um2, and drew 202.43 uW against 172.71 uW. Power is OpenSTA's at 0.1
+transitions per clock period on each input but the clock. Read it with these
+in mind:
 
-Power is OpenSTA's at 0.1 transitions per clock period on each input but the
-clock. Read it with these in mind:
-
-- The flip-flop row compares lullclock's Liberty with the kit's, which was
+- The report's flip-flop power compares lullclock's Liberty with the kit's, which was
   characterised with other models (see the leakage under Datasheet). On the
   same models after extraction, the saff_energy bench puts lullclock__saff_1
   at 1.027 x dfxtp_1 per cycle at 50% activity.
@@ -733,14 +726,15 @@ clock. Read it with these in mind:
   and its switching power being higher. The lullclock block also has two more
   mux2 for the counter's enable, which the kit run folds into edfxtp_1. No
   run here separates the two causes.
-- The clock tree carries 23 CLK pins of 2.6 fF against dfxtp_1's 1.8 fF. CTS
-  also balanced the tree with a clkbuf_16 as a dummy load in lullclock_demo
+- The clock tree draws 65.00 uW against 40.36 uW. It carries 23 CLK pins of
+  2.6 fF against dfxtp_1's 1.8 fF, and CTS also balanced the tree with a clkbuf_16 as a dummy load in lullclock_demo
   and a clkbuf_1 in the kit run.
 
 A hand calculation checks the power figures once. The three nets that the
 clock buffers drive hold 105.2 fF in all in the lullclock block, pins and
-extracted wire, the mean of OpenSTA's rising and falling figures. C V^2 f at 1.8 V and 100 MHz gives 34.07 uW, and OpenSTA's
-switching power of the clock group is 34.43 uW, 1% apart.
+extracted wire, the mean of OpenSTA's rising and falling figures. C V^2 f at
+1.8 V and 100 MHz gives 34.07 uW, and OpenSTA's switching power of the clock
+group is 34.43 uW, 1% apart.
 
 ### What the block showed
 
