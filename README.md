@@ -715,8 +715,9 @@ blocks. On that run the lullclock block took 1149.8 um2 of cells against
 transitions per clock period on each input but the clock. Read it with these
 in mind:
 
-- The report's flip-flop power compares lullclock's Liberty with the kit's, which was
-  characterised with other models (see the leakage under Datasheet). On the
+- The report's flip-flop power compares lullclock's Liberty with the kit's,
+  which was characterised with other models (see the leakage under
+  Datasheet). On the
   same models after extraction, the saff_energy bench puts lullclock__saff_1
   at 1.027 x dfxtp_1 per cycle at 50% activity.
 - Q is the latch node, with no output buffer (design review R4 and R5). In
@@ -727,8 +728,8 @@ in mind:
   mux2 for the counter's enable, which the kit run folds into edfxtp_1. No
   run here separates the two causes.
 - The clock tree draws 65.00 uW against 40.36 uW. It carries 23 CLK pins of
-  2.6 fF against dfxtp_1's 1.8 fF, and CTS also balanced the tree with a clkbuf_16 as a dummy load in lullclock_demo
-  and a clkbuf_1 in the kit run.
+  2.6 fF against dfxtp_1's 1.8 fF, and CTS also balanced the tree with a
+  clkbuf_16 as a dummy load in lullclock_demo and a clkbuf_1 in the kit run.
 
 A hand calculation checks the power figures once. The three nets that the
 clock buffers drive hold 105.2 fF in all in the lullclock block, pins and
