@@ -717,9 +717,8 @@ in mind:
 
 - The report's flip-flop power compares lullclock's Liberty with the kit's,
   which was characterised with other models (see the leakage under
-  Datasheet). On the
-  same models after extraction, the saff_energy bench puts lullclock__saff_1
-  at 1.027 x dfxtp_1 per cycle at 50% activity.
+  Datasheet). On the same models after extraction, the saff_energy bench
+  puts lullclock__saff_1 at 1.027 x dfxtp_1 per cycle at 50% activity.
 - Q is the latch node, with no output buffer (design review R4 and R5). In
   the routed block its edges are slow: OpenSTA gives the 23 lullclock Q pins
   slews of 0.16 to 0.27 ns, against 0.03 to 0.10 ns on the kit run's
