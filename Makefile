@@ -18,7 +18,7 @@ LIBRARIES := build/views/lib/lullclock__tt_025C_1v80.lib build/views/lib/lullclo
 MODELS := $(CELLS:%=build/views/verilog/%.v)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout size check-loop lib verilog block block-compare
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout bench-step size check-loop lib verilog block block-compare
 
 all: build
 
@@ -115,6 +115,10 @@ wiring: layout
 
 signoff: build lib verilog block
 	$(SIGNOFF) run $(CONFIG)
+
+# one-core times of the sizing loop's step on the committed widths, median of three; CORE picks the core
+bench-step: install
+	PYTHONPATH=$(CURDIR)/src $(PYTHON) -m lullclock.bench_step --signoff $(SIGNOFF) $(if $(CORE),--core $(CORE))
 
 # sizing loop: choose the flip-flop's widths and write sizes/chosen.toml and its Pareto report
 TRIALS ?= 200

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from lullclock.ngspice import Analysis, SimulationError, ToolError, begin, check_run, end, simulate
+from lullclock.ngspice import Analysis, Session, SimulationError, ToolError, begin, check_run, end, simulate
 
 CASES = Path(__file__).parent / "cases" / "ngspice"
 FIRST = Analysis("first", 1e-9, ("a", "b"))
@@ -172,3 +172,63 @@ def test_missing_ngspice_is_a_tool_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolError, match="ngspice not found"):
         simulate("* empty\n.end\n", tmp_path / "run", [FIRST])
+
+
+# Sessions
+DIVIDER = (CASES / "divider.cir").read_text()
+RUN = Analysis("run", 2e-9, ("run_middle",))
+
+
+def run_lines(name="run", stop="2n", extra=()):
+    return [f"tran 10p {stop}", f'echo "{begin(name)}"', f"let {name}_final_time = time[length(time) - 1]",
+            f"print {name}_final_time", f"meas tran {name}_middle find v(middle) at=1.5n", *extra,
+            "if run_middle > 0.4", "  let run_twice = 2 * run_middle", "end", f'echo "{end(name)}"']
+
+
+def test_session_reads_each_call_with_its_prompts_left_out(tmp_path):
+    print("two calls to one session, each with a control block whose lines ngspice echoes after its prompts")
+    with Session(DIVIDER, tmp_path / "run") as session:
+        first = session.run(run_lines(), [RUN])
+        session.exchange(["alter r2 = 3k"])
+        second = session.run(run_lines(), [RUN])
+    print(f"  middle {first['run_middle']:.3f} V, then {second['run_middle']:.3f} V with r2 at 3 kOhm")
+    assert first["run_middle"] == pytest.approx(0.5, rel=1e-4)
+    assert second["run_middle"] == pytest.approx(0.75, rel=1e-4)
+    log = (tmp_path / "run" / "ngspice.log").read_text()
+    assert "-> alter r2 = 3k" in log
+    assert "alter r2 = 3k" in (tmp_path / "run" / "control.txt").read_text()
+
+
+def test_session_refuses_an_early_stop(tmp_path):
+    print("a call whose analysis stops at 1 ns of the 2 ns that it asks for")
+    with pytest.raises(SimulationError) as caught:
+        with Session(DIVIDER, tmp_path / "run") as session:
+            session.run(run_lines(stop="1n"), [RUN])
+    print(f"  refused: {caught.value}")
+    assert "stopped at 1e-09 s of 2e-09 s" in str(caught.value)
+
+
+def test_session_refuses_a_missing_measure(tmp_path):
+    print("a call that asks for a node the circuit lacks")
+    with pytest.raises(SimulationError) as caught:
+        with Session(DIVIDER, tmp_path / "run") as session:
+            session.run(run_lines(extra=["meas tran run_other find v(nowhere) at=1n"]),
+                        [Analysis("run", 2e-9, ("run_middle", "run_other"))])
+    print(f"  refused: {caught.value}")
+    assert "run_other find v(nowhere) at=1n failed" in str(caught.value)
+
+
+def test_session_that_ngspice_leaves_refused(tmp_path):
+    print("a call that quits ngspice before its reply")
+    with pytest.raises(SimulationError) as caught:
+        with Session(DIVIDER, tmp_path / "run") as session:
+            session.run(["quit"], [RUN])
+    print(f"  refused: {caught.value}")
+    assert "ngspice stopped before the reply" in str(caught.value)
+
+
+def test_session_without_ngspice_is_a_tool_error(tmp_path, monkeypatch):
+    print("PATH without ngspice")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="ngspice not found"):
+        Session(DIVIDER, tmp_path / "run")

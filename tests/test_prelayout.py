@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from lullclock import prelayout
+from lullclock.deck import pdk_root
 from lullclock.ngspice import SPICEINIT, SimulationError
 from lullclock.prelayout import LIMIT, Bench, farthest, judge, worst
 from lullclock.sizes import load_sizes
@@ -25,7 +26,7 @@ def test_missing_ngspice_refused(tmp_path, monkeypatch):
     print("PATH without ngspice")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SimulationError, match="ngspice not found"):
-        prelayout.run_bench(BENCH, load_sizes(CHOSEN, prelayout.CELL), tmp_path, "$PDK_ROOT")
+        prelayout.run_bench(BENCH, load_sizes(CHOSEN, prelayout.CELL), tmp_path, pdk_root())
 
 
 def test_wrong_pdk_root_refused(tmp_path, monkeypatch):
@@ -99,7 +100,7 @@ def test_level_held_farthest_from_rail_reported():
 
 def test_deck_starts_from_a_written_state():
     print("deck of the tt bench")
-    deck = BENCH.deck(load_sizes(CHOSEN, prelayout.CELL), "$PDK_ROOT")
+    deck = BENCH.deck(load_sizes(CHOSEN, prelayout.CELL), pdk_root())
     lines = deck.lower().splitlines()
     assert any(line.startswith(".ic v(q)=0 v(qn)=1.8") for line in lines)
     assert not any("uic" in line for line in lines)
@@ -111,7 +112,7 @@ def test_deck_starts_from_a_written_state():
 
 def test_deck_asks_every_measure():
     print("every measure named once in the deck")
-    deck = BENCH.deck(load_sizes(CHOSEN, prelayout.CELL), "$PDK_ROOT")
+    deck = BENCH.deck(load_sizes(CHOSEN, prelayout.CELL), pdk_root())
     asked = [line.split()[2] for line in deck.splitlines() if line.startswith("meas tran ")]
     assert sorted(asked) == sorted(BENCH.analysis().measures)
     assert len(set(asked)) == len(asked)

@@ -11,6 +11,7 @@ import optuna
 import pytest
 
 from lullclock import recheck, size, sizing, trials
+from lullclock.deck import pdk_root
 from lullclock.layout import build
 from lullclock.pareto import front
 from lullclock.schematic import schematic
@@ -276,7 +277,7 @@ def test_deck_gets_models_supply_cells_and_final_time(tmp_path):
     deck = tmp_path / "margin.sp"
     deck.write_text(DECK)
     corner = recheck.CORNERS[2]
-    text = recheck.deck_text(deck, corner, ["/cells/a.spice"], "/kit")
+    text = recheck.deck_text(deck, corner, ["/cells/a.spice"], pdk_root())
     print(text)
     lines = text.splitlines()
     assert lines[0] == "* a deck"
@@ -289,7 +290,7 @@ def test_deck_without_endc_or_with_two_trans_is_refused(tmp_path):
     deck = tmp_path / "margin.sp"
     deck.write_text(DECK.replace(".endc\n", ""))
     with pytest.raises(sizing.ToolFailure):
-        recheck.deck_text(deck, recheck.CORNERS[0], [], "/kit")
+        recheck.deck_text(deck, recheck.CORNERS[0], [], pdk_root())
     with pytest.raises(sizing.ToolFailure):
         recheck.stop_time(DECK.replace("tran 1n", "tran 1n 2u\ntran 1n"), deck)
 
@@ -335,7 +336,7 @@ def test_deck_that_stops_early_fails(tmp_path, monkeypatch, final, failed):
     output = f"sb_rb_min = 0.95\n{recheck.FINAL} = {final:.6e}\n"
     monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", output)) + os.pathsep + os.environ["PATH"])
     rows = {"margin.sb_rb_min": (0.9, None)}
-    result = recheck.run_deck("margin", recheck.CORNERS[0], [], tmp_path / "run", rows, tmp_path, "/kit")
+    result = recheck.run_deck("margin", recheck.CORNERS[0], [], tmp_path / "run", rows, tmp_path, pdk_root())
     print(result.record())
     assert result.passed != failed
 
@@ -385,7 +386,7 @@ def test_recheck_without_ngspice_is_a_tool_failure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(sizing.ToolFailure) as failure:
         recheck.run_deck("margin", recheck.CORNERS[0], [], tmp_path / "run", {"margin.sb_rb_min": (0.9, None)},
-                         tmp_path, "/kit")
+                         tmp_path, pdk_root())
     print(failure.value)
     assert "ngspice" in str(failure.value)
 

@@ -9,8 +9,8 @@ import pytest
 from lullclock import deck, step
 from lullclock.ngspice import SimulationError, ToolError
 from lullclock.spice import SpiceError
-from lullclock.step import (LEVEL, PUSHOUT, SEARCH_STEPS, WINDOW, Figures, Search, StepBench, WrongOutput,
-                            judge_capture, lef_area, ratios)
+from lullclock.step import (BITS, LEVEL, PUSHOUT, RESOLUTION, BoundarySearch, Figures, Probe, Search, StepBench,
+                            WrongOutput, energies_by_activity, judge_capture, lef_area, ratios)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "step"
@@ -18,6 +18,11 @@ SCHEMATIC = ROOT / "cells" / "lullclock__saff_1.spice"
 CELL = "lullclock__saff_1"
 VDD = 1.8
 CLOCK_TO_Q = 300e-12
+LIMIT = (1 + PUSHOUT) * CLOCK_TO_Q
+WINDOW = (-CLOCK_TO_Q, CLOCK_TO_Q)
+
+# Captures that bisection would take to close the window on the resolution, ends included
+BISECTION = 2 + 10
 
 
 def kit_netlist():
@@ -29,96 +34,149 @@ def bench():
     return StepBench(CELL, [SCHEMATIC, kit_netlist()], ["* models left out"], VDD)
 
 
-def capture(values, name, value, offset, passed, pin_offset=0.0, slow=False):
-    """Printed measures of one capture, right or wrong, in time or late"""
-    clock = 15.2e-9
-    values[f"{name}_offset"] = offset
-    values[f"{name}_q"] = (VDD if value else 0.0) if passed or slow else (0.0 if value else VDD)
-    values[f"{name}_clock"] = clock
-    values[f"{name}_data"] = clock - pin_offset
-    values[f"{name}_q_cross"] = clock + CLOCK_TO_Q * (1.5 if slow else 1.0) if passed or slow else 0.0
-    values[f"{name}_pass"] = float(passed)
+def pushout(boundary, slope=1.0, wrong=None):
+    """A capture whose clock-to-Q meets its limit at BOUNDARY and leaves it SLOPE ps for each ps of offset
+
+    Clock-to-Q settles at its long-setup value far above the boundary, and Q is
+    wrong below WRONG.
+    """
+    def capture(offset):
+        if wrong is not None and offset < wrong:
+            return Probe(offset, False, None, offset + 20e-12)
+        late = max(LIMIT + slope * (boundary - offset), CLOCK_TO_Q)
+        return Probe(offset, late <= LIMIT, late - LIMIT, offset + 20e-12)
+    return capture
 
 
-def search_values(search, boundary):
-    """Printed measures of a search whose captures pass at source offsets of BOUNDARY and above"""
-    values = {}
-    capture(values, search.reference, search.value, 2.5e-9, True)
-    for end, offset in (("low", WINDOW[0]), ("high", WINDOW[1])):
-        capture(values, f"{search.name}_{end}", search.value, offset, offset >= boundary, offset + 20e-12)
-    low, high = WINDOW
-    for index in range(1, SEARCH_STEPS + 1):
-        offset = (low + high) / 2
-        passed = offset >= boundary
-        capture(values, f"{search.name}_{index}", search.value, offset, passed, offset + 20e-12, slow=not passed)
-        low, high = (low, offset) if passed else (offset, high)
-    return values
+def run_search(capture, window=WINDOW, most=step.MOST_CAPTURES):
+    walk = BoundarySearch(*window, most=most)
+    while (offset := walk.next()) is not None:
+        walk.add(capture(offset))
+    return walk
 
 
-SETUP = Search("setup", "rise")
-HOLD = Search("hold", "fall")
+CURVES = {
+    "gentle": pushout(11.4e-12, 0.9),
+    "steep": pushout(-99.3e-12, 14.0),
+    "wrong near the boundary": pushout(237.2e-12, 0.8, wrong=230e-12),
+    "wrong far below": pushout(-39.4e-12, 1.2, wrong=-200e-12),
+    "near the window's top": pushout(290.4e-12, 1.0),
+    "near the window's bottom": pushout(-291.7e-12, 3.0),
+}
 
 
-@pytest.mark.parametrize("search", [SETUP, HOLD, Search("setup", "fall"), Search("hold", "rise")],
-                         ids=lambda search: search.name)
-def test_search_ends_on_the_first_passing_offset(bench, search):
-    boundary = 36.5e-12
-    print(f"{search.name}: captures pass from {boundary * 1e12:g} ps at the source")
-    values = search_values(search, boundary)
-    found = bench.search_result(values, search)
-    print(f"  result {found:.2f} ps at the pins")
+@pytest.mark.parametrize("curve", CURVES)
+def test_search_closes_on_the_boundary(curve):
+    walk = run_search(CURVES[curve])
+    found = walk.result
+    passing, failing = walk.ends()
+    print(f"{curve}: least pass {found.offset * 1e12:.3f} ps, greatest fail {failing.offset * 1e12:.3f} ps, "
+          f"{len(walk.probes)} captures")
+    assert found.passed and not failing.passed
+    assert 0 < found.offset - failing.offset <= RESOLUTION * (1 + 1e-6)
+    assert found.pins == pytest.approx(found.offset + 20e-12)
+
+
+@pytest.mark.parametrize("curve", ["gentle", "steep"])
+def test_search_takes_fewer_captures_than_bisection(curve):
+    walk = run_search(CURVES[curve])
+    print(f"{curve}: {len(walk.probes)} captures against bisection's {BISECTION}")
+    assert len(walk.probes) < BISECTION
+
+
+def test_search_passing_at_the_window_bottom_refused():
+    print("a capture that passes at the bottom of the window")
+    with pytest.raises(SimulationError, match="passes at -300 ps, the end of the search window"):
+        run_search(pushout(-301e-12, 1.0))
+
+
+def test_search_failing_at_the_window_top_refused():
+    print("a capture that fails at the top of the window")
+    with pytest.raises(SimulationError, match="fails at 300 ps, the end of the search window"):
+        run_search(pushout(300.5e-12, 1.0))
+
+
+def test_search_that_does_not_close_in_its_captures_refused():
+    print("a search held to three captures")
+    with pytest.raises(SimulationError, match="has not closed on 1 ps in 3 captures"):
+        run_search(CURVES["gentle"], most=3)
+
+
+def test_search_refuses_a_pass_below_a_fail():
+    print("captures that pass at 10 ps and fail at 20 ps")
+    walk = BoundarySearch(*WINDOW)
+    walk.add(Probe(10e-12, True, -5e-12))
+    with pytest.raises(SimulationError, match="pass at 10 ps and fail at 20 ps above it"):
+        walk.add(Probe(20e-12, False, None))
+
+
+def test_search_refuses_a_probe_taken_twice():
+    print("a capture at 10 ps and one 0.01 ps from it")
+    walk = BoundarySearch(*WINDOW)
+    walk.add(Probe(10e-12, True, -5e-12))
+    with pytest.raises(SimulationError, match="probed 10.01 ps twice"):
+        walk.add(Probe(10.01e-12, True, -5e-12))
+
+
+@pytest.mark.parametrize("width, done", [(1.0, True), (1.01, False)])
+def test_search_closes_on_the_resolution_and_not_past_it(width, done):
+    print(f"a bracket {width} ps wide")
+    walk = BoundarySearch(*WINDOW)
+    walk.add(Probe(0.0, False, 2e-12))
+    walk.add(Probe(width * 1e-12, True, -1e-12))
+    assert walk.done == done
+    if not done:
+        with pytest.raises(SimulationError, match="has not closed"):
+            walk.result
+
+
+def test_search_halves_a_bracket_just_wider_than_the_resolution():
+    print("a fail at -30.5323 ps and a pass at -29.524 ps, the secant's root beside the fail")
+    walk = BoundarySearch(*WINDOW)
+    walk.add(Probe(0.0, True, -40e-12))
+    walk.add(Probe(-29.524e-12, True, -0.5e-12))
+    walk.add(Probe(-30.5323e-12, False, 0.6e-12))
+    offset = walk.next()
+    print(f"  next capture at {offset * 1e12:.4f} ps")
+    assert offset == pytest.approx((-29.524e-12 - 30.5323e-12) / 2)
+
+
+@pytest.mark.parametrize("order", ["pass first", "fail first"])
+def test_search_ends_are_the_least_pass_and_greatest_fail(order):
+    probes = [Probe(50e-12, True, -3e-12), Probe(40e-12, True, -1e-12), Probe(-50e-12, False, None),
+              Probe(-10e-12, False, 6e-12)]
+    walk = BoundarySearch(*WINDOW)
+    for probe in (probes if order == "pass first" else probes[::-1]):
+        walk.add(probe)
+    passing, failing = walk.ends()
+    assert (passing.offset, failing.offset) == (40e-12, -10e-12)
+
+
+def captured(bench, value, q, clock, q_cross, data=0.0, name="setup_rise_1"):
+    return {f"{name}_q": q, f"{name}_clock": clock, f"{name}_q_cross": q_cross, f"{name}_data": data}
+
+
+@pytest.mark.parametrize("search", [Search("setup", "rise"), Search("hold", "rise")], ids=lambda search: search.name)
+def test_probe_reads_offset_at_the_pins(bench, search):
+    values = captured(bench, search.value, VDD * search.value, 6.5e-9, 6.5e-9 + CLOCK_TO_Q, data=6.47e-9)
+    probe = bench.probe(values, "setup_rise_1", search, 25e-12, LIMIT)
     sign = 1 if search.kind == "setup" else -1
-    assert found == pytest.approx(sign * (37 + 20))
+    print(f"{search.name}: D at the pins {probe.pins * 1e12:.1f} ps, {'pass' if probe.passed else 'fail'}")
+    assert probe.passed
+    assert probe.pins == pytest.approx(sign * 30e-12)
+    assert probe.excess == pytest.approx(CLOCK_TO_Q - LIMIT)
 
 
-def test_search_window_below_refused(bench):
-    print("a setup that passes at the window's low end")
-    values = search_values(SETUP, WINDOW[0])
-    with pytest.raises(SimulationError, match="below the search window"):
-        bench.search_result(values, SETUP)
+def test_probe_of_a_wrong_q_has_no_clock_to_q(bench):
+    values = captured(bench, 1, 0.0, 6.5e-9, 0.0)
+    probe = bench.probe(values, "setup_rise_1", Search("setup", "rise"), 0.0, LIMIT)
+    assert not probe.passed and probe.excess is None
 
 
-def test_search_window_above_refused(bench):
-    print("a setup that fails at the window's high end")
-    values = search_values(SETUP, WINDOW[1] + 1e-12)
-    with pytest.raises(SimulationError, match="above the search window"):
-        bench.search_result(values, SETUP)
-
-
-def test_search_step_off_halfway_refused(bench):
-    print("a step that ran at an offset the halving does not give")
-    values = search_values(SETUP, 36.5e-12)
-    values[f"{SETUP.name}_4_offset"] += 1e-12
-    with pytest.raises(SimulationError, match="not halfway"):
-        bench.search_result(values, SETUP)
-
-
-def test_search_flag_against_the_reader_refused(bench):
-    print("a pass flag that the printed clock-to-Q contradicts")
-    values = search_values(SETUP, 36.5e-12)
-    name = f"{SETUP.name}_1"
-    values[f"{name}_pass"] = 1.0 - values[f"{name}_pass"]
-    with pytest.raises(SimulationError, match="the deck judged"):
-        bench.search_result(values, SETUP)
-
-
-def test_search_flag_within_print_resolution_kept(bench):
-    print("a late capture 0.01 ps past the limit that the deck passed, within the printed digits")
-    values = search_values(SETUP, 36.5e-12)
-    name = f"{SETUP.name}_2"
-    limit = (1 + PUSHOUT) * CLOCK_TO_Q
-    values[f"{name}_q"] = VDD
-    values[f"{name}_q_cross"] = values[f"{name}_clock"] + limit + 0.01e-12
-    assert values[f"{name}_pass"] == 1.0
-    bench.search_result(values, SETUP)
-
-
-def test_search_reference_wrong_refused(bench):
-    print("a long-setup capture that wrote the wrong value")
-    values = search_values(SETUP, 36.5e-12)
-    values["capture_one_q"] = 0.0
-    with pytest.raises(WrongOutput, match="capture_one"):
-        bench.search_result(values, SETUP)
+def test_probe_refuses_q_before_the_clock(bench):
+    values = captured(bench, 1, VDD, 6.5e-9, 6.4e-9)
+    with pytest.raises(SimulationError, match="Q crossed before CLK"):
+        bench.probe(values, "setup_rise_1", Search("setup", "rise"), 0.0, LIMIT)
 
 
 @pytest.mark.parametrize("value", [1, 0])
@@ -160,37 +218,71 @@ def test_ratios_divide_the_cell_by_its_reference():
     assert found == pytest.approx({"ratio_0": 2, "ratio_50": 2, "ratio_100": 2, "ratio_d_to_q": 1.5})
 
 
-def test_wrong_q_in_an_energy_run_refused(bench):
-    pattern = step.PATTERNS[2]
-    print(f"energy run {pattern.name}: Q left low after edge 6, which writes {pattern.bit(6)}")
-    values = {f"energy_half_q_{index}": pattern.bit(index) * VDD for index in range(step.WARMUP + step.CYCLES)}
-    values.update({f"energy_half_charge_{supply}": -1e-13 for supply in ("cell", "clock", "data")})
-    assert bench.energy(values, pattern) == pytest.approx(1.8 * 3e-13 / step.CYCLES * 1e15)
-    values["energy_half_q_6"] = LEVEL * VDD + 0.01
-    with pytest.raises(WrongOutput, match="after edge 6"):
-        bench.energy(values, pattern)
+def energy_values(bits=BITS, charges=(-1e-13, -2e-13, -3e-13, -4e-13)):
+    """Printed measures of an energy run, Q right at every edge, one charge a counted cycle"""
+    values = {f"energy_q_{index}": bit * VDD for index, bit in enumerate(bits)}
+    for index, charge in zip(step.COUNTED, charges):
+        values.update({f"energy_charge_{supply}_{index}": charge / 3 for supply in step.SUPPLIES})
+    return values
 
 
-def test_patterns_have_their_activity():
-    edges = range(step.WARMUP, step.WARMUP + step.CYCLES)
-    for pattern, changes in zip(step.PATTERNS, (0, 0, 8, 16)):
-        bits = [pattern.bit(index) for index in range(step.WARMUP + step.CYCLES)]
-        counted = sum(bits[index] != bits[index - 1] for index in edges)
-        print(f"{pattern.name}: {''.join(map(str, bits))}, {counted} changes of Q in the window")
-        assert counted == changes
-    assert step.PATTERNS[0].bit(5) == 0 and step.PATTERNS[1].bit(5) == 1
+def test_energies_take_each_cycle_by_what_d_does(bench):
+    print("counted cycles of 180, 360, 540 and 720 fJ: edges 2 and 4 change Q, 3 holds 1 and 5 holds 0")
+    found = bench.energies(energy_values())
+    assert found == pytest.approx({"low": 720, "high": 360, "half": 450, "full": 360})
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_energies_by_activity_in_both_orders(order):
+    cycles = {2: 10.0, 3: 20.0, 4: 30.0, 5: 40.0} if order == "rising" else {2: 40.0, 3: 30.0, 4: 20.0, 5: 10.0}
+    found = energies_by_activity(cycles)
+    print(f"{order}: {found}")
+    assert found["high"] == cycles[3] and found["low"] == cycles[5]
+    assert found["full"] == (cycles[2] + cycles[4]) / 2
+    assert found["half"] == sum(cycles.values()) / 4
+
+
+def test_wrong_q_in_the_energy_run_refused(bench):
+    values = energy_values()
+    values["energy_q_3"] = (1 - LEVEL) * VDD - 0.01
+    print("energy run: Q just below 90% of VDD after edge 3, which writes 1")
+    with pytest.raises(WrongOutput, match="after edge 3, which writes 1"):
+        bench.energies(values)
+
+
+def test_energy_run_has_its_activity():
+    changes = sum(BITS[index] != BITS[index - 1] for index in step.COUNTED)
+    print(f"bits {''.join(map(str, BITS))}: {changes} changes of Q in {step.CYCLES} counted cycles")
+    assert changes == step.CYCLES / 2
+    assert {BITS[index] for index in step.COUNTED if BITS[index] == BITS[index - 1]} == {0, 1}
+    assert {BITS[index] - BITS[index - 1] for index in step.TIMED} == {1, -1}
 
 
 def test_deck_asks_what_the_reader_reads(bench):
-    print("measure names in the deck against the analyses")
-    text = bench.deck()
-    asked = set(re.findall(r"^\s*meas tran (\w+)", text, re.MULTILINE))
-    asked |= set(re.findall(r"^\s*print (\w+)", text, re.MULTILINE))
-    expected = {name for analysis in bench.analyses() for name in analysis.names}
-    assert asked == expected
-    assert text.count("\ntran ") == len(bench.analyses())
-    assert ".ic v(q)=0 v(q_n)=1.8" in text
-    assert "uic" not in text.lower()
+    print("measure names in the energy run and a capture against their analyses")
+    times = step.Timeline(0.5e-9, 6.5e-9, 7.5e-9)
+    for lines, analysis in ((bench.energy_lines(), bench.energy_analysis()),
+                            (bench.capture_lines("hold_fall_3", Search("hold", "fall"), 10e-12, times),
+                             bench.capture_analysis("hold_fall_3", times))):
+        text = "\n".join(lines)
+        asked = set(re.findall(r"^\s*meas tran (\w+)", text, re.MULTILINE))
+        asked |= set(re.findall(r"^\s*print (\w+)", text, re.MULTILINE))
+        assert asked == set(analysis.names)
+        assert text.count("\ntran ") == 1
+    circuit = "\n".join(bench.circuit())
+    assert ".ic v(q)=0 v(q_n)=1.8" in circuit
+    assert "uic" not in circuit.lower()
+
+
+def test_capture_times_grow_with_the_clock_to_q(bench):
+    quick = bench.timeline({"rise": 300e-12, "fall": 400e-12}, 440e-12)
+    slow = bench.timeline({"rise": 600e-12, "fall": 800e-12}, 880e-12)
+    print(f"captured edge at {quick.edge * 1e9:.2f} and {slow.edge * 1e9:.2f} ns, "
+          f"Q read {(quick.read - quick.edge) * 1e9:.2f} and {(slow.read - slow.edge) * 1e9:.2f} ns after it")
+    assert quick.edge - quick.first == pytest.approx(step.FIRST_HIGH + step.PERIOD / 2)
+    assert slow.edge - slow.first == pytest.approx(1.6e-9 + step.PERIOD / 2)
+    assert quick.read - quick.edge == pytest.approx(step.CAPTURE_READ)
+    assert slow.read - slow.edge == pytest.approx(1.76e-9)
 
 
 def test_missing_netlist_refused(tmp_path):
@@ -222,10 +314,10 @@ def test_early_stop_refused(tmp_path):
     fixture = (CASES / "timestep_too_small.sp").read_text().splitlines()
     bench = StepBench(CELL, [SCHEMATIC, kit_netlist()], step.models(deck.pdk_root(), "tt", 25), VDD, fixture)
     with pytest.raises(SimulationError) as caught:
-        bench.run(tmp_path / "run", patterns=step.PATTERNS[:1], searches=())
+        bench.measure_energies(tmp_path / "run")
     message = str(caught.value)
     print(f"  refused: {message[:200]}")
-    assert "energy_low stopped at 5e-09 s" in message
+    assert "energy stopped at 5e-09 s" in message
     assert "Timestep too small" in message
 
 

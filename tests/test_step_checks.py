@@ -8,7 +8,7 @@ import pytest
 from lullclock import step
 from lullclock.deck import close_block, kit_netlist, open_block, pdk_root
 from lullclock.ngspice import Analysis, simulate
-from lullclock.step import PATTERNS, StepBench
+from lullclock.step import StepBench
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "lullclock__saff_1.spice"
@@ -16,13 +16,18 @@ CELL = "lullclock__saff_1"
 VDD = 1.8
 EXTRA = 10e-15
 
-# Full swings of D in the energy window, by pattern
-D_CYCLES = {"low": 0, "high": 0, "half": 4, "full": 8}
+# Full swings of D, a rise and a fall, per counted cycle of each activity
+D_SWINGS = {"low": 0, "high": 0, "half": 0.25, "full": 0.5}
 
 
 def bench(fixture=()):
     root = pdk_root()
     return StepBench(CELL, [SCHEMATIC, kit_netlist(root)], step.models(root, "tt", 25), VDD, fixture)
+
+
+def energy_run(measured, folder):
+    with measured.session(folder) as session:
+        return measured.energy_run(session)
 
 
 def read_raw(path):
@@ -62,20 +67,18 @@ def energies(tmp_path_factory):
     """Energy runs with and without 10 fF on the data driver's output, in parallel"""
     folder = tmp_path_factory.mktemp("hand")
     plain, loaded = bench(), bench([f"cextra d 0 {EXTRA:g}"])
-    patterns = PATTERNS
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(each.run, folder / name, patterns, ()) for each, name in
+        runs = [pool.submit(each.measure_energies, folder / name) for each, name in
                 ((plain, "plain"), (loaded, "loaded"))]
-        values = [run.result() for run in runs]
-    return {pattern.name: (plain.energy(values[0], pattern), loaded.energy(values[1], pattern))
-            for pattern in patterns}
+        found = [run.result() for run in runs]
+    return {name: (found[0][name], found[1][name]) for name in D_SWINGS}
 
 
-@pytest.mark.parametrize("pattern", [pattern.name for pattern in PATTERNS])
+@pytest.mark.parametrize("pattern", D_SWINGS)
 def test_extra_load_on_d_costs_c_v_squared(energies, pattern):
     plain, loaded = energies[pattern]
     added = loaded - plain
-    expected = D_CYCLES[pattern] * EXTRA * VDD ** 2 / step.CYCLES * 1e15
+    expected = D_SWINGS[pattern] * EXTRA * VDD ** 2 * 1e15
     print(f"{pattern}: {plain:.2f} fJ, {loaded:.2f} fJ with 10 fF on D, {added:.2f} fJ added, "
           f"C VDD^2 per D cycle gives {expected:.2f} fJ")
     if expected:
@@ -85,42 +88,39 @@ def test_extra_load_on_d_costs_c_v_squared(energies, pattern):
 
 
 def test_clock_to_q_read_again_from_the_waveform(tmp_path):
-    print("clock-to-Q of the full-activity run by meas, and from a raw waveform at a 2 ps step")
+    print("clock-to-Q of the energy run by meas, and from a raw waveform at a 2 ps step")
     measured = bench()
-    full = PATTERNS[3]
 
     # Write the same run again with a finer step and the waveform saved
-    lines = measured.deck((full,), ()).splitlines()
-    control = lines.index(".control")
-    tran = next(index for index in range(control, len(lines)) if lines[index].startswith("tran "))
-    stop = step.edge(step.WARMUP + step.CYCLES - 1) + 0.75 * step.PERIOD
-    second = lines[:tran] + [f"tran 1p {stop:g} 0 2p", "set filetype=ascii", "write wave.raw v(clk) v(q)",
-                             *open_block("wave"), *close_block("wave"), ".endc", ".end"]
+    stop = measured.energy_analysis().stop
+    second = measured.circuit() + [".control", f"alter @vd[pulse] = [ {measured.energy_data()} ]",
+                                   f"tran 1p {stop:g} 0 2p", "set filetype=ascii", "write wave.raw v(clk) v(q)",
+                                   *open_block("wave"), *close_block("wave"), ".endc", ".end"]
 
     # Run both at once
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(measured.run, tmp_path / "bench", (full,), ())
+        first = pool.submit(energy_run, measured, tmp_path / "bench")
         again = pool.submit(simulate, "\n".join(second) + "\n", tmp_path / "second", [Analysis("wave", stop, ())])
-        rise, fall = measured.clock_to_q(first.result())
+        clock_to_q = first.result()[1]
         again.result()
     wave = read_raw(tmp_path / "second" / "wave.raw")
 
     # Read each timed edge from the waveform
-    found = {}
-    for index in measured.timed_edges():
+    for index, sense in step.TIMED.items():
         after = step.edge(index) - step.LONG
         clock = crossing(wave["time"], wave["v(clk)"], VDD / 2, after, rising=True)
         q = crossing(wave["time"], wave["v(q)"], VDD / 2, after)
-        found["rise" if full.bit(index) else "fall"] = (q - clock) * 1e12
-    for edge, bench_value in (("rise", rise), ("fall", fall)):
-        again = found[edge]
-        print(f"  Q {edge}: bench {bench_value:.2f} ps, waveform {again:.2f} ps")
-        assert abs(again - bench_value) <= max(2.0, 0.02 * bench_value)
+        found, bench_value = (q - clock) * 1e12, clock_to_q[sense] * 1e12
+        print(f"  Q {sense} at edge {index}: bench {bench_value:.2f} ps, waveform {found:.2f} ps")
+        assert abs(found - bench_value) <= max(2.0, 0.02 * bench_value)
 
 
 SWEPT = (step.Search("setup", "fall"), step.Search("hold", "fall"))
 SWEEP_STEP = 2e-12
 SWEEP_POINTS = range(-5, 6)
+
+# The sweep's copies run on the 100 MHz clock of the energy run and read Q while CLK is still high
+SWEEP_READ = 0.45 * step.PERIOD
 
 
 def sweep_deck(measured, search, offsets):
@@ -173,23 +173,19 @@ def value_at(times, volts, moment):
     raise AssertionError(f"waveform ends before {moment} s")
 
 
-def final_source_offset(values, search):
-    """Smallest source offset at which the bench's search passed"""
-    names = [f"{search.name}_high"] + [f"{search.name}_{index}" for index in range(1, step.SEARCH_STEPS + 1)]
-    return min(values[f"{name}_offset"] for name in names if values[f"{name}_pass"])
-
-
 @pytest.fixture(scope="module")
 def searches(tmp_path_factory):
     """The bench's two searches, then a plain sweep of offsets around each result, in parallel"""
     folder = tmp_path_factory.mktemp("sweep")
     measured = bench()
-    values = measured.run(folder / "bench", (), SWEPT)
+    with measured.session(folder / "bench") as session:
+        _, clock_to_q = measured.energy_run(session)
+        found = {search.name: measured.search(session, search, clock_to_q) for search in SWEPT}
     results = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {}
         for search in SWEPT:
-            center = final_source_offset(values, search)
+            center = found[search.name].offset
             offsets = [center + point * SWEEP_STEP for point in SWEEP_POINTS]
             text, stop, count = sweep_deck(measured, search, offsets)
             runs[search.name] = (offsets, count, pool.submit(simulate, text, folder / search.name,
@@ -197,7 +193,7 @@ def searches(tmp_path_factory):
         for search in SWEPT:
             offsets, count, run = runs[search.name]
             run.result()
-            results[search.name] = (measured.search_result(values, search), offsets, count,
+            results[search.name] = (found[search.name].pins * 1e12, offsets, count,
                                     read_raw(folder / search.name / "sweep.raw"))
     return results
 
@@ -210,7 +206,7 @@ def test_search_agrees_with_a_plain_sweep(searches, search):
 
     def capture(index, kind):
         clock = crossing(times, wave[f"v(clk{index})"], VDD / 2, after, rising=True)
-        q = value_at(times, wave[f"v(q{index})"], step.edge(1) + step.CAPTURE_READ)
+        q = value_at(times, wave[f"v(q{index})"], step.edge(1) + SWEEP_READ)
         right = step.level_right(search.value, q, VDD)
         q_cross = crossing(times, wave[f"v(q{index})"], VDD / 2, after) if right else 0.0
         # Skip the hold copies' first D edge, a quarter period before the clock

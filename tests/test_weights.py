@@ -10,7 +10,7 @@ import pytest
 from lullclock import weights
 from lullclock.deck import kit_netlist, models, pdk_root
 from lullclock.ngspice import SimulationError, begin, end
-from lullclock.step import CYCLES, PATTERNS, WARMUP, Figures, StepBench
+from lullclock.step import BITS, COUNTED, CYCLES, Figures, StepBench
 from lullclock.weights import (ACTIVITIES, ADDED, FLOOR, TABLE, VDD, Session, WeightError, bench_nodes,
                                bound_errors, by_activity, floored, loaded, read_rows, read_table, run_sessions,
                                table_sessions, table_weights, weigh, weight)
@@ -21,15 +21,13 @@ CASES = Path(__file__).parent / "cases" / "weights"
 CELL = "lullclock__saff_1"
 NETS = ["CLK", "D", "Q", "Q_N", "SB", "RB", "A", "B", "COM", "DB", "X", "XN", "S", "K"]
 
-# Nets of unequal weight run again with twice ADDED, at 50% and 100% activity
+# Nets of unequal weight run again with twice ADDED, compared at 50% and 100% activity
 LINEAR = ("X", "Q")
 DOUBLE = 2 * ADDED
-BUSY = PATTERNS[2:]
 
-# Rises of D in the 16 counted cycles, edges WARMUP to WARMUP + CYCLES - 1. The half
-# pattern takes a 1 at edges 2, 6, 10 and 14, the full pattern at edges 3, 5, ... 17,
-# and D high rose at edge 0, before the window
-D_RISES = {"low": 0, "high": 0, "half": 4, "full": 8}
+# Rises of D per counted cycle of each activity. The energy run takes a 1 at edge 2, and
+# 100% activity is the mean of the two cycles that change Q, edges 2 and 4
+D_RISES = {"low": 0, "high": 0, "half": 0.25, "full": 0.5}
 
 # Each rise of D draws C VDD^2 from buf_1's supply, and CLK rises once a cycle
 HAND = {
@@ -57,7 +55,7 @@ def committed():
 def fresh(tmp_path_factory):
     """Every session of the table, and each LINEAR net with DOUBLE, all in parallel"""
     folder = tmp_path_factory.mktemp("weights")
-    sessions = table_sessions(NETS) + [Session(net, DOUBLE, BUSY) for net in LINEAR]
+    sessions = table_sessions(NETS) + [Session(net, DOUBLE) for net in LINEAR]
     started = time.monotonic()
     results = run_sessions(bench(), sessions, folder, say=say)
     say(f"all sessions in {time.monotonic() - started:.0f} s")
@@ -79,10 +77,11 @@ def test_committed_table_agrees_with_fresh_sessions(fresh):
 
 
 def test_d_rises_as_the_hand_calculation_counts():
-    for pattern in PATTERNS:
-        counted = sum(pattern.bit(index) > pattern.bit(index - 1) for index in range(WARMUP, WARMUP + CYCLES))
-        print(f"D {pattern.name}: {counted} rises in {CYCLES} cycles")
-        assert counted == D_RISES[pattern.name]
+    rises = [BITS[index] > BITS[index - 1] for index in COUNTED]
+    changes = [BITS[index] != BITS[index - 1] for index in COUNTED]
+    found = {"low": 0, "high": 0, "half": sum(rises) / CYCLES, "full": sum(rises) / sum(changes)}
+    print(f"D rises per counted cycle: {found}")
+    assert found == D_RISES
 
 
 def test_d_and_clk_weigh_as_the_hand_calculation(fresh):
@@ -100,10 +99,10 @@ def test_d_and_clk_weigh_as_the_hand_calculation(fresh):
 def test_twice_the_capacitance_gives_the_same_weight(fresh, net):
     baseline = fresh[Session()]
     single = weigh(baseline, fresh[Session(net, ADDED)], ADDED)
-    double = weigh(baseline, fresh[Session(net, DOUBLE, BUSY)], DOUBLE)
+    double = weigh(baseline, fresh[Session(net, DOUBLE)], DOUBLE)
     other = weigh(baseline, fresh[Session(next(name for name in LINEAR if name != net), ADDED)], ADDED)
-    assert list(double) == [50, 100]
-    for activity, value in double.items():
+    for activity in (50, 100):
+        value = double[activity]
         print(f"{net} at {activity}%: {single[activity]:.3f} fJ/fF with {ADDED * 1e15:g} fF, "
               f"{value:.3f} with {DOUBLE * 1e15:g} fF")
         assert abs(single[activity] - other[activity]) > 0.2 * single[activity], "X and Q weigh too alike"
@@ -177,30 +176,38 @@ def test_sessions_refuse_a_net_the_cell_lacks_or_no_capacitance(tmp_path):
 
 # Session output
 def fake_output(base, drop=None, garble=None):
-    """ngspice output of the four energy patterns, Q right at every edge, one measure dropped or garbled"""
-    lines = []
-    for analysis, pattern in zip(base.analyses(PATTERNS, ()), PATTERNS):
-        lines.append(begin(analysis.name))
-        for name in analysis.names:
-            value = analysis.stop if name == analysis.final else -1e-14
-            index = name.rsplit("_", 1)[-1]
-            if re.fullmatch(rf"{analysis.name}_q_\d+", name):
-                value = VDD * pattern.bit(int(index))
-            word = f"{value:e}"
-            if name == garble:
-                word = word.replace("e", "x", 1)
-            if name != drop:
-                lines.append(f"{name} = {word}")
-        lines.append(end(analysis.name))
+    """ngspice output of the energy run, Q right at every edge, one measure dropped or garbled"""
+    analysis = base.energy_analysis()
+    lines = [begin(analysis.name)]
+    for name in analysis.names:
+        value = analysis.stop if name == analysis.final else -1e-14
+        if re.fullmatch(r"energy_q_\d+", name):
+            value = VDD * BITS[int(name.rsplit("_", 1)[-1])]
+        if "q_cross" in name:
+            value = 3e-10
+        word = f"{value:e}"
+        if name == garble:
+            word = word.replace("e", "x", 1)
+        if name != drop:
+            lines.append(f"{name} = {word}")
+    lines.append(end(analysis.name))
     return "\n".join(lines) + "\n"
 
 
 def fake_ngspice(folder, output, patch):
-    """Put an ngspice on PATH that prints OUTPUT for every deck"""
+    """Put an ngspice on PATH that answers each session's second call, its energy run, with OUTPUT"""
     (folder / "bin").mkdir()
     (folder / "output.txt").write_text(output)
     program = folder / "bin" / "ngspice"
-    program.write_text(f"#!/bin/sh\ncat '{folder / 'output.txt'}'\n")
+    program.write_text(f"""#!/bin/sh
+while read -r line; do
+    case "$line" in
+        "echo lullclock_reply_2") cat '{folder / 'output.txt'}'; echo lullclock_reply_2 ;;
+        "echo lullclock_reply_"*) echo "${{line#echo }}" ;;
+        quit) exit 0 ;;
+    esac
+done
+""")
     program.chmod(0o755)
     patch.setenv("PATH", f"{folder / 'bin'}{os.pathsep}{os.environ['PATH']}")
 
@@ -213,8 +220,8 @@ def test_sessions_read_a_whole_output(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("drop, garble, message", [
-    ("energy_half_charge_cell", None, "missing measures energy_half_charge_cell"),
-    (None, "energy_full_charge_data", "unparsed measure output 'energy_full_charge_data = -1.000000x-14'"),
+    ("energy_charge_cell_2", None, "missing measures energy_charge_cell_2"),
+    (None, "energy_charge_data_4", "unparsed measure output 'energy_charge_data_4 = -1.000000x-14'"),
 ])
 def test_sessions_refuse_an_output_without_a_measure_or_with_a_garbled_value(tmp_path, monkeypatch, drop, garble,
                                                                              message):
@@ -239,7 +246,7 @@ def test_command_writes_a_table_the_placer_reads(tmp_path, monkeypatch):
 
 def test_command_fails_on_a_garbled_output(tmp_path, monkeypatch):
     base = bench()
-    fake_ngspice(tmp_path, fake_output(base, garble="energy_low_q_3"), monkeypatch)
+    fake_ngspice(tmp_path, fake_output(base, garble="energy_q_3"), monkeypatch)
     output = tmp_path / "weights.toml"
     code = weights.main([CELL, "--netlist", str(SCHEMATIC), "--netlist", kit_netlist(pdk_root()),
                          "--work", str(tmp_path / "work"), "-o", str(output)])

@@ -25,8 +25,31 @@ def kit_netlist(root):
 
 
 def models(root, process, temperature):
-    """Lines that load the kit's models at a process corner and set the temperature"""
-    return [f".lib {root}/{MODELS} {process}", f".temp {temperature:g}"]
+    """Lines that load the kit's models at a process corner and set the temperature
+
+    Write out the corner's section of the combined library, its includes by full
+    path, in place of a .lib line: ngspice took about 10 s to load `.lib` of that
+    file and under 1 s for the same section's lines.
+    """
+    library = Path(root) / MODELS
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise ToolError(f"can't read {library}: {error.strerror}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".lib"] and words[1:] == [process]:
+            inside = True
+        elif words[:1] == [".endl"] and inside:
+            return [f"* {MODELS} section {process}", *lines, f".temp {temperature:g}"]
+        elif inside and words[:1] == [".include"] and len(words) == 2:
+            lines.append(f".include {(library.parent / words[1].strip(chr(34) + chr(39))).as_posix()}")
+        elif inside and words[:1] in ([".lib"], [".include"]):
+            raise ToolError(f"{library}: section {process} has a line the bench can't write out: {line.strip()}")
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(line.strip())
+    raise ToolError(f"{library} has no complete section {process}")
 
 
 def number(value):

@@ -10,10 +10,14 @@ SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
+set noaskquit
 """
 
 # Each analysis prints its measures between these two lines
 MARK = "lullclock"
+
+# A session in pipe mode echoes each command after its prompt, or after "> " inside a control block
+PROMPT = re.compile(r"^(ngspice \d+ -> |> )")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"(\w+)\s*=\s*({NUMBER})((?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*)")
@@ -163,3 +167,91 @@ def simulate(deck, folder, analyses):
         return check_run(output, returncode, analyses)
     except SimulationError as error:
         raise type(error)(f"{folder}: {error}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode: the circuit loads once, then each call runs control lines on it
+
+    Everything ngspice prints goes to ngspice.log and every line sent to
+    control.txt, both in the session's folder.
+    """
+
+    def __init__(self, circuit, folder):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            raise ToolError("ngspice not found on PATH")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / "circuit.cir").write_text(circuit)
+        self.log = (self.folder / "ngspice.log").open("w")
+        self.sent = (self.folder / "control.txt").open("w")
+        self.replies = 0
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", "circuit.cir"], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            self.log.close()
+            self.sent.close()
+            raise ToolError(f"{self.folder}: can't start {ngspice}: {error}") from None
+
+        # Read what the circuit's load prints
+        self.exchange([])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(checked=kind is None)
+
+    def exchange(self, lines):
+        """Send control lines and return what ngspice printed for them, its prompt lines left out"""
+        self.replies += 1
+        marker = f"{MARK}_reply_{self.replies}"
+        text = "\n".join([*lines, f"echo {marker}"]) + "\n"
+        self.sent.write(text)
+        self.sent.flush()
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            pass
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                output = "".join(printed)
+                raise SimulationError(f"{self.folder}: ngspice stopped before the reply ({ngspice_says(output)})")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            if not PROMPT.match(line):
+                printed.append(line)
+        self.log.flush()
+        return "".join(printed)
+
+    def run(self, lines, analyses):
+        """Run control lines and return the measures of their analyses, each checked as check_run does"""
+        output = self.exchange(lines)
+        try:
+            return check_run(output, 0, analyses)
+        except SimulationError as error:
+            raise type(error)(f"{self.folder}: {error}") from None
+
+    def close(self, checked=True):
+        """Quit ngspice; a session that ends with an error code fails where CHECKED"""
+        try:
+            if self.process.poll() is None:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.close()
+                except (BrokenPipeError, ValueError):
+                    pass
+                rest = self.process.stdout.read()
+                self.log.write(rest)
+            returncode = self.process.wait()
+        finally:
+            self.log.close()
+            self.sent.close()
+        if checked and returncode != 0:
+            raise SimulationError(f"{self.folder}: ngspice exited with {returncode}")

@@ -11,7 +11,7 @@ from .ngspice import MEASURE_LINE, SimulationError, ToolError, ngspice_says, run
 from .prelayout import CORNERS
 from .sizing import ToolFailure
 from .spice import SpiceError, value
-from .step import SEARCHES, StepBench
+from .step import StepBench
 
 # Decks of the proofs, run as signoff runs them, and the spec rows that judge them
 DECKS = ("counter", "margin", "glitch")
@@ -143,8 +143,10 @@ def run_setup(cell, corner, netlists, folder):
     result = Result(corner.name, "setup")
     try:
         bench = StepBench(cell, netlists, models(pdk_root(), corner.process, corner.temperature), corner.vdd)
-        values = bench.run(folder, patterns=(), searches=SEARCHES)
-        result.figures = {search.name: bench.search_result(values, search) for search in SEARCHES}
+        with bench.session(folder) as session:
+            # Time the long-setup captures that the searches are judged against
+            _, clock_to_q = bench.energy_run(session)
+            result.figures = bench.measure_searches(session, clock_to_q)
     except (ToolError, SpiceError) as error:
         raise ToolFailure(str(error)) from None
     except SimulationError as error:

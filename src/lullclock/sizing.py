@@ -1,6 +1,7 @@
 """One step of the sizing loop: schematic, layout, extraction and step bench"""
 
 import contextlib
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -105,12 +106,14 @@ def measure_reference(kit, folder):
     return figure_table(figures, area)
 
 
-def run_step(cell, sizes, folder, kit, signoff="signoff", project=".", source="a sizing trial"):
+def run_step(cell, sizes, folder, kit, signoff="signoff", project=".", source="a sizing trial", times=None):
     """Write, draw, extract and measure one candidate in FOLDER; return its figure table
 
     A candidate that fails raises DesignFailure with its stage; a tool that
-    fails raises ToolFailure.
+    fails raises ToolFailure. TIMES, where given, takes the seconds of each stage.
     """
+    times = {} if times is None else times
+    started = time.monotonic()
     folder = Path(folder)
     log = folder / "step.log"
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,6 +139,7 @@ def run_step(cell, sizes, folder, kit, signoff="signoff", project=".", source="a
     except SpiceError as error:
         raise DesignFailure("abstract", str(error)) from None
     width = build.WIDTH_LINE.search("\n".join(report))
+    times["layout"] = time.monotonic() - started
 
     # Match and extract it with signoff, this folder as the root
     try:
@@ -147,7 +151,9 @@ def run_step(cell, sizes, folder, kit, signoff="signoff", project=".", source="a
         raise DesignFailure("extract", found.detail)
     if found.outcome != "match":
         raise ToolFailure(f"signoff extract: {found.detail} (see {folder / 'extract.log'})")
+    times["extract"] = time.monotonic() - started - times["layout"]
 
     # Measure the extracted netlist
     figures = measure(cell, [found.netlist, *kit.drivers], folder / "bench")
+    times["bench"] = time.monotonic() - started - times["layout"] - times["extract"]
     return figure_table(figures, area, int(width.group(1)) if width else None)

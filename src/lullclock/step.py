@@ -5,11 +5,11 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .deck import KIT, close_block, instance, models, number, open_block, pdk_root, pulse
-from .ngspice import Analysis, SimulationError, simulate
+from .ngspice import Analysis, Session, SimulationError
 from .spice import SpiceError, read_subcircuits, read_text
 
 CLOCK_DRIVER = f"{KIT}__clkbuf_1"
@@ -17,12 +17,20 @@ DATA_DRIVER = f"{KIT}__buf_1"
 LOAD = f"{KIT}__inv_1"
 LOADS = 4
 
-# Clock, sequence and time step, in s
+# Clock and time step, in s
 PERIOD = 10e-9
 SLEW = 50e-12
 STEP = 10e-12
+
+# Energy run: the bit that each edge writes, D changing every second cycle
+BITS = (0, 0, 1, 1, 0, 0)
 WARMUP = 2
-CYCLES = 16
+COUNTED = tuple(range(WARMUP, len(BITS)))
+CYCLES = len(COUNTED)
+SUPPLIES = ("cell", "clock", "data")
+
+# Clock-to-Q is timed at the counted edges that change Q
+TIMED = {2: "rise", 4: "fall"}
 
 # D changes a quarter period before the edge that takes it
 LONG = 0.25 * PERIOD
@@ -30,20 +38,25 @@ LONG = 0.25 * PERIOD
 # Q is read this long after each edge, after CLK has fallen and before D moves
 READ = 0.7 * PERIOD
 
-# A capture reads Q while CLK is still high
-CAPTURE_READ = 0.45 * PERIOD
-
 # Q within this share of VDD of its rail is right
 LEVEL = 0.10
 
 # A capture is in time while clock-to-Q is within this share of its long-setup value
 PUSHOUT = 0.10
 
-# Search source offsets from -512 to 512 ps, ten halvings down to 1 ps
-WINDOW = (-512e-12, 512e-12)
-SEARCH_STEPS = 10
+# Captures: a first edge writes the other bit and CLK stays high at least this long, or twice the
+# slower clock-to-Q, then low for half a period before the captured edge
+FIRST_EDGE = 0.5e-9
+FIRST_HIGH = 1e-9
 
-# Printed times carry 7 digits, 0.01 ps on a 20 ns capture
+# Q of a capture is read twice its clock-to-Q limit after the edge, and at least this long after it
+CAPTURE_READ = 1e-9
+
+# Searches close on a bracket this wide, with at most this many captures each
+RESOLUTION = 1e-12
+MOST_CAPTURES = 24
+
+# Printed times carry 7 digits, 0.01 ps on a 10 ns capture
 PRINTED = 0.05e-12
 
 PORTS = {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}
@@ -52,30 +65,6 @@ OPTIONAL_PORTS = {"Q_N"}
 
 class WrongOutput(SimulationError):
     """Q was wrong after an edge that had to write it"""
-
-
-@dataclass(frozen=True)
-class Pattern:
-    """D of an energy run: first edge that takes a 1, and the edges in each run of equal bits"""
-
-    name: str
-    first: int | None
-    run: int | None
-
-    def bit(self, edge):
-        if self.first is None or edge < self.first:
-            return 0
-        if self.run is None:
-            return 1
-        return 1 - (edge - self.first) // self.run % 2
-
-
-PATTERNS = (
-    Pattern("low", None, None),
-    Pattern("high", 0, None),
-    Pattern("half", 2, 2),
-    Pattern("full", 1, 1),
-)
 
 
 @dataclass(frozen=True)
@@ -95,22 +84,18 @@ class Search:
         rising = self.edge == "rise"
         return int(rising) if self.kind == "setup" else int(not rising)
 
-    @property
-    def reference(self):
-        return REFERENCES[self.value]
-
 
 SEARCHES = (Search("setup", "rise"), Search("setup", "fall"), Search("hold", "rise"), Search("hold", "fall"))
-REFERENCES = {1: "capture_one", 0: "capture_zero"}
 
 
 def edge(index):
-    """Midpoint of the source clock's rising edge"""
+    """Midpoint of the source clock's rising edge in the energy run"""
     return (index + 0.5) * PERIOD
 
 
-def energy_window():
-    return edge(WARMUP) - PERIOD + READ, edge(WARMUP + CYCLES) - PERIOD + READ
+def cycle_window(index):
+    """The cycle that holds edge INDEX, from one read of Q to the next"""
+    return edge(index) - PERIOD + READ, edge(index) + READ
 
 
 def short_name(cell):
@@ -127,9 +112,17 @@ def judge_capture(value, q, clock, q_cross, limit, vdd):
     return level_right(value, q, vdd) and q_cross - clock <= limit
 
 
+def energies_by_activity(cycles):
+    """Energies in fJ from each counted cycle's: D held low, held high, changing every second cycle and every cycle"""
+    held = {BITS[index]: energy for index, energy in cycles.items() if BITS[index] == BITS[index - 1]}
+    changed = [energy for index, energy in cycles.items() if BITS[index] != BITS[index - 1]]
+    return {"low": held[0], "high": held[1], "half": sum(cycles.values()) / len(cycles),
+            "full": sum(changed) / len(changed)}
+
+
 @dataclass(frozen=True)
 class Figures:
-    energy: dict  # pattern name to fJ per cycle
+    energy: dict  # low, high, half and full to fJ per cycle
     clk_q_rise: float  # ps
     clk_q_fall: float
     setup: dict  # D edge to ps
@@ -186,12 +179,147 @@ def ratios(cell, reference):
     }
 
 
+@dataclass
+class Probe:
+    offset: float  # s, at the sources
+    passed: bool
+    excess: float | None  # clock-to-Q less its limit, in s, where Q is right
+    pins: float = 0.0  # the offset at the cell's pins, in s
+
+
+@dataclass
+class BoundarySearch:
+    """The least passing offset of a capture, bracketed to RESOLUTION
+
+    Captures pass from the boundary upwards. The search starts at 0, walks away
+    from the side it has seen until it has a pass and a fail, and then closes the
+    bracket. Each step aims at the secant through the two captures whose
+    clock-to-Q lies nearest its limit; a capture whose Q is wrong gives no
+    clock-to-Q, and the walk doubles its step past it. Near the secant's root it
+    steps half the resolution past it, so that two captures close the bracket,
+    and it bisects a bracket less than twice the resolution wide or one that
+    three steps have not halved.
+    """
+
+    low: float  # the window, s
+    high: float
+    resolution: float = RESOLUTION
+    most: int = MOST_CAPTURES
+    probes: list = field(default_factory=list)
+    widths: list = field(default_factory=list)
+    stride: float = 0.0
+
+    def add(self, probe):
+        if any(abs(probe.offset - seen.offset) < self.resolution / 8 for seen in self.probes):
+            raise SimulationError(f"the search probed {probe.offset * 1e12:.4g} ps twice")
+        self.probes.append(probe)
+        passing, failing = self.ends()
+        if passing and failing and passing.offset <= failing.offset:
+            raise SimulationError(f"captures pass at {passing.offset * 1e12:.4g} ps and fail at "
+                                  f"{failing.offset * 1e12:.4g} ps above it")
+        if passing and failing:
+            self.widths.append(passing.offset - failing.offset)
+
+    def ends(self):
+        """The least passing capture and the greatest failing one"""
+        passing = [probe for probe in self.probes if probe.passed]
+        failing = [probe for probe in self.probes if not probe.passed]
+        return (min(passing, key=lambda probe: probe.offset) if passing else None,
+                max(failing, key=lambda probe: probe.offset) if failing else None)
+
+    @property
+    def done(self):
+        passing, failing = self.ends()
+        # Allow for rounding in the offsets that close the bracket
+        return bool(passing and failing and passing.offset - failing.offset <= self.resolution * (1 + 1e-6))
+
+    @property
+    def result(self):
+        """The least passing capture of a closed bracket"""
+        if not self.done:
+            raise SimulationError("the search has not closed its bracket")
+        return self.ends()[0]
+
+    def secant(self):
+        """Root of the line through the two captures nearest the limit, or None"""
+        timed = [probe for probe in self.probes if probe.excess is not None]
+        timed.sort(key=lambda probe: abs(probe.excess))
+        if len(timed) >= 2 and timed[0].excess != timed[1].excess:
+            a, b = timed[0], timed[1]
+            return a.offset - a.excess * (a.offset - b.offset) / (a.excess - b.excess)
+        if len(timed) == 1:
+            # Take one ps of offset for one ps of clock-to-Q
+            return timed[0].offset + timed[0].excess
+        return None
+
+    def next(self):
+        """The next offset to capture, or None once the bracket is closed"""
+        if self.done:
+            return None
+        if len(self.probes) >= self.most:
+            raise SimulationError(f"the search has not closed on {self.resolution * 1e12:g} ps "
+                                  f"in {self.most} captures")
+        if not self.probes:
+            self.stride = (self.high - self.low) / 16
+            return 0.0
+        passing, failing = self.ends()
+        estimate = self.secant()
+        if passing is None or failing is None:
+            return self.walk(passing, failing, estimate)
+
+        # Close the bracket, halving one less than twice the resolution wide
+        low, high = failing.offset, passing.offset
+        if high - low <= 2 * self.resolution or (len(self.widths) >= 4 and self.widths[-1] > self.widths[-4] / 2):
+            return (low + high) / 2
+        if estimate is None or not low < estimate < high:
+            estimate = (low + high) / 2
+        if estimate - low <= self.resolution:
+            return low + self.resolution
+        if high - estimate <= self.resolution:
+            return high - self.resolution
+        return estimate - self.resolution / 2 if high - estimate > estimate - low else estimate + self.resolution / 2
+
+    def walk(self, passing, failing, estimate):
+        """Step down from passes or up from fails, within the window"""
+        last = self.probes[-1].offset
+        downward = failing is None
+        ahead = estimate is not None and (estimate < last if downward else estimate > last)
+        if ahead:
+            self.stride = min(max(abs(estimate - last), self.resolution), 2 * self.stride)
+        elif len(self.probes) > 1:
+            self.stride *= 2
+        offset = last - self.stride if downward else last + self.stride
+        end = self.low if downward else self.high
+        if (downward and last <= self.low) or (not downward and last >= self.high):
+            seen = "passes" if downward else "fails"
+            raise SimulationError(f"the capture {seen} at {end * 1e12:.4g} ps, the end of the search window")
+        return max(offset, self.low) if downward else min(offset, self.high)
+
+
+@dataclass(frozen=True)
+class Timeline:
+    """Times of a capture, in s: the first edge, the captured edge and the read of Q"""
+
+    first: float
+    edge: float
+    read: float
+
+    @property
+    def stop(self):
+        """One time step past the read, so that the read lies inside the analysis"""
+        return self.read + STEP
+
+
 class StepBench:
-    """The step bench around one flip-flop, from netlists that hold it and the kit's drivers"""
+    """The step bench around one flip-flop, from netlists that hold it and the kit's drivers
+
+    One ngspice session runs the energy run, then each capture of the four setup
+    and hold searches, each chosen from the captures before it.
+    """
 
     def __init__(self, cell, netlists, header, vdd, fixture=()):
         self.cell = cell
-        self.netlists = [str(path) for path in netlists]
+        self.netlists = [str(Path(path).resolve()) for path in netlists]
         self.header = list(header)
         self.vdd = vdd
         self.fixture = list(fixture)
@@ -205,38 +333,7 @@ class StepBench:
             raise SpiceError(f"{cell} has ports {' '.join(self.dut.ports)}; the bench drives "
                              f"{' '.join(sorted(PORTS))} and reads Q_N where there is one")
 
-    # Analyses
-    def energy_analysis(self, pattern):
-        edges = range(WARMUP + CYCLES)
-        measures = ["charge_cell", "charge_clock", "charge_data"] + [f"q_{index}" for index in edges]
-        if pattern.name == "full":
-            for index in self.timed_edges():
-                measures += [f"clock_{index}", f"q_cross_{index}"]
-        return Analysis(f"energy_{pattern.name}", edge(WARMUP + CYCLES - 1) + 0.75 * PERIOD,
-                        tuple(f"energy_{pattern.name}_{measure}" for measure in measures))
-
-    @staticmethod
-    def timed_edges():
-        """The last two edges of the full-activity run, where Q rises once and falls once"""
-        last = WARMUP + CYCLES - 1
-        return (last - 1, last)
-
-    @staticmethod
-    def capture_analysis(name, searched):
-        measures = ["offset", "q", "clock", "data", "q_cross"] + (["pass"] if searched else [])
-        return Analysis(name, edge(1) + 0.5 * PERIOD, tuple(f"{name}_{measure}" for measure in measures))
-
-    def analyses(self, patterns=PATTERNS, searches=SEARCHES):
-        found = [self.energy_analysis(pattern) for pattern in patterns]
-        if searches:
-            found += [self.capture_analysis(name, False) for name in REFERENCES.values()]
-        for search in searches:
-            names = [f"{search.name}_low", f"{search.name}_high"]
-            names += [f"{search.name}_{step}" for step in range(1, SEARCH_STEPS + 1)]
-            found += [self.capture_analysis(name, True) for name in names]
-        return found
-
-    # Deck
+    # Circuit
     def circuit(self):
         vdd = number(self.vdd)
         supply = {"VGND": "0", "VNB": "0"}
@@ -244,7 +341,7 @@ class StepBench:
             f"* {self.cell} step bench",
             *self.header,
             *[f".include {path}" for path in self.netlists],
-            ".option klu method=gear reltol=1e-4",
+            ".option klu method=gear reltol=1e-4 noinit",
             "",
             "* supplies of the cell and drivers, counted, and of the loads, not counted",
             f"vcell vcell 0 {vdd}",
@@ -254,7 +351,7 @@ class StepBench:
             "",
             "* clock and data through kit drivers",
             f"vclk clk_in 0 pulse({pulse_clock(self.vdd)})",
-            f"vd d_in 0 pulse({pulse(0, 0, edge(1) - LONG - SLEW / 2, SLEW, SLEW, PERIOD - SLEW, 2 * PERIOD)})",
+            f"vd d_in 0 pulse({self.energy_data()})",
             instance("clock", self.subcircuits[CLOCK_DRIVER.lower()],
                      dict(supply, A="clk_in", X="clk", VPWR="vclock", VPB="vclock")),
             instance("data", self.subcircuits[DATA_DRIVER.lower()],
@@ -269,211 +366,161 @@ class StepBench:
         if self.fixture:
             lines += ["", "* fixture", *self.fixture]
         start = f".ic v(q)=0 v(q_n)={vdd}" if "Q_N" in self.dut.ports else ".ic v(q)=0"
-        lines += ["", "* start from a stored 0", start]
-        return lines
-
-    def deck(self, patterns=PATTERNS, searches=SEARCHES):
-        lines = self.circuit() + ["", ".control"]
-        for pattern in patterns:
-            lines += self.energy_lines(pattern)
-        if searches:
-            for value, name in REFERENCES.items():
-                lines += self.capture_lines(name, "setup", value, number(LONG))
-                lines += [f"let limit = {number(1 + PUSHOUT)} * ({name}_q_cross - {name}_clock)",
-                          f'set {name}_limit = "$&limit"']
-        for search in searches:
-            lines += self.search_lines(search)
-        lines += [".endc", ".end"]
-        return "\n".join(lines) + "\n"
+        return lines + ["", "* start from a stored 0", start]
 
     def tran(self, stop):
         return f"tran {number(STEP)} {number(stop)} 0 {number(STEP)}"
 
-    def energy_lines(self, pattern):
-        analysis = self.energy_analysis(pattern)
-        name = analysis.name
-        vdd, half = self.vdd, number(self.vdd / 2)
-        start, stop = (number(value) for value in energy_window())
-        if pattern.first is None:
-            source = pulse(0, 0, edge(1) - LONG - SLEW / 2, SLEW, SLEW, PERIOD - SLEW, 2 * PERIOD)
-        else:
-            delay = edge(pattern.first) - LONG - SLEW / 2
-            run = pattern.run or 100
-            source = pulse(0, vdd, delay, SLEW, SLEW, run * PERIOD - SLEW, 2 * run * PERIOD)
-        lines = [
-            "",
-            f"* energy, D {pattern.name}",
-            f"alter @vd[pulse] = [ {source} ]",
-            self.tran(analysis.stop),
-            *open_block(name),
-            f"meas tran {name}_charge_cell integ i(vcell) from={start} to={stop}",
-            f"meas tran {name}_charge_clock integ i(vclock) from={start} to={stop}",
-            f"meas tran {name}_charge_data integ i(vdata) from={start} to={stop}",
-        ]
-        lines += [f"meas tran {name}_q_{index} find v(q) at={number(edge(index) + READ)}"
-                  for index in range(WARMUP + CYCLES)]
-        if pattern.name == "full":
-            for index in self.timed_edges():
-                after = number(edge(index) - LONG)
-                lines += [f"meas tran {name}_clock_{index} when v(clk)={half} rise=1 from={after}",
-                          f"meas tran {name}_q_cross_{index} when v(q)={half} cross=1 from={after}"]
-        return lines + close_block(name)
+    # Energy run
+    def energy_data(self):
+        """D of the energy run: low for two edges, then high for two and low for two"""
+        first = BITS.index(1)
+        return pulse(0, self.vdd, edge(first) - LONG - SLEW / 2, SLEW, SLEW, 2 * PERIOD - SLEW, 4 * PERIOD)
 
-    def capture_lines(self, name, kind, value, offset, reference=None, bounds=None):
-        """One capture at edge 1 after edge 0 wrote the other bit
+    def energy_analysis(self):
+        measures = [f"charge_{supply}_{index}" for index in COUNTED for supply in SUPPLIES]
+        measures += [f"q_{index}" for index in range(len(BITS))]
+        for index in TIMED:
+            measures += [f"clock_{index}", f"q_cross_{index}"]
+        return Analysis("energy", edge(len(BITS) - 1) + 0.75 * PERIOD, tuple(f"energy_{name}" for name in measures))
 
-        OFFSET is a number or a control variable, the source's D edge before the clock
-        edge for setup and after it for hold. A searched capture is judged against the
-        REFERENCE capture's clock-to-Q, and a halving step moves one of its BOUNDS.
+    def energy_lines(self):
+        analysis = self.energy_analysis()
+        half = number(self.vdd / 2)
+        lines = ["* energy, D changing every second cycle", f"alter @vd[pulse] = [ {self.energy_data()} ]",
+                 self.tran(analysis.stop), *open_block("energy")]
+        for index in COUNTED:
+            start, stop = (number(value) for value in cycle_window(index))
+            lines += [f"meas tran energy_charge_{supply}_{index} integ i(v{supply}) from={start} to={stop}"
+                      for supply in SUPPLIES]
+        lines += [f"meas tran energy_q_{index} find v(q) at={number(edge(index) + READ)}" for index in range(len(BITS))]
+        for index in TIMED:
+            after = number(edge(index) - LONG)
+            lines += [f"meas tran energy_clock_{index} when v(clk)={half} rise=1 from={after}",
+                      f"meas tran energy_q_cross_{index} when v(q)={half} cross=1 from={after}"]
+        return lines + close_block("energy")
+
+    def energies(self, values):
+        """Energy per cycle in fJ by activity, after checking Q at every edge"""
+        self.check_levels(values)
+        cycles = {index: -self.vdd * sum(values[f"energy_charge_{supply}_{index}"] for supply in SUPPLIES) * 1e15
+                  for index in COUNTED}
+        return energies_by_activity(cycles)
+
+    def check_levels(self, values):
+        for index, bit in enumerate(BITS):
+            volts = values[f"energy_q_{index}"]
+            if not level_right(bit, volts, self.vdd):
+                raise WrongOutput(f"{self.cell}: energy run: Q = {volts:.3f} V after edge {index}, which writes {bit}")
+
+    def clock_to_q(self, values):
+        """Clock-to-Q of rising and falling Q in s, at the counted edges that change Q"""
+        found = {}
+        for index, sense in TIMED.items():
+            delay = values[f"energy_q_cross_{index}"] - values[f"energy_clock_{index}"]
+            if delay <= 0:
+                raise WrongOutput(f"{self.cell}: Q crossed before CLK at edge {index}")
+            found[sense] = delay
+        return found
+
+    # Captures
+    def timeline(self, clock_to_q, limit):
+        """A capture's times from the energy run's clock-to-Q, in s"""
+        high = max(FIRST_HIGH, 2 * max(clock_to_q.values()))
+        captured = FIRST_EDGE + high + PERIOD / 2
+        return Timeline(FIRST_EDGE, captured, captured + max(CAPTURE_READ, 2 * limit))
+
+    def capture_analysis(self, name, times):
+        return Analysis(name, times.stop, tuple(f"{name}_{part}" for part in ("q", "clock", "data", "q_cross")))
+
+    def capture_lines(self, name, search, offset, times):
+        """One capture at edge two after the first edge wrote the other bit
+
+        OFFSET is the source's D edge before the clock edge for setup and after it for hold.
         """
         vdd, half = self.vdd, number(self.vdd / 2)
-        old, new = number((1 - value) * vdd), number(value * vdd)
-        slew, long = number(SLEW), number(200 * PERIOD)
-        lines = ["", f"* capture of {value}, {name}"]
-        if kind == "setup":
-            lines += [f"let delay = {number(edge(1) - SLEW / 2)} - ({offset})",
-                      f"alter @vd[pulse] = [ {old} {new} $&delay {slew} {slew} {long} {long} ]"]
+        old, new = (1 - search.value) * vdd, search.value * vdd
+        clock = pulse(0, vdd, times.first - SLEW / 2, SLEW, SLEW, times.edge - times.first - PERIOD / 2 - SLEW,
+                      times.edge - times.first)
+        if search.kind == "setup":
+            data = pulse(old, new, times.edge - offset - SLEW / 2, SLEW, SLEW, 1, 2)
         else:
-            lines += [f"let width = {number(LONG - SLEW)} + ({offset})",
-                      f"alter @vd[pulse] = [ {old} {new} {number(edge(1) - LONG - SLEW / 2)} {slew} {slew} "
-                      f"$&width {long} ]"]
-        after = number(edge(1) - LONG)
-        right = f"{name}_q >= {number((1 - LEVEL) * vdd)}" if value else f"{name}_q <= {number(LEVEL * vdd)}"
-        lines += [
-            self.tran(edge(1) + 0.5 * PERIOD),
+            data = pulse(old, new, times.edge - LONG - SLEW / 2, SLEW, SLEW, LONG - SLEW + offset, 1)
+        after = number(times.edge - LONG)
+        right = f"{name}_q >= {number((1 - LEVEL) * vdd)}" if search.value else f"{name}_q <= {number(LEVEL * vdd)}"
+        return [
+            f"* {search.name} at {offset * 1e12:.6g} ps",
+            f"alter @vclk[pulse] = [ {clock} ]",
+            f"alter @vd[pulse] = [ {data} ]",
+            self.tran(times.stop),
             *open_block(name),
-            f"let {name}_offset = {offset}",
-            f"print {name}_offset",
-            f"meas tran {name}_q find v(q) at={number(edge(1) + CAPTURE_READ)}",
+            f"meas tran {name}_q find v(q) at={number(times.read)}",
             f"meas tran {name}_clock when v(clk)={half} rise=1 from={after}",
-            f"meas tran {name}_data when v(d)={half} cross={1 if kind == 'setup' else 2}",
+            f"meas tran {name}_data when v(d)={half} cross={1 if search.kind == 'setup' else 2}",
             f"if {right}",
             f"  meas tran {name}_q_cross when v(q)={half} cross=1 from={after}",
-        ]
-        if reference is None:
-            lines += ["else", f"  let {name}_q_cross = 0", f"  print {name}_q_cross", "end"]
-            return lines + close_block(name)
-
-        # Judge the capture against the reference's clock-to-Q
-        low, high = bounds or (None, None)
-        lines += [
-            f"  if ({name}_q_cross - {name}_clock) <= ${reference}_limit",
-            f"    let {name}_pass = 1",
-            *([f'    set {high} = "{offset}"'] if bounds else []),
-            "  else",
-            f"    let {name}_pass = 0",
-            *([f'    set {low} = "{offset}"'] if bounds else []),
-            "  end",
             "else",
             f"  let {name}_q_cross = 0",
             f"  print {name}_q_cross",
-            f"  let {name}_pass = 0",
-            *([f'  set {low} = "{offset}"'] if bounds else []),
             "end",
-            f"print {name}_pass",
+            *close_block(name),
         ]
-        return lines + close_block(name)
 
-    def search_lines(self, search):
-        """Endpoints of the window, then a fixed number of halvings"""
-        low, high = f"{search.name}_low_bound", f"{search.name}_high_bound"
-        lines = ["", f"* {search.kind} search, D {search.edge}",
-                 f"set {low} = {number(WINDOW[0])}", f"set {high} = {number(WINDOW[1])}"]
-        for end, offset in (("low", WINDOW[0]), ("high", WINDOW[1])):
-            lines += self.capture_lines(f"{search.name}_{end}", search.kind, search.value, number(offset),
-                                        search.reference)
-        for step in range(1, SEARCH_STEPS + 1):
-            lines += [f"let next = (${low} + ${high}) / 2", f'set {search.name}_offset = "$&next"']
-            lines += self.capture_lines(f"{search.name}_{step}", search.kind, search.value,
-                                        f"${search.name}_offset", search.reference, (low, high))
-        return lines
+    def probe(self, values, name, search, offset, limit):
+        """Judge one capture from its printed measures"""
+        q, clock, data, q_cross = (values[f"{name}_{part}"] for part in ("q", "clock", "data", "q_cross"))
+        right = level_right(search.value, q, self.vdd)
+        if right and q_cross <= clock:
+            raise SimulationError(f"{self.cell}: {name}: Q crossed before CLK")
+        pins = clock - data if search.kind == "setup" else data - clock
+        excess = q_cross - clock - limit if right else None
+        return Probe(offset, judge_capture(search.value, q, clock, q_cross, limit, self.vdd), excess, pins)
 
-    # Figures
-    def energy(self, values, pattern):
-        """Energy per cycle in fJ, after checking Q at every edge"""
-        name = f"energy_{pattern.name}"
-        self.check_levels(values, name, pattern)
-        charge = sum(values[f"{name}_charge_{supply}"] for supply in ("cell", "clock", "data"))
-        return -self.vdd * charge / CYCLES * 1e15
+    def search(self, session, search, clock_to_q, say=None):
+        """Run one search's captures in the session and return its least passing capture"""
+        reference = clock_to_q["rise" if search.value else "fall"]
+        limit = (1 + PUSHOUT) * reference
+        times = self.timeline(clock_to_q, limit)
+        walk = BoundarySearch(-reference, reference)
+        while (offset := walk.next()) is not None:
+            name = f"{search.name}_{len(walk.probes) + 1}"
+            values = session.run(self.capture_lines(name, search, offset, times),
+                                 [self.capture_analysis(name, times)])
+            walk.add(self.probe(values, name, search, offset, limit))
+        if say:
+            say(f"{self.cell}: {search.name} closed in {len(walk.probes)} captures")
+        return walk.result
 
-    def check_levels(self, values, name, pattern):
-        for index in range(WARMUP + CYCLES):
-            bit = pattern.bit(index)
-            volts = values[f"{name}_q_{index}"]
-            if not level_right(bit, volts, self.vdd):
-                raise WrongOutput(f"{self.cell}: {name}: Q = {volts:.3f} V after edge {index}, which writes {bit}")
+    # Runs
+    def session(self, folder):
+        return Session("\n".join(self.circuit() + [".end"]) + "\n", folder)
 
-    def clock_to_q(self, values):
-        """Clock-to-Q of rising and falling Q in ps, from the full-activity run"""
+    def energy_run(self, session):
+        """Energies by activity in fJ, and clock-to-Q of rising and falling Q in s"""
+        values = session.run(self.energy_lines(), [self.energy_analysis()])
+        return self.energies(values), self.clock_to_q(values)
+
+    def measure_energies(self, folder):
+        with self.session(folder) as session:
+            return self.energy_run(session)[0]
+
+    def measure_searches(self, session, clock_to_q, searches=SEARCHES, say=None):
+        """Offsets at the pins by search name, in ps"""
         found = {}
-        full = PATTERNS[3]
-        for index in self.timed_edges():
-            delay = (values[f"energy_full_q_cross_{index}"] - values[f"energy_full_clock_{index}"]) * 1e12
-            if delay <= 0:
-                raise WrongOutput(f"{self.cell}: Q crossed before CLK at edge {index}")
-            found["rise" if full.bit(index) else "fall"] = delay
-        return found["rise"], found["fall"]
+        for search in searches:
+            try:
+                found[search.name] = self.search(session, search, clock_to_q, say).pins * 1e12
+            except SimulationError as error:
+                raise type(error)(f"{self.cell}: {search.name}: {error}") from None
+        return found
 
-    def reference_limit(self, values, value):
-        name = REFERENCES[value]
-        q, clock, q_cross = values[f"{name}_q"], values[f"{name}_clock"], values[f"{name}_q_cross"]
-        if not judge_capture(value, q, clock, q_cross, float("inf"), self.vdd) or q_cross <= clock:
-            raise WrongOutput(f"{self.cell}: {name}: Q = {q:.3f} V after a capture with long setup")
-        return (1 + PUSHOUT) * (q_cross - clock)
-
-    def search_result(self, values, search):
-        """Replay the halvings from the printed captures and return the offset at the pins, in ps"""
-        limit = self.reference_limit(values, search.value)
-
-        def outcome(name):
-            flag = values[f"{name}_pass"]
-            if flag not in (0, 1):
-                raise SimulationError(f"{self.cell}: {name}: pass flag {flag}")
-            args = [values[f"{name}_{part}"] for part in ("q", "clock", "q_cross")]
-            mine = judge_capture(search.value, *args, limit, self.vdd)
-            near = abs(args[2] - args[1] - limit) <= PRINTED
-            if mine != bool(flag) and not near:
-                raise SimulationError(f"{self.cell}: {name}: the deck judged {int(flag)}, the reader {int(mine)}")
-            return bool(flag)
-
-        # Check the window holds the boundary
-        if outcome(f"{search.name}_low"):
-            raise SimulationError(f"{self.cell}: {search.name} passes at {WINDOW[0] * 1e12:g} ps, "
-                                  f"below the search window")
-        if not outcome(f"{search.name}_high"):
-            raise SimulationError(f"{self.cell}: {search.name} fails at {WINDOW[1] * 1e12:g} ps, "
-                                  f"above the search window")
-
-        # Follow the halvings
-        low, high, passing = WINDOW[0], WINDOW[1], f"{search.name}_high"
-        for step in range(1, SEARCH_STEPS + 1):
-            name = f"{search.name}_{step}"
-            offset = values[f"{name}_offset"]
-            if abs(offset - (low + high) / 2) > 1e-16:
-                raise SimulationError(f"{self.cell}: {name} ran at {offset * 1e12:g} ps, "
-                                      f"not halfway between {low * 1e12:g} and {high * 1e12:g} ps")
-            if outcome(name):
-                high, passing = offset, name
-            else:
-                low = offset
-
-        # Measure the offset at the cell's pins
-        clock, data = values[f"{passing}_clock"], values[f"{passing}_data"]
-        return (clock - data if search.kind == "setup" else data - clock) * 1e12
-
-    def figures(self, values):
-        energy = {pattern.name: self.energy(values, pattern) for pattern in PATTERNS}
-        rise, fall = self.clock_to_q(values)
-        found = {search.name: self.search_result(values, search) for search in SEARCHES}
-        return Figures(energy, rise, fall, {edge: found[f"setup_{edge}"] for edge in ("rise", "fall")},
+    def measure(self, folder, say=None):
+        with self.session(folder) as session:
+            energy, clock_to_q = self.energy_run(session)
+            found = self.measure_searches(session, clock_to_q, say=say)
+        return Figures(energy, clock_to_q["rise"] * 1e12, clock_to_q["fall"] * 1e12,
+                       {edge: found[f"setup_{edge}"] for edge in ("rise", "fall")},
                        {edge: found[f"hold_{edge}"] for edge in ("rise", "fall")})
-
-    def run(self, folder, patterns=PATTERNS, searches=SEARCHES):
-        """Simulate some of the analyses in one ngspice session and return the printed measures"""
-        return simulate(self.deck(patterns, searches), folder, self.analyses(patterns, searches))
-
-    def measure(self, folder):
-        return self.figures(self.run(folder))
 
 
 def pulse_clock(vdd):
@@ -504,7 +551,7 @@ def lef_area(paths, cell):
 
 def header_lines(args):
     if args.header:
-        return [f".include {args.header}"]
+        return [f".include {Path(args.header).resolve()}"]
     return models(pdk_root(), args.process, args.temperature)
 
 
@@ -512,7 +559,7 @@ def measure_cell(cell, args, folder):
     """Run one cell's session and return its figures and seconds"""
     started = time.monotonic()
     bench = StepBench(cell, args.netlist, header_lines(args), args.vdd)
-    figures = bench.measure(Path(folder) / short_name(cell))
+    figures = bench.measure(Path(folder) / short_name(cell), say=lambda line: print(f"step: {line}", flush=True))
     return figures, time.monotonic() - started
 
 

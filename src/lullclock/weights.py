@@ -14,7 +14,7 @@ from pathlib import Path
 from .deck import models, number, pdk_root
 from .ngspice import SimulationError
 from .spice import SpiceError, element_nodes
-from .step import PATTERNS, StepBench, short_name
+from .step import StepBench, short_name
 
 TABLE = Path(__file__).parent / "layout" / "weights.toml"
 
@@ -30,7 +30,7 @@ SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 ACTIVITIES = (0, 50, 100)
 KEYS = {f"activity_{activity}": activity for activity in ACTIVITIES}
 
-# Patterns of each activity, averaged as the step bench's energy_0, energy_50 and energy_100
+# The step bench's energies of each activity, averaged as its energy_0, energy_50 and energy_100
 ACTIVITY_PATTERNS = {0: ("low", "high"), 50: ("half",), 100: ("full",)}
 
 # Refuse weights above LIMIT x VDD^2, two rail-to-rail swings of the net per cycle
@@ -92,11 +92,10 @@ def cores():
 # Sessions
 @dataclass(frozen=True)
 class Session:
-    """One ngspice session of energy patterns, with a capacitor on one net or on none"""
+    """One ngspice session of the energy run, with a capacitor on one net or on none"""
 
     net: str | None = None
     added: float = 0.0  # F
-    patterns: tuple = PATTERNS
 
     @property
     def name(self):
@@ -114,19 +113,18 @@ class Result:
 
 
 def by_activity(energies):
-    """Energy of each activity whose patterns all ran, from energies by pattern name"""
+    """Energy of each activity, from the step bench's energies by name"""
     return {activity: sum(energies[name] for name in names) / len(names)
             for activity, names in ACTIVITY_PATTERNS.items() if all(name in energies for name in names)}
 
 
 def run_session(bench, nodes, session, folder):
-    """Run one session's patterns and return its energies by activity"""
+    """Run one session's energy run and return its energies by activity"""
     started = time.monotonic()
     if session.net is not None:
         bench = loaded(bench, nodes[session.net], session.added)
     try:
-        values = bench.run(Path(folder) / session.folder, session.patterns, ())
-        energies = {pattern.name: bench.energy(values, pattern) for pattern in session.patterns}
+        energies = bench.measure_energies(Path(folder) / session.folder)
     except SimulationError as error:
         raise type(error)(f"{session.name}: {error}") from None
     return Result(by_activity(energies), time.monotonic() - started)
@@ -174,12 +172,12 @@ def table_sessions(nets, added=ADDED):
 
 
 def table_weights(results, added=ADDED):
-    """Weights by net and activity of the sessions with ADDED over all patterns"""
+    """Weights by net and activity of the sessions with ADDED"""
     baseline = results.get(Session())
     if baseline is None:
         raise WeightError("no baseline session")
     return {session.net: weigh(baseline, result, added) for session, result in results.items()
-            if session.net is not None and session.added == added and session.patterns == PATTERNS}
+            if session.net is not None and session.added == added}
 
 
 def floored(weights):
