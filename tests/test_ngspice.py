@@ -199,32 +199,43 @@ def test_session_reads_each_call_with_its_prompts_left_out(tmp_path):
     assert "alter r2 = 3k" in (tmp_path / "run" / "control.txt").read_text()
 
 
+@pytest.mark.parametrize("terminal", [{}, {"TERM": "dumb"}], ids=["no terminal", "dumb terminal"])
+def test_session_reads_commands_longer_than_a_terminal_line(tmp_path, monkeypatch, terminal):
+    print(f"a 150-character command under {terminal or 'no TERM'}, without COLUMNS")
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.delenv("COLUMNS", raising=False)
+    for name, value in terminal.items():
+        monkeypatch.setenv(name, value)
+    long = f"run_{'long' * 30}"
+    lines = run_lines(extra=[f"meas tran {long} find v(middle) at=0.5n"])
+    with Session(DIVIDER, tmp_path / "run") as session:
+        found = session.run(lines, [Analysis("run", 2e-9, ("run_middle", long))])
+    assert found[long] == pytest.approx(0.25, rel=1e-4)
+
+
+def session_refused(folder, lines, analyses, words):
+    """Run LINES in a fresh session and check that it fails with WORDS"""
+    with pytest.raises(SimulationError) as caught:
+        with Session(DIVIDER, folder) as session:
+            session.run(lines, analyses)
+    print(f"  refused: {caught.value}")
+    assert words in str(caught.value)
+
+
 def test_session_refuses_an_early_stop(tmp_path):
     print("a call whose analysis stops at 1 ns of the 2 ns that it asks for")
-    with pytest.raises(SimulationError) as caught:
-        with Session(DIVIDER, tmp_path / "run") as session:
-            session.run(run_lines(stop="1n"), [RUN])
-    print(f"  refused: {caught.value}")
-    assert "stopped at 1e-09 s of 2e-09 s" in str(caught.value)
+    session_refused(tmp_path / "run", run_lines(stop="1n"), [RUN], "stopped at 1e-09 s of 2e-09 s")
 
 
 def test_session_refuses_a_missing_measure(tmp_path):
     print("a call that asks for a node the circuit lacks")
-    with pytest.raises(SimulationError) as caught:
-        with Session(DIVIDER, tmp_path / "run") as session:
-            session.run(run_lines(extra=["meas tran run_other find v(nowhere) at=1n"]),
-                        [Analysis("run", 2e-9, ("run_middle", "run_other"))])
-    print(f"  refused: {caught.value}")
-    assert "run_other find v(nowhere) at=1n failed" in str(caught.value)
+    session_refused(tmp_path / "run", run_lines(extra=["meas tran run_other find v(nowhere) at=1n"]),
+                    [Analysis("run", 2e-9, ("run_middle", "run_other"))], "run_other find v(nowhere) at=1n failed")
 
 
 def test_session_that_ngspice_leaves_refused(tmp_path):
     print("a call that quits ngspice before its reply")
-    with pytest.raises(SimulationError) as caught:
-        with Session(DIVIDER, tmp_path / "run") as session:
-            session.run(["quit"], [RUN])
-    print(f"  refused: {caught.value}")
-    assert "ngspice stopped before the reply" in str(caught.value)
+    session_refused(tmp_path / "run", ["quit"], [RUN], "ngspice stopped before the reply")
 
 
 def test_session_without_ngspice_is_a_tool_error(tmp_path, monkeypatch):

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import pickle
 import shutil
 import stat
 from pathlib import Path
@@ -218,6 +219,12 @@ def test_garbled_sizes_file_is_refused(tmp_path, monkeypatch, capsys):
 
 
 # Real tools at the step's edges
+def test_design_failure_crosses_a_process_whole():
+    print("a design failure pickled as a worker process returns it")
+    found = pickle.loads(pickle.dumps(sizing.DesignFailure("bench", "Q = 0.9 V after edge 3")))
+    assert (found.stage, found.message, str(found)) == ("bench", "Q = 0.9 V after edge 3", "bench: Q = 0.9 V after edge 3")
+
+
 def test_netgen_mismatch_is_a_design_failure(tmp_path, monkeypatch):
     """Draw the committed widths, then hand that layout to a step with a wider P5"""
     drawn = tmp_path / "drawn.gds"

@@ -1,5 +1,6 @@
 """ngspice runner"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -18,6 +19,10 @@ MARK = "lullclock"
 
 # A session in pipe mode echoes each command after its prompt, or after "> " inside a control block
 PROMPT = re.compile(r"^(ngspice \d+ -> |> )")
+
+# Give a session's line editor a dumb terminal this wide: on a narrower one it scrolls
+# each long command sideways and echoes the tail after "<", outside any prompt
+SESSION_TERMINAL = {"TERM": "dumb", "COLUMNS": "100000"}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_LINE = re.compile(rf"(\w+)\s*=\s*({NUMBER})((?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*)")
@@ -189,7 +194,8 @@ class Session:
         self.replies = 0
         try:
             self.process = subprocess.Popen([ngspice, "-p", "circuit.cir"], cwd=self.folder, stdin=subprocess.PIPE,
-                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                            env=dict(os.environ, **SESSION_TERMINAL))
         except OSError as error:
             self.log.close()
             self.sent.close()

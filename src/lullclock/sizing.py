@@ -34,6 +34,10 @@ class DesignFailure(Exception):
         self.stage = stage
         self.message = message
 
+    def __reduce__(self):
+        # Rebuild from both fields, so that a failure crosses from a worker process intact
+        return type(self), (self.stage, self.message)
+
 
 class ToolFailure(RuntimeError):
     """A tool that failed on its own, which stops the run"""
