@@ -50,22 +50,52 @@ code, `lullclock.step`, for each step.
 | load | four kit inv_1 inputs on Q, on a supply that is not counted |
 | start | .ic Q = 0 (and Q_N = VDD where there is one), then 2 warm-up cycles |
 | time step | at most 10 ps, Gear integration, reltol 1e-4, KLU |
+| models | the corner's section of the kit's combined library, written out line by line |
 
 | figure | definition |
 | --- | --- |
-| energy_0 | energy per cycle from the cell's VPWR and both driver supplies over 16 cycles, mean of D held low and D held high, in fJ |
-| energy_50 | the same with D changing every second cycle |
-| energy_100 | the same with D changing every cycle |
+| energy_0 | energy per cycle from the cell's VPWR and both driver supplies, mean of a cycle with D held low and one with D held high, in fJ |
+| energy_50 | the same over two cycles that change Q and two that hold it, D changing every second cycle |
+| energy_100 | the same over the two cycles that change Q, one rising and one falling |
 | clk_q | CLK 50% to Q 50% at the cell's pins, the larger of rising and falling Q, in ps |
 | setup | smallest D-to-CLK offset at the pins at which Q is right and clk_q within 10% of its long-setup value, the larger of rising and falling D, in ps |
 | hold | earliest D change after CLK by the same rule, in ps |
 | area | from the LEF's SIZE, which the layout's boundary sets, in um2 |
 
-Q is read after every clock edge of the energy runs, and a wrong level stops
-the bench with an error. Setup and hold are each found by halving a source
-offset window of -512 to 512 ps ten times, to 1 ps, after checking that the
-window's low end fails and its high end passes. Each cell runs in one ngspice
-session with one thread, and the two cells run in parallel.
+Each cell runs in one ngspice session with one thread, and the two cells run
+in parallel. The session loads the circuit once. Python then sends it each
+analysis in turn and reads its measures before it chooses the next.
+
+1. **Energy run.** D is low for two edges, high for two and low for two, so
+   edges 2 to 5 are the counted cycles: a rise of Q, a held 1, a fall and a
+   held 0, each from one read of Q to the next. Q is read after every edge,
+   and a wrong level stops the bench with an error. clk_q is timed at edges 2
+   and 4, and it is the long-setup value of the searches.
+2. **Captures.** A capture starts from the operating point, writes the other
+   bit at a first edge, holds CLK low for half a period, and moves D by the
+   offset before (setup) or after (hold) the second edge. Q is read twice the
+   clk_q limit after that edge, or 1 ns after it where that is later.
+3. **Searches.** Each of the four searches starts at an offset of 0 within a
+   window of plus and minus its long-setup clk_q. It walks down from passing
+   captures or up from failing ones until it has both, then closes the
+   bracket to 1 ps. Each step aims at the secant through the two captures
+   whose clk_q lies nearest the limit, and steps half a picosecond past its
+   root, so that two captures close the bracket. A capture whose Q is wrong
+   has no clk_q, and the walk doubles its step past it. It halves a bracket
+   less than 2 ps wide or one that three steps have not halved, and it fails
+   at a window end that it can't pass, and after 24 captures.
+
+The bench takes its shortcuts from what the slower bench before it showed on
+the committed flip-flop's extracted netlist at tt, in probes that are not
+committed. In steady state a cycle's energy depended only on the bit it
+wrote and the bit before it: the 16 counted cycles of that bench's 50%
+pattern repeated every four cycles to 0.001 fJ, and the mean
+of its two held cycles gave the D-held patterns' energy_0 to 0.001 fJ. A
+capture whose first edge came 0.3 ns after the start, with CLK high for 1 ns
+and low for 5 ns, gave the same clk_q to 0.01 ps as one on the 100 MHz
+clock. Low for 2 ns it gave 4.4 ps less, and at a 20 ps step limit 2 ps
+more, so the bench keeps the half period low and the 10 ps step. The
+comparison below holds the result.
 
 These figures are from the whole `signoff run` inside the `.ci/run` run of
 the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.log).
@@ -123,9 +153,9 @@ To run the bench alone at one corner:
 
     signoff sim signoff/lullclock.toml saff_energy --corner tt
 
-Both corners of the bench alone took 178 s on two cores
-(`taskset -c 0,1 signoff sim signoff/lullclock.toml saff_energy`, run on
-this machine), against the 6 minutes that the bench may take.
+Both corners of the bench alone took 58 s on two cores
+(`taskset -c 2,3 signoff sim signoff/lullclock.toml saff_energy` on commit
+c9d5ca7, on this machine), against 178 s with the bench before it.
 
 tests/test_step_checks.py checks the bench on the flip-flop's schematic
 against other calculations.
@@ -134,7 +164,43 @@ against other calculations.
 | --- | --- | --- |
 | energy | 10 fF on the data driver's output adds C VDD^2 for every full swing of D | 5% |
 | clock-to-Q | the crossings read in Python from a waveform saved at a 2 ps step | 2% or 2 ps |
-| setup and hold | a plain sweep of eleven offsets 2 ps apart around the result, each a copy of the bench in one transient, for falling D | 3 ps |
+| setup and hold | a plain sweep of eleven offsets 2 ps apart around the result, each a copy of the bench on the 100 MHz clock in one transient, for falling D | 3 ps |
+
+### Step time
+
+`make bench-step` times the sizing loop's step on the committed widths, one
+step after another on one core (`CORE=N` picks it), in build/bench-step/. It
+extracts the bench's drivers once, as the loop does, and leaves that out of
+the times. Times never fail it.
+
+| run | layout (s) | extract (s) | bench (s) | step (s) |
+| --- | --- | --- | --- | --- |
+| 1 | 1.7 | 3.6 | 16.1 | 21.3 |
+| 2 | 1.1 | 3.4 | 16.2 | 20.6 |
+| 3 | 1.0 | 2.4 | 19.6 | 23.0 |
+| median | 1.1 | 3.4 | 16.2 | 21.3 |
+
+The times are from `make bench-step CORE=7` on commit c9d5ca7 on this
+machine, with the other cores idle. The plan asks for 40 s. The bench before
+this one took 134.5 s of a 139 s step on one core, in the review that asked
+for a faster one.
+
+### Beside the bench it replaced
+
+tests/test_step_compare.py draws, extracts and measures four flip-flops with
+the step bench, as the loop does, and compares each figure with what the
+bench before it measured on commit 6ca9160. tests/cases/step_compare/ holds
+those figures and the script that measured them.
+
+| figure | tolerance | largest difference |
+| --- | --- | --- |
+| energy_0, energy_50, energy_100 | 0.5% | 0.104%, dfxtp_1's energy_0 |
+| clk_q rising and falling | 1% or 2 ps | 0.05 ps |
+| setup and hold, rising and falling D | 2 ps | 0.76 ps, the committed cell's falling hold |
+
+The four are the committed lullclock__saff_1, the kit's dfxtp_1 and the
+layout benchmark's widths_1 and widths_4, whose clk_q reaches 726 ps. The
+differences are from a run of the test on commit c9d5ca7.
 
 ## Set-up
 
@@ -176,6 +242,7 @@ Run the tests:
 | net weights | `make weights` | src/lullclock/layout/weights.toml |
 | wiring report | `make wiring` | reports/wiring_saff_1.md |
 | layout benchmark | `make bench-layout` | each case's times, width and match, in build/bench-layout/ |
+| step time | `make bench-step` | one-core times of three steps of the sizing loop, in build/bench-step/ |
 | sizing loop | `make size` | sizes/chosen.toml, reports/pareto_saff_1.md and its PNG |
 
 `make views` is the only step that writes the committed views. Sign-off's
@@ -281,6 +348,31 @@ decks in that CI run, to the digits that both print (precharge 0.980 and
 0.982, first capture 1.026 and 1.034, glitch 0.037 and 0.027), so the
 re-check runs the decks as signoff does; its six other corners use the same
 deck writer.
+
+### Loop rate
+
+A short run on commit c9d5ca7 gives the loop's rate with the faster step
+bench, with the other cores idle:
+
+    lullclock size lullclock__saff_1 --trials 24 --workers 8 --seed 1 --work build/size-rate/run \
+        --sizes build/size-rate/chosen.toml --reports build/size-rate/reports \
+        --candidates 1 --recheck-corners tt_025C_1v80
+
+| item | value |
+| --- | --- |
+| trials | 24: trial 0 first, then 23 on eight workers |
+| 23 trials, first start to last end | 2.49 min, 9.2 steps a minute |
+| each step | median 43.8 s, mean 43.4 s, 23.9 to 63.6 s |
+| eight workers over the mean step | 11.1 steps a minute |
+| whole run | 4 min 46 s, with dfxtp_1 and trial 0 first and the re-check at tt |
+
+The times are Optuna's start and end of each trial in the run's journal. The
+sampled widths draw larger cells than the committed one, 25.0 to 46.3 um2
+against 23.8 um2, with more fingers to place and route and more nodes to
+simulate, and eight steps at once share the machine, so a step takes about
+twice as long as `make bench-step`'s. The last workers stand idle while the
+final steps finish, which is why the run from end to end falls short of the
+plan's 10 steps a minute, and signoff/pending holds that figure.
 
 tests/test_size.py runs whole two-trial loops with one worker and a
 stand-in step, to check the choice of trial 0, an infeasible trial that
