@@ -102,7 +102,8 @@ def arguments(tmp_path, trials=2, sizes_text=None):
     sizes_path.write_text(sizes_text if sizes_text is not None else COMMITTED.read_text())
     return argparse.Namespace(cell=CELL, trials=trials, workers=1, seed=1, work=str(tmp_path / "run"),
                               storage=None, sizes=str(sizes_path), reports=str(tmp_path / "reports"),
-                              candidates=3, recheck_corners=None, signoff="signoff", project=str(ROOT))
+                              candidates=3, recheck_corners=None, recheck_workers=2, signoff="signoff",
+                              project=str(ROOT))
 
 
 class StandIn:
@@ -112,6 +113,7 @@ class StandIn:
         self.later = later  # what trials after the first do: None, or an exception to raise
         self.rejected = set(rejected)  # trial numbers the re-check fails
         self.steps = []
+        self.recheck_workers = []
         kit = sizing.Kit({name: Path("stand-in.spice") for name in (sizing.REFERENCE, *sizing.DRIVERS)})
         monkeypatch.setattr(size, "extract_kit", lambda *args: kit)
         monkeypatch.setattr(size, "measure_reference", lambda *args: dict(REFERENCE))
@@ -124,7 +126,8 @@ class StandIn:
             raise self.later
         return dict(BASE, energy_50=BASE["energy_50"] + distance(sizes))
 
-    def recheck(self, cell, netlist, drivers, folder, *args):
+    def recheck(self, cell, netlist, drivers, folder, workers, *args):
+        self.recheck_workers.append(workers)
         number = int(Path(folder).name.split("-")[1])
         failures = ["margin.sb_rb_min = 0.85, at least 0.9"] if number in self.rejected else []
         return [recheck.Result("ss_n40C_1v60", "margin", {"sb_rb_min": 0.95}, failures)]
@@ -135,6 +138,7 @@ def test_two_trial_run_chooses_trial_0(tmp_path, monkeypatch):
     args = arguments(tmp_path)
     assert size.run(args) == 0
     assert len(stand_in.steps) == 2
+    assert stand_in.recheck_workers == [2], "the re-check takes its own workers, not the loop's one"
     assert load_sizes(args.sizes, CELL) == FIRST
     text = Path(args.sizes).read_text()
     print(text.splitlines()[1])

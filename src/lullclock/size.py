@@ -259,6 +259,8 @@ def add_arguments(parser):
     parser.add_argument("--sizes", default="sizes/chosen.toml", help="trial 0, and where the choice is written")
     parser.add_argument("--reports", default="reports", help="folder for the Pareto report and plot")
     parser.add_argument("--candidates", type=int, default=8, help="best feasible trials re-checked at most")
+    parser.add_argument("--recheck-workers", type=int, default=default_workers(),
+                        help="re-check benches run at once, one ngspice thread each")
     parser.add_argument("--recheck-corners", nargs="+", metavar="CORNER",
                         help="re-check at these corners only, named as tt_025C_1v80; default all eight")
     parser.add_argument("--signoff", default="signoff")
@@ -300,7 +302,8 @@ def run(args, say=say_flushed):
         if not ranked(study.get_trials()):
             say(f"size: no feasible trial in {len(study.trials)}")
             return 1
-        chosen, records = choose(cell, study, work, kit, args.candidates, args.workers, args.project, say, corners)
+        chosen, records = choose(cell, study, work, kit, args.candidates, args.recheck_workers, args.project, say,
+                                 corners)
         (work / "recheck.json").write_text(json.dumps(records, indent=1) + "\n")
     except (SizesError, ToolFailure) as error:
         say(f"size: {error}")

@@ -293,6 +293,7 @@ best feasible figure so far.
 | --sizes | sizes/chosen.toml | trial 0, and where the choice is written |
 | --candidates | 8 | best feasible trials re-checked at most |
 | --recheck-corners | all eight | re-check at these corners only, named as tt_025C_1v80 |
+| --recheck-workers | the cores | re-check benches run at once, one ngspice thread each |
 
 The journal file holds several local workers at once, where an SQLite file
 locks.
@@ -393,7 +394,7 @@ reports/.
 
 | stage | what it does |
 | --- | --- |
-| loop | `lullclock size` from a copy of sizes/chosen.toml: 2 trials (trial 0 and one sampled point), one worker, seed 1, both trials candidates, re-checked at ss 1.60 V 100 C only |
+| loop | `lullclock size` from a copy of sizes/chosen.toml: 2 trials (trial 0 and one sampled point), one worker, seed 1, both trials candidates, re-checked at ss 1.60 V 100 C only, its four benches on every core given |
 | rebuild | the chosen widths alone, in build/check-loop/fresh: `lullclock schematic`, `lullclock layout`, then `signoff extract` of the cell and the bench's drivers |
 | bench | `python -m lullclock.step` on the fresh netlists at tt, the bench that signoff's saff_energy row runs |
 | compare | energy_50 within 2%, and clk_q within 2% or 1 ps, whichever is larger, of the figures in the loop's chosen.json |
