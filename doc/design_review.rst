@@ -487,7 +487,9 @@ it, and signoff/pending lists that part.
        delay at ss, and the step bench is made faster before drives 2, 4 and 8
        are added.
      - The README's CI table, on 2 cores, with the block stage and the routed
-       check. The faster step bench is on signoff/pending (plan:step:speed).
+       check. The faster step bench is built (``make bench-step``, and
+       tests/test_step_compare.py against the bench it replaced); the loop's
+       rate on 8 cores is on signoff/pending (plan:step:loop_rate).
    * - R30
      - An LFSR seeded by an asynchronous reset stops Yosys: with a flip-flop
        that has no clear or preset and every kit flip-flop excluded,

@@ -8,6 +8,7 @@ from .ngspice import ToolError, begin, end
 KIT = "sky130_fd_sc_hd"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+QUOTES = "\"'"
 
 
 def pdk_root():
@@ -44,7 +45,7 @@ def models(root, process, temperature):
         elif words[:1] == [".endl"] and inside:
             return [f"* {MODELS} section {process}", *lines, f".temp {temperature:g}"]
         elif inside and words[:1] == [".include"] and len(words) == 2:
-            lines.append(f".include {(library.parent / words[1].strip(chr(34) + chr(39))).as_posix()}")
+            lines.append(f".include {(library.parent / words[1].strip(QUOTES)).as_posix()}")
         elif inside and words[:1] in ([".lib"], [".include"]):
             raise ToolError(f"{library}: section {process} has a line the bench can't write out: {line.strip()}")
         elif inside and words and not words[0].startswith("*"):

@@ -221,6 +221,7 @@ class Session:
             self.process.stdin.write(text)
             self.process.stdin.flush()
         except (BrokenPipeError, ValueError):
+            # Read on: what ngspice printed before it stopped says why
             pass
         printed = []
         while True:
