@@ -102,28 +102,29 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 72.95 | 65.89 | 1.107 | 58.05 | 52.61 | 1.103 |
+| energy_0 (fJ) | 72.95 | 65.96 | 1.106 | 58.05 | 52.70 | 1.102 |
 | energy_50 (fJ) | 100.85 | 98.24 | 1.027 | 81.34 | 78.25 | 1.039 |
-| energy_100 (fJ) | 128.75 | 130.54 | 0.986 | 104.63 | 103.83 | 1.008 |
-| clk_q rising Q (ps) | 407.3 | 359.2 | | 632.2 | 577.5 | |
-| clk_q falling Q (ps) | 452.9 | 340.5 | | 805.2 | 569.6 | |
-| setup (ps) | 7.5 | 103.8 | | 1.3 | 194.7 | |
-| hold (ps) | 245.4 | -32.0 | | 425.0 | -44.9 | |
-| setup + clk_q (ps) | 460.4 | 463.0 | 0.994 | 806.5 | 772.2 | 1.044 |
+| energy_100 (fJ) | 128.76 | 130.53 | 0.986 | 104.63 | 103.81 | 1.008 |
+| clk_q rising Q (ps) | 407.3 | 359.2 | | 632.2 | 578.1 | |
+| clk_q falling Q (ps) | 452.9 | 340.5 | | 805.1 | 569.6 | |
+| setup (ps) | 7.7 | 103.9 | | 1.2 | 194.0 | |
+| hold (ps) | 246.1 | -32.2 | | 424.9 | -45.3 | |
+| setup + clk_q (ps) | 460.6 | 463.1 | 0.995 | 806.3 | 772.1 | 1.044 |
 | area (um2) | 23.77 | 20.02 | | 23.77 | 20.02 | |
 
 The table below follows the flip-flop through its layouts and widths. The
 first three columns are from the same kind of `.ci/run` run on commits
 40aefff (met1 and met2), ca8bea1 (the first router on poly, li1 and met1)
 and c7fca05 (the router of the layout-speed change), all with the starting
-widths; the last is this run, with the widths that the sizing loop chose.
+widths and the step bench before the faster one; the last is this run, with
+the widths that the sizing loop chose.
 
 | row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites | loop's widths, 19 sites |
 | --- | --- | --- | --- | --- |
 | saff_energy, 50% activity | 1.214 | 1.088 | 1.101 | 1.027 |
-| saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.107 |
+| saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.106 |
 | saff_energy_busy | 1.156 | 1.039 | 1.057 | 0.986 |
-| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.994 |
+| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.995 |
 | saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.044 |
 | wiring_fF | 18.56 | 15.12 | 14.85 | 13.44 |
 
@@ -146,7 +147,7 @@ on a sky130 gate, so the timing comparison leans toward the kit's cell.
 The flip-flop meets saff_energy_busy and saff_d_to_q at tt. It misses
 saff_energy at 50% activity, saff_energy_idle and saff_d_to_q at ss, and
 signoff/pending lists each with its value. Its skew tolerance, the smaller
-clock-to-Q less the larger hold, is 162 ps at tt, against 71 ps with the
+clock-to-Q less the larger hold, is 161 ps at tt, against 71 ps with the
 starting widths.
 
 To run the bench alone at one corner:
@@ -342,8 +343,9 @@ this machine with its eight cores. reports/pareto_saff_1.md is its report.
 | steps per minute | 4.0 on eight cores, a median step of 117 s |
 
 The loop's figures for trial 144 are those of the step that scored it, and
-signoff's saff_energy bench on the committed cell gives the same figures in
-the CI run below (100.85 fJ, 460.4 ps). The re-check's counter, margin and
+signoff's saff_energy bench on the committed cell gave the same figures,
+100.85 fJ and 460.4 ps, in the CI run of commit 13742c9. The faster step
+bench of the CI run below gives 100.85 fJ and 460.6 ps, 0.2 ps more setup. The re-check's counter, margin and
 glitch figures at tt and ss equal those of signoff's own runs of the same
 decks in that CI run, to the digits that both print (precharge 0.980 and
 0.982, first capture 1.026 and 1.034, glitch 0.037 and 0.027), so the
@@ -404,16 +406,18 @@ worker took trial 0. It exits 1 and prints "differs from the loop's step"
 for each figure out of tolerance. It also exits 1, without that message,
 when the loop chose nothing or stopped on a tool failure.
 
-In a CI run on commit 2f0226b, signoff's faults check ran it on both
-copies, one after the other, in 929 s on two cores:
+In the CI run of the CI section below, on commit 7f18c97, signoff's faults
+check ran it on both copies, one after the other, in 406 s on two cores:
 
 | copy | trial 1 | chosen | energy_50, loop / rebuilt | clk_q, loop / rebuilt | verdict | time |
 | --- | --- | --- | --- | --- | --- | --- |
-| clean | over the delay limit, 477.1 ps | trial 0 | 100.853 / 100.853 fJ | 452.9 / 452.9 ps | pass | 524 s |
-| with score_prelayout.patch | under the skew floor, 51.2 ps | trial 0 | 70.834 / 100.853 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 401 s |
+| clean | over the delay limit, 476.7 ps | trial 0 | 100.854 / 100.854 fJ | 452.9 / 452.9 ps | pass | 205 s |
+| with score_prelayout.patch | under the skew floor, 51.6 ps | trial 0 | 70.834 / 100.854 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 196 s |
 
-The CI run of the CI section below, on commit d278e9a, gave the same
-figures, in 781 s for the clean copy and 623 s for the patched one.
+With the bench before the faster one, the CI run of commit 2f0226b gave the
+same choices in 929 s, 524 s for the clean copy and 401 s for the patched
+one. In the CI run of commit bcc752a, where the re-check still ran its
+benches one after another, the stage took 530 s.
 
 The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
 the project keeps the virtual environment, whose editable install points at
@@ -700,10 +704,13 @@ its widths.
 
 ### Characterisation time
 
-On two cores the characterise stage of the CI run below took 442 s for
+On two cores the characterise stage of the CI run below took 328 s for
 both corners. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
 other runs used the rest of the machine, the characterisation of commit
 0e3973c took 354 s and wrote libraries byte-identical to the committed ones.
+`make lib verilog JOBS=6` on commit c9d5ca7, whose decks write out the
+kit's model section in place of a `.lib` line, took 148 s on six cores and
+also wrote byte-identical libraries and Verilog.
 
 ## Routed block
 
@@ -871,9 +878,9 @@ parasitics, from the same CI run.
 | hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0019 | 0.0017 |
 | output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.037 | 0.027 |
 | saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.027 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.107 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.106 | |
 | saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 0.986 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.994 | 1.044 |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.995 | 1.044 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -897,31 +904,34 @@ stage times on this machine:
 
 | stage | time |
 | --- | --- |
-| install | 47 s |
-| build (schematic, layout, LEF) | 4 s |
-| test (`make test`, 543 tests) | 675 s |
-| characterise (`make lib verilog`, tt and ss) | 425 s |
-| block (`make block`, the flow and the master count) | 132 s |
-| signoff (whole, with the benches and the faults) | 2060 s |
-| routed, inside signoff (DRC and LVS of the block) | 70 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 1511 s |
-| total | 3343 s |
+| install | 41 s |
+| build (schematic, layout, LEF) | 3 s |
+| test (`make test`, 580 tests) | 298 s |
+| characterise (`make lib verilog`, tt and ss) | 328 s |
+| block (`make block`, the flow and the master count) | 123 s |
+| signoff (whole, with the benches and the faults) | 661 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 406 s |
+| total | 1454 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 13742c9 with
+These times are one run of `.ci/run` on a clean clone of commit 7f18c97 with
 HOME empty, limited to two of this machine's eight cores with
-`taskset -c 2,3`, while a second CI run used cores 0 and 1. It ended
-SIGNOFF OPEN, every failure on a row of signoff/pending. In the block stage
-the flow itself took 85 s by its own stage times and 129 s from the start of
-block/flow.sh to its end. The second run, a clean clone of commit 1757258
-(the block without its report and README) on `taskset -c 0,1`, took 3212 s:
-593 s of tests, 415 s of characterisation, 140 s of block, 2027 s of signoff,
-58 s of routed and 1530 s of faults.
+`taskset -c 4,5`, while another CI run used cores 0 and 1 for part of it. It
+ended SIGNOFF OPEN, every failure on a row of signoff/pending. In the block
+stage the flow itself took 78 s by its own stage times and 120 s from the
+start of block/flow.sh to its end. The other run, a clean clone of commit
+bcc752a (the faster bench before its re-check ran on every core) on
+`taskset -c 0,1`, took 1609 s: 288 s of tests, 346 s of characterisation,
+145 s of block, 790 s of signoff and 530 s of faults.
 
-Earlier runs in the same set-up, without the block: commit f0858f7 took
-3241 s, commit 1e5c0bd 2447 s and commit 06eb2c9 2254 s. Times on this
+The runs before the faster step bench took 3343 s on commit 13742c9 (675 s
+of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
+3212 s on commit 1757258, and without the block 3241 s on commit f0858f7,
+2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 3343 s CI is four minutes inside its 60-minute limit on two cores. The
-block and its routed check add about 200 s of it. The faults stage, four step
-benches on each of two copies, is the largest part, and the faster step bench
-of the plan is what wins that time back.
+At 1454 s CI is 36 minutes inside its 60-minute limit on two cores. The
+faster step bench cut the faults stage from 1511 s to 406 s, and the unit
+tests from 675 s to 298 s, since their longest fixtures run the step bench.
+The kit's model section written out line by line, in place of a `.lib` line,
+loads in under a second where `.lib` took about 10 s, and that is part of
+every stage that runs ngspice.
