@@ -48,8 +48,8 @@ def pushout(boundary, slope=1.0, wrong=None):
     return capture
 
 
-def run_search(capture, window=WINDOW, most=step.MOST_CAPTURES):
-    walk = BoundarySearch(*window, most=most)
+def run_search(capture, window=WINDOW, most=step.MOST_CAPTURES, start=0.0):
+    walk = BoundarySearch(*window, start, most=most)
     while (offset := walk.next()) is not None:
         walk.add(capture(offset))
     return walk
@@ -75,6 +75,15 @@ def test_search_closes_on_the_boundary(curve):
     assert found.passed and not failing.passed
     assert 0 < found.offset - failing.offset <= RESOLUTION * (1 + 1e-6)
     assert found.pins == pytest.approx(found.offset + 20e-12)
+
+
+@pytest.mark.parametrize("start", [-120e-12, 150e-12, 400e-12], ids=["below", "above", "past the window"])
+def test_search_from_another_start_closes_on_the_same_boundary(start):
+    walk = run_search(CURVES["wrong near the boundary"], start=start)
+    print(f"from {start * 1e12:g} ps: first capture at {walk.probes[0].offset * 1e12:g} ps, "
+          f"least pass {walk.result.offset * 1e12:.3f} ps in {len(walk.probes)} captures")
+    assert walk.probes[0].offset == min(start, WINDOW[1])
+    assert 237.2e-12 <= walk.result.offset <= 237.2e-12 + RESOLUTION
 
 
 @pytest.mark.parametrize("curve", ["gentle", "steep"])

@@ -191,7 +191,7 @@ class Probe:
 class BoundarySearch:
     """The least passing offset of a capture, bracketed to RESOLUTION
 
-    Captures pass from the boundary upwards. The search starts at 0, walks away
+    Captures pass from the boundary upwards. The search starts at START, walks away
     from the side it has seen until it has a pass and a fail, and then closes the
     bracket. Each step aims at the secant through the two captures whose
     clock-to-Q lies nearest its limit; a capture whose Q is wrong gives no
@@ -203,6 +203,7 @@ class BoundarySearch:
 
     low: float  # the window, s
     high: float
+    start: float = 0.0
     resolution: float = RESOLUTION
     most: int = MOST_CAPTURES
     probes: list = field(default_factory=list)
@@ -261,7 +262,7 @@ class BoundarySearch:
                                   f"in {self.most} captures")
         if not self.probes:
             self.stride = (self.high - self.low) / 16
-            return 0.0
+            return min(max(self.start, self.low), self.high)
         passing, failing = self.ends()
         estimate = self.secant()
         if passing is None or failing is None:
@@ -476,12 +477,12 @@ class StepBench:
         excess = q_cross - clock - limit if right else None
         return Probe(offset, judge_capture(search.value, q, clock, q_cross, limit, self.vdd), excess, pins)
 
-    def search(self, session, search, clock_to_q, say=None):
-        """Run one search's captures in the session and return its least passing capture"""
+    def search(self, session, search, clock_to_q, start=0.0, say=None):
+        """Run one search's captures in the session from the source offset START; return its least passing capture"""
         reference = clock_to_q["rise" if search.value else "fall"]
         limit = (1 + PUSHOUT) * reference
         times = self.timeline(clock_to_q, limit)
-        walk = BoundarySearch(-reference, reference)
+        walk = BoundarySearch(-reference, reference, start)
         while (offset := walk.next()) is not None:
             name = f"{search.name}_{len(walk.probes) + 1}"
             values = session.run(self.capture_lines(name, search, offset, times),
@@ -506,10 +507,13 @@ class StepBench:
 
     def measure_searches(self, session, clock_to_q, searches=SEARCHES, say=None):
         """Offsets at the pins by search name, in ps"""
-        found = {}
+        found, starts = {}, {}
         for search in searches:
             try:
-                found[search.name] = self.search(session, search, clock_to_q, say).pins * 1e12
+                # Start where the search of the other D edge of the same kind ended
+                result = self.search(session, search, clock_to_q, starts.get(search.kind, 0.0), say)
+                starts[search.kind] = result.offset
+                found[search.name] = result.pins * 1e12
             except SimulationError as error:
                 raise type(error)(f"{self.cell}: {search.name}: {error}") from None
         return found

@@ -75,15 +75,17 @@ analysis in turn and reads its measures before it chooses the next.
    bit at a first edge, holds CLK low for half a period, and moves D by the
    offset before (setup) or after (hold) the second edge. Q is read twice the
    clk_q limit after that edge, or 1 ns after it where that is later.
-3. **Searches.** Each of the four searches starts at an offset of 0 within a
-   window of plus and minus its long-setup clk_q. It walks down from passing
-   captures or up from failing ones until it has both, then closes the
-   bracket to 1 ps. Each step aims at the secant through the two captures
-   whose clk_q lies nearest the limit, and steps half a picosecond past its
-   root, so that two captures close the bracket. A capture whose Q is wrong
-   has no clk_q, and the walk doubles its step past it. It halves a bracket
-   less than 2 ps wide or one that three steps have not halved, and it fails
-   at a window end that it can't pass, and after 24 captures.
+3. **Searches.** The searches run in turn, setup for rising and then falling
+   D, then hold for both. Each has a window of plus and minus its long-setup
+   clk_q, and starts at the offset where the search of the same kind for the
+   other D edge ended, or at 0 for the first of its kind. It walks down from
+   passing captures or up from failing ones until it has both, then closes
+   the bracket to 1 ps. Each step aims at the secant through the two
+   captures whose clk_q lies nearest the limit, and steps half a picosecond
+   past its root, so that two captures close the bracket. A capture whose Q
+   is wrong has no clk_q, and the walk doubles its step past it. It halves a
+   bracket less than 2 ps wide or one that three steps have not halved, and
+   it fails at a window end that it can't pass, and after 24 captures.
 
 The bench takes its shortcuts from what the slower bench before it showed on
 the committed flip-flop's extracted netlist at tt, in probes that are not
