@@ -178,15 +178,20 @@ the times. Times never fail it.
 
 | run | layout (s) | extract (s) | bench (s) | step (s) |
 | --- | --- | --- | --- | --- |
-| 1 | 1.7 | 3.6 | 16.1 | 21.3 |
-| 2 | 1.1 | 3.4 | 16.2 | 20.6 |
-| 3 | 1.0 | 2.4 | 19.6 | 23.0 |
-| median | 1.1 | 3.4 | 16.2 | 21.3 |
+| 1 | 1.2 | 3.2 | 19.5 | 23.9 |
+| 2 | 0.9 | 2.7 | 21.5 | 25.1 |
+| 3 | 1.8 | 3.4 | 25.0 | 30.2 |
+| median | 1.2 | 3.2 | 21.5 | 25.1 |
 
-The times are from `make bench-step CORE=7` on commit c9d5ca7 on this
+The times are from `make bench-step CORE=7` on commit 433c943 on this
 machine, with the other cores idle. The plan asks for 40 s. The bench before
 this one took 134.5 s of a 139 s step on one core, in the review that asked
-for a faster one.
+for a faster one. On commit c9d5ca7, whose searches all started at 0 and took
+three captures fewer on this cell, the median step was 21.3 s.
+
+Times on this machine vary more than the work does. The bench of the layout
+benchmark's widths_4 set, 26 captures, took 32.8 s on one core and 47.1 s on
+another in the same minutes, with the same figures.
 
 ### Beside the bench it replaced
 
@@ -199,11 +204,11 @@ those figures and the script that measured them.
 | --- | --- | --- |
 | energy_0, energy_50, energy_100 | 0.5% | 0.104%, dfxtp_1's energy_0 |
 | clk_q rising and falling | 1% or 2 ps | 0.05 ps |
-| setup and hold, rising and falling D | 2 ps | 0.76 ps, the committed cell's falling hold |
+| setup and hold, rising and falling D | 2 ps | 0.54 ps, widths_1's falling hold |
 
 The four are the committed lullclock__saff_1, the kit's dfxtp_1 and the
 layout benchmark's widths_1 and widths_4, whose clk_q reaches 726 ps. The
-differences are from a run of the test on commit c9d5ca7.
+differences are from a run of the test on commit 433c943.
 
 ## Set-up
 
@@ -356,28 +361,32 @@ deck writer.
 
 ### Loop rate
 
-A short run on commit c9d5ca7 gives the loop's rate with the faster step
-bench, with the other cores idle:
+Short runs give the loop's rate with the faster step bench, with the other
+cores idle:
 
     lullclock size lullclock__saff_1 --trials 24 --workers 8 --seed 1 --work build/size-rate/run \
         --sizes build/size-rate/chosen.toml --reports build/size-rate/reports \
         --candidates 1 --recheck-corners tt_025C_1v80
 
-| item | value |
-| --- | --- |
-| trials | 24: trial 0 first, then 23 on eight workers |
-| 23 trials, first start to last end | 2.49 min, 9.2 steps a minute |
-| each step | median 43.8 s, mean 43.4 s, 23.9 to 63.6 s |
-| eight workers over the mean step | 11.1 steps a minute |
-| whole run | 4 min 46 s, with dfxtp_1 and trial 0 first and the re-check at tt |
+| commit | 23 sampled trials, first start to last end | steps a minute | each step, median and mean | eight workers over the mean step |
+| --- | --- | --- | --- | --- |
+| 433c943 | 3.12 min | 7.4 | 54.5 s, 55.2 s | 8.7 a minute |
+| 433c943, again | 2.94 min | 7.8 | 54.3 s, 53.6 s | 9.0 a minute |
+| c9d5ca7 | 2.49 min | 9.2 | 43.8 s, 43.4 s | 11.1 a minute |
 
-The times are Optuna's start and end of each trial in the run's journal. The
-sampled widths draw larger cells than the committed one, 25.0 to 46.3 um2
-against 23.8 um2, with more fingers to place and route and more nodes to
-simulate, and eight steps at once share the machine, so a step takes about
-twice as long as `make bench-step`'s. The last workers stand idle while the
-final steps finish, which is why the run from end to end falls short of the
-plan's 10 steps a minute, and signoff/pending holds that figure.
+The times are Optuna's start and end of each trial in the run's journal.
+Each whole run, with dfxtp_1 and trial 0 first and the re-check at tt, took
+4 min 46 s to 5 min 38 s. The sampled widths drew cells of 25.0 to 46.3 um2
+in these runs, against the committed 23.8 um2, with more fingers to place
+and route, more nodes to simulate and slower edges. Eight steps at once also
+share the machine, so a step takes about twice as long as `make
+bench-step`'s. On commit 433c943 the benches of the sampled trials took 23.6
+captures on average, against 25.9 with the step code of commit c9d5ca7, yet
+its steps ran longer. The spread of this machine's times above accounts for
+that, and the same step code as c9d5ca7, in a run just before it was
+committed, gave 7.7 steps a minute with a mean step of 52.9 s. The last
+workers stand idle while the final steps finish. No run reached the plan's
+10 steps a minute from end to end, and signoff/pending holds that figure.
 
 tests/test_size.py runs whole two-trial loops with one worker and a
 stand-in step, to check the choice of trial 0, an infeasible trial that
