@@ -109,9 +109,9 @@ the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.lo
 | energy_100 (fJ) | 128.76 | 130.53 | 0.986 | 104.63 | 103.81 | 1.008 |
 | clk_q rising Q (ps) | 407.3 | 359.2 | | 632.2 | 578.1 | |
 | clk_q falling Q (ps) | 452.9 | 340.5 | | 805.1 | 569.6 | |
-| setup (ps) | 7.7 | 103.9 | | 1.2 | 194.0 | |
-| hold (ps) | 246.1 | -32.2 | | 424.9 | -45.3 | |
-| setup + clk_q (ps) | 460.6 | 463.1 | 0.995 | 806.3 | 772.1 | 1.044 |
+| setup (ps) | 7.3 | 104.1 | | 0.8 | 194.3 | |
+| hold (ps) | 245.8 | -31.8 | | 424.7 | -45.5 | |
+| setup + clk_q (ps) | 460.2 | 463.4 | 0.993 | 805.9 | 772.4 | 1.043 |
 | area (um2) | 23.77 | 20.02 | | 23.77 | 20.02 | |
 
 The table below follows the flip-flop through its layouts and widths. The
@@ -126,8 +126,8 @@ the widths that the sizing loop chose.
 | saff_energy, 50% activity | 1.214 | 1.088 | 1.101 | 1.027 |
 | saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.106 |
 | saff_energy_busy | 1.156 | 1.039 | 1.057 | 0.986 |
-| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.995 |
-| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.044 |
+| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.993 |
+| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.043 |
 | wiring_fF | 18.56 | 15.12 | 14.85 | 13.44 |
 
 Between the two routers, the 19-site cell has less wiring capacitance and
@@ -352,7 +352,7 @@ this machine with its eight cores. reports/pareto_saff_1.md is its report.
 The loop's figures for trial 144 are those of the step that scored it, and
 signoff's saff_energy bench on the committed cell gave the same figures,
 100.85 fJ and 460.4 ps, in the CI run of commit 13742c9. The faster step
-bench of the CI run below gives 100.85 fJ and 460.6 ps, 0.2 ps more setup. The re-check's counter, margin and
+bench of the CI run below gives 100.85 fJ and 460.2 ps, 0.2 ps less setup. The re-check's counter, margin and
 glitch figures at tt and ss equal those of signoff's own runs of the same
 decks in that CI run, to the digits that both print (precharge 0.980 and
 0.982, first capture 1.026 and 1.034, glitch 0.037 and 0.027), so the
@@ -417,18 +417,19 @@ worker took trial 0. It exits 1 and prints "differs from the loop's step"
 for each figure out of tolerance. It also exits 1, without that message,
 when the loop chose nothing or stopped on a tool failure.
 
-In the CI run of the CI section below, on commit 7f18c97, signoff's faults
-check ran it on both copies, one after the other, in 406 s on two cores:
+In the CI run of the CI section below, on commit d838067, signoff's faults
+check ran it on both copies, one after the other, in 438 s on two cores:
 
 | copy | trial 1 | chosen | energy_50, loop / rebuilt | clk_q, loop / rebuilt | verdict | time |
 | --- | --- | --- | --- | --- | --- | --- |
-| clean | over the delay limit, 476.7 ps | trial 0 | 100.854 / 100.854 fJ | 452.9 / 452.9 ps | pass | 205 s |
-| with score_prelayout.patch | under the skew floor, 51.6 ps | trial 0 | 70.834 / 100.854 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 196 s |
+| clean | over the delay limit, 476.7 ps | trial 0 | 100.854 / 100.854 fJ | 452.9 / 452.9 ps | pass | 241 s |
+| with score_prelayout.patch | under the skew floor, 51.3 ps | trial 0 | 70.834 / 100.854 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 192 s |
 
 With the bench before the faster one, the CI run of commit 2f0226b gave the
 same choices in 929 s, 524 s for the clean copy and 401 s for the patched
-one. In the CI run of commit bcc752a, where the re-check still ran its
-benches one after another, the stage took 530 s.
+one. The CI run of commit 7f18c97 took 406 s for the stage, and that of
+commit bcc752a, where the re-check still ran its benches one after another,
+530 s.
 
 The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
 the project keeps the virtual environment, whose editable install points at
@@ -715,8 +716,8 @@ its widths.
 
 ### Characterisation time
 
-On two cores the characterise stage of the CI run below took 328 s for
-both corners. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
+On two cores the characterise stage of the CI run below took 447 s for
+both corners, and 328 s in the run of commit 7f18c97. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
 other runs used the rest of the machine, the characterisation of commit
 0e3973c took 354 s and wrote libraries byte-identical to the committed ones.
 `make lib verilog JOBS=6` on commit c9d5ca7, whose decks write out the
@@ -891,7 +892,7 @@ parasitics, from the same CI run.
 | saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.027 | |
 | saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.106 | |
 | saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 0.986 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.995 | 1.044 |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.993 | 1.043 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -916,23 +917,25 @@ stage times on this machine:
 | stage | time |
 | --- | --- |
 | install | 41 s |
-| build (schematic, layout, LEF) | 3 s |
-| test (`make test`, 580 tests) | 298 s |
-| characterise (`make lib verilog`, tt and ss) | 328 s |
-| block (`make block`, the flow and the master count) | 123 s |
-| signoff (whole, with the benches and the faults) | 661 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 406 s |
-| total | 1454 s |
+| build (schematic, layout, LEF) | 4 s |
+| test (`make test`, 583 tests) | 299 s |
+| characterise (`make lib verilog`, tt and ss) | 447 s |
+| block (`make block`, the flow and the master count) | 155 s |
+| signoff (whole, with the benches and the faults) | 771 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 438 s |
+| total | 1717 s |
 
-These times are one run of `.ci/run` on a clean clone of commit 7f18c97 with
+These times are one run of `.ci/run` on a clean clone of commit d838067 with
 HOME empty, limited to two of this machine's eight cores with
-`taskset -c 4,5`, while another CI run used cores 0 and 1 for part of it. It
-ended SIGNOFF OPEN, every failure on a row of signoff/pending. In the block
-stage the flow itself took 78 s by its own stage times and 120 s from the
-start of block/flow.sh to its end. The other run, a clean clone of commit
-bcc752a (the faster bench before its re-check ran on every core) on
-`taskset -c 0,1`, took 1609 s: 288 s of tests, 346 s of characterisation,
-145 s of block, 790 s of signoff and 530 s of faults.
+`taskset -c 0,1`, while the other cores stood idle. It ended SIGNOFF OPEN,
+every failure on a row of signoff/pending. In the block stage the flow itself
+took 98 s by its own stage times and 151 s from the start of block/flow.sh to
+its end. Two runs on earlier commits of this change, each on two cores while
+another run used two more: commit 7f18c97 took 1454 s (298 s of tests, 328 s
+of characterisation, 123 s of block, 661 s of signoff, 406 s of faults), and
+commit bcc752a, before the re-check ran on every core, 1609 s (288 s of
+tests, 346 s of characterisation, 145 s of block, 790 s of signoff, 530 s of
+faults).
 
 The runs before the faster step bench took 3343 s on commit 13742c9 (675 s
 of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
@@ -940,9 +943,10 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 1454 s CI is 36 minutes inside its 60-minute limit on two cores. The
-faster step bench cut the faults stage from 1511 s to 406 s, and the unit
-tests from 675 s to 298 s, since their longest fixtures run the step bench.
-The kit's model section written out line by line, in place of a `.lib` line,
-loads in under a second where `.lib` took about 10 s, and that is part of
-every stage that runs ngspice.
+At 1717 s CI is 31 minutes inside its 60-minute limit on two cores. The
+faster step bench cut the faults stage from 1511 s and 1530 s in the last
+two runs before it to 406 s, 438 s and 530 s in the three runs of this
+change, and the unit tests from 675 s and 593 s to 288 s to 299 s, since
+their longest fixtures run the step bench. The kit's model section written
+out line by line, in place of a `.lib` line, loads in under a second where
+`.lib` took about 10 s, and that is part of every stage that runs ngspice.
