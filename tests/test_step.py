@@ -161,13 +161,14 @@ def test_search_ends_are_the_least_pass_and_greatest_fail(order):
     assert (passing.offset, failing.offset) == (40e-12, -10e-12)
 
 
-def captured(bench, value, q, clock, q_cross, data=0.0, name="setup_rise_1"):
+def captured(q, clock, q_cross, data=0.0, name="setup_rise_1"):
+    """Printed measures of one capture"""
     return {f"{name}_q": q, f"{name}_clock": clock, f"{name}_q_cross": q_cross, f"{name}_data": data}
 
 
 @pytest.mark.parametrize("search", [Search("setup", "rise"), Search("hold", "rise")], ids=lambda search: search.name)
 def test_probe_reads_offset_at_the_pins(bench, search):
-    values = captured(bench, search.value, VDD * search.value, 6.5e-9, 6.5e-9 + CLOCK_TO_Q, data=6.47e-9)
+    values = captured(VDD * search.value, 6.5e-9, 6.5e-9 + CLOCK_TO_Q, data=6.47e-9)
     probe = bench.probe(values, "setup_rise_1", search, 25e-12, LIMIT)
     sign = 1 if search.kind == "setup" else -1
     print(f"{search.name}: D at the pins {probe.pins * 1e12:.1f} ps, {'pass' if probe.passed else 'fail'}")
@@ -177,13 +178,13 @@ def test_probe_reads_offset_at_the_pins(bench, search):
 
 
 def test_probe_of_a_wrong_q_has_no_clock_to_q(bench):
-    values = captured(bench, 1, 0.0, 6.5e-9, 0.0)
+    values = captured(0.0, 6.5e-9, 0.0)
     probe = bench.probe(values, "setup_rise_1", Search("setup", "rise"), 0.0, LIMIT)
     assert not probe.passed and probe.excess is None
 
 
 def test_probe_refuses_q_before_the_clock(bench):
-    values = captured(bench, 1, VDD, 6.5e-9, 6.4e-9)
+    values = captured(VDD, 6.5e-9, 6.4e-9)
     with pytest.raises(SimulationError, match="Q crossed before CLK"):
         bench.probe(values, "setup_rise_1", Search("setup", "rise"), 0.0, LIMIT)
 
@@ -227,9 +228,9 @@ def test_ratios_divide_the_cell_by_its_reference():
     assert found == pytest.approx({"ratio_0": 2, "ratio_50": 2, "ratio_100": 2, "ratio_d_to_q": 1.5})
 
 
-def energy_values(bits=BITS, charges=(-1e-13, -2e-13, -3e-13, -4e-13)):
+def energy_values(charges=(-1e-13, -2e-13, -3e-13, -4e-13)):
     """Printed measures of an energy run, Q right at every edge, one charge a counted cycle"""
-    values = {f"energy_q_{index}": bit * VDD for index, bit in enumerate(bits)}
+    values = {f"energy_q_{index}": bit * VDD for index, bit in enumerate(BITS)}
     for index, charge in zip(step.COUNTED, charges):
         values.update({f"energy_charge_{supply}_{index}": charge / 3 for supply in step.SUPPLIES})
     return values

@@ -54,12 +54,13 @@ def main(argv=None):
     def say(text):
         print(f"{PROGRAM}: {text}", flush=True)
 
-    # Pin this process and every tool it starts to one core
-    os.sched_setaffinity(0, {args.core})
     work = Path(args.work).resolve()
     say(f"{args.cell} from {args.sizes}, {args.runs} steps on core {args.core}, in {work}")
     try:
         sizes = load_sizes(args.sizes, args.cell)
+
+        # Pin this process and every tool it starts to one core
+        os.sched_setaffinity(0, {args.core})
 
         # Extract the bench's drivers once, as the loop does before its trials
         started = time.monotonic()

@@ -145,8 +145,8 @@ def check_run(output, returncode, analyses):
     return values
 
 
-def run_batch(deck, folder):
-    """Run one deck in batch mode in its own folder; return its output and exit code"""
+def prepare(folder, name, deck):
+    """Write a deck and the run folder's settings; return the ngspice to run it with"""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise ToolError("ngspice not found on PATH")
@@ -155,7 +155,14 @@ def run_batch(deck, folder):
 
     # Load the kit's ngspice settings and one thread from the run folder
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.cir").write_text(deck)
+    (folder / name).write_text(deck)
+    return ngspice
+
+
+def run_batch(deck, folder):
+    """Run one deck in batch mode in its own folder; return its output and exit code"""
+    ngspice = prepare(folder, "bench.cir", deck)
+    folder = Path(folder)
     try:
         done = subprocess.run([ngspice, "-b", "bench.cir"], cwd=folder, capture_output=True, text=True)
     except OSError as error:
@@ -182,13 +189,8 @@ class Session:
     """
 
     def __init__(self, circuit, folder):
-        ngspice = shutil.which("ngspice")
-        if ngspice is None:
-            raise ToolError("ngspice not found on PATH")
+        ngspice = prepare(folder, "circuit.cir", circuit)
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-        (self.folder / "circuit.cir").write_text(circuit)
         self.log = (self.folder / "ngspice.log").open("w")
         self.sent = (self.folder / "control.txt").open("w")
         self.replies = 0

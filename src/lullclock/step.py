@@ -56,9 +56,6 @@ CAPTURE_READ = 1e-9
 RESOLUTION = 1e-12
 MOST_CAPTURES = 24
 
-# Printed times carry 7 digits, 0.01 ps on a 10 ns capture
-PRINTED = 0.05e-12
-
 PORTS = {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}
 OPTIONAL_PORTS = {"Q_N"}
 
