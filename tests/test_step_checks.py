@@ -1,5 +1,6 @@
 """Step bench figures against a hand calculation and a second simulation"""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +16,9 @@ SCHEMATIC = ROOT / "cells" / "lullclock__saff_1.spice"
 CELL = "lullclock__saff_1"
 VDD = 1.8
 EXTRA = 10e-15
+
+# Run two sessions at once where two cores are given
+WORKERS = min(2, len(os.sched_getaffinity(0)))
 
 # Full swings of D, a rise and a fall, per counted cycle of each activity
 D_SWINGS = {"low": 0, "high": 0, "half": 0.25, "full": 0.5}
@@ -67,7 +71,7 @@ def energies(tmp_path_factory):
     """Energy runs with and without 10 fF on the data driver's output, in parallel"""
     folder = tmp_path_factory.mktemp("hand")
     plain, loaded = bench(), bench([f"cextra d 0 {EXTRA:g}"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(each.measure_energies, folder / name) for each, name in
                 ((plain, "plain"), (loaded, "loaded"))]
         found = [run.result() for run in runs]
@@ -98,7 +102,7 @@ def test_clock_to_q_read_again_from_the_waveform(tmp_path):
                                    *open_block("wave"), *close_block("wave"), ".endc", ".end"]
 
     # Run both at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         first = pool.submit(energy_run, measured, tmp_path / "bench")
         again = pool.submit(simulate, "\n".join(second) + "\n", tmp_path / "second", [Analysis("wave", stop, ())])
         clock_to_q = first.result()[1]
@@ -182,7 +186,7 @@ def searches(tmp_path_factory):
         _, clock_to_q = measured.energy_run(session)
         found = {search.name: measured.search(session, search, clock_to_q) for search in SWEPT}
     results = {}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {}
         for search in SWEPT:
             center = found[search.name].offset

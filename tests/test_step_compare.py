@@ -1,4 +1,8 @@
-"""The step bench against the slower one it replaced, on four flip-flops"""
+"""The step bench against the slower one it replaced, on four flip-flops
+
+Both benches read the kit's cells extracted with capacitance only, as the old
+figures were made before the kit's cells were extracted with rc.
+"""
 
 import os
 import tomllib
@@ -8,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from lullclock.sizes import load_sizes
-from lullclock.sizing import REFERENCE, extract_kit, measure_reference, run_step
+from lullclock import extract as extraction
+from lullclock.sizing import DRIVERS, REFERENCE, Kit, measure_reference, run_step
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -33,11 +38,19 @@ def step(name, path, work, kit):
     return run_step(CELL, load_sizes(path, CELL), work / name, kit, source=f"the {name} width set")
 
 
+def kit_with_capacitance(folder):
+    """The kit's cells extracted with capacitance only, as for the old bench's figures"""
+    extraction.prepare(folder, CELL, "the step bench comparison", ROOT)
+    found = extraction.extract(folder, [REFERENCE, *DRIVERS])
+    assert found.outcome == "match", found.detail
+    return Kit({name: folder / "build" / "extracted" / f"{name}.spice" for name in (REFERENCE, *DRIVERS)})
+
+
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     """Each flip-flop measured by the step bench, in processes of their own on the cores this test may use"""
     work = tmp_path_factory.mktemp("compare")
-    kit = extract_kit(work / "kit", CELL)
+    kit = kit_with_capacitance(work / "kit")
     workers = min(len(os.sched_getaffinity(0)), len(WIDTHS) + 1)
     print(f"step bench on {len(WIDTHS) + 1} flip-flops, {workers} at once, in {work}")
     with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -22,8 +22,9 @@ WEIGHTS = CASES / "weights.toml"
 
 SAFF = "lullclock__saff_1"
 SIGNOFF_CONFIG = "signoff/lullclock.toml"
-SIGNOFF_NETLIST = ROOT / "build" / "signoff" / "lullclock" / "netlists" / f"{SAFF}.spice"
-SIGNOFF_REPORT = ROOT / "build" / "signoff" / "lullclock" / "report.json"
+SIGNOFF_LIMITS = "signoff/lullclock.limits.toml"
+SIGNOFF_NETLIST = Path("build") / "signoff" / "lullclock" / "netlists" / f"{SAFF}.spice"
+SIGNOFF_REPORT = Path("build") / "signoff" / "lullclock" / "report.json"
 
 # Hand sums of nand_extracted.spice, in fF
 HAND = {"A": 0.700, "B": 0.275, "Y": 1.000, "N": 0.175, "VGND": 0.300, "VNB": 0.650, "VPB": 0.0, "VPWR": 0.400}
@@ -167,27 +168,40 @@ def test_budget_needs_its_net():
         wiring.judge(Wiring(SAFF, {"SB": 1.0, "RB": 1.0}, 2.0, 1, 0, 0), BUDGETS[SAFF])
 
 
-def signoff(*words):
+def signoff(root, *words):
     print(f"run signoff {' '.join(words)}")
     assert shutil.which("signoff"), "signoff is not on PATH"
-    done = subprocess.run(["signoff", *words], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    done = subprocess.run(["signoff", *words], cwd=root, capture_output=True, text=True, timeout=900)
     print(done.stdout + done.stderr, end="")
     assert done.returncode == 0, f"signoff {words[0]} exited {done.returncode}"
 
 
+def drawn_project(folder):
+    """A project root in FOLDER with the committed schematic drawn, as make layout draws it"""
+    for path in (SIGNOFF_CONFIG, SIGNOFF_LIMITS, f"cells/{SAFF}.spice"):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / path, folder / path)
+    print(f"drawing {SAFF} in {folder}")
+    subprocess.run([sys.executable, "-m", "lullclock.cli", "layout", SAFF,
+                    "--schematic", folder / "cells" / f"{SAFF}.spice", "-o", folder / "build" / "gds" / f"{SAFF}.gds",
+                    "--report", folder / "layout.txt"], check=True, cwd=ROOT)
+    return folder
+
+
 def test_total_agrees_with_signoff(tmp_path):
-    signoff("extract", SIGNOFF_CONFIG, SAFF)
-    signoff("run", SIGNOFF_CONFIG, "--only", "pex")
+    root = drawn_project(tmp_path / "project")
+    signoff(root, "extract", SIGNOFF_CONFIG, SAFF)
+    signoff(root, "run", SIGNOFF_CONFIG, "--only", "pex")
 
     # Read signoff's figure
-    report = json.loads(SIGNOFF_REPORT.read_text())
+    report = json.loads((root / SIGNOFF_REPORT).read_text())
     assert report["checks"]["pex"]["status"] == "pass"
     figure = report["figures"][f"{SAFF}.wiring_fF"]
     print(f"signoff: {figure:.3f} fF")
 
     # Report the netlist that signoff simulates
     out = tmp_path / "wiring.md"
-    code, stderr = run(SAFF, "--netlist", SIGNOFF_NETLIST, "--schematic", ROOT / "cells" / f"{SAFF}.spice",
+    code, stderr = run(SAFF, "--netlist", root / SIGNOFF_NETLIST, "--schematic", ROOT / "cells" / f"{SAFF}.spice",
                        "-o", out)
     text = out.read_text()
     met = "not met" not in text
@@ -197,6 +211,6 @@ def test_total_agrees_with_signoff(tmp_path):
     assert total == pytest.approx(figure, rel=1e-3)
 
     # Check the extraction that make wiring reads too
-    extracted = wiring.measure(ROOT / "build" / "extracted" / f"{SAFF}.spice", ROOT / "cells" / f"{SAFF}.spice", SAFF)
+    extracted = wiring.measure(root / "build" / "extracted" / f"{SAFF}.spice", ROOT / "cells" / f"{SAFF}.spice", SAFF)
     print(f"build/extracted: {extracted.total:.3f} fF")
     assert extracted.total == pytest.approx(figure, rel=1e-3)

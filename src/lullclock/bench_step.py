@@ -62,9 +62,9 @@ def main(argv=None):
         # Pin this process and every tool it starts to one core
         os.sched_setaffinity(0, {args.core})
 
-        # Extract the bench's drivers once, as the loop does before its trials
+        # Extract the kit's drivers with rc once, as the loop does before its trials
         started = time.monotonic()
-        kit = extract_kit(work / "kit", args.cell, args.signoff, args.project)
+        kit = extract_kit(work / "kit", args.signoff, args.project)
         say(f"kit's drivers extracted in {time.monotonic() - started:.1f} s, not counted")
 
         # Time each step

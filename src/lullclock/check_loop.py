@@ -9,7 +9,9 @@ import time
 from pathlib import Path
 
 from . import extract as extraction
+from . import kit as kit_extraction
 from . import size
+from .kit import KitError
 from .ngspice import MEASURE_LINE
 from .sizing import DRIVERS, PROCESS, TEMPERATURE, VDD
 from .step import short_name
@@ -110,13 +112,16 @@ def rebuild(cell, sizes, folder, signoff, project, say):
     gds = folder / "build" / "gds" / f"{cell}.gds"
     run_logged([*command, "layout", cell, "--schematic", schematic, "-o", gds], logs / "layout.log")
 
-    # Extract it with the bench's drivers
+    # Extract it, and the bench's drivers and load with rc in a folder of their own
     extraction.prepare(folder, cell, PROGRAM, project)
-    cells = [cell, *DRIVERS]
-    found = extraction.extract(folder, cells, signoff)
+    found = extraction.extract(folder, [cell], signoff)
     if found.outcome != "match":
         raise CheckError(f"signoff extract of the rebuilt cell: {found.detail} (see {folder / 'extract.log'})")
-    return [folder / "build" / "extracted" / f"{name}.spice" for name in cells]
+    try:
+        drivers = kit_extraction.extract(folder / "kit", list(DRIVERS), signoff, project)
+    except KitError as error:
+        raise CheckError(str(error)) from None
+    return [found.netlist, *drivers.values()]
 
 
 def measure(cell, netlists, folder):

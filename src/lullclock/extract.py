@@ -45,17 +45,17 @@ def prepare(folder, cell, added_by, project="."):
             stream.write(f'\n# Added by {added_by} for this case\n[[cell]]\nname = "{cell}"\n')
 
 
-def extract(folder, cells, signoff="signoff"):
+def extract(folder, cells, signoff="signoff", config=CONFIG):
     """Run signoff extract on CELLS with FOLDER as the root; return one Extraction for them all
 
-    The folder must hold the configuration, the schematic under cells/ and the
-    layout under build/gds/, as the configuration names them.
+    The folder must hold the configuration, and the schematic and layout of each
+    lullclock cell where the configuration names them.
     """
     folder = Path(folder)
     netlists = [folder / "build" / "extracted" / f"{cell}.spice" for cell in cells]
     for netlist in netlists:
         netlist.unlink(missing_ok=True)
-    words = [signoff, "extract", CONFIG.as_posix(), *cells]
+    words = [signoff, "extract", Path(config).as_posix(), *cells]
     try:
         done = subprocess.run(words, cwd=folder, capture_output=True, text=True)
     except OSError as error:

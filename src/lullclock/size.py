@@ -281,7 +281,7 @@ def run(args, say=say_flushed):
         if not study.trials:
             study.enqueue_trial(parameters(first))
         say(f"size: {cell}, {args.trials} trials, {args.workers} workers, seed {args.seed}, in {work}")
-        kit = extract_kit(work / "kit", cell, args.signoff, args.project)
+        kit = extract_kit(work / "kit", args.signoff, args.project)
 
         # Measure the kit's flip-flop and trial 0 first, since they set every trial's limits
         if "limits" not in study.user_attrs:

@@ -6,11 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import extract as extraction
+from . import kit as kit_extraction
 from .deck import KIT, models, pdk_root
 from .layout import build
 from .layout.draw import DrawError
 from .layout.frame import FrameError
 from .layout.route import RouteError
+from .kit import KitError
 from .lef import LefError, write_lef
 from .ngspice import SimulationError, ToolError
 from .schematic import schematic
@@ -45,7 +47,7 @@ class ToolFailure(RuntimeError):
 
 @dataclass(frozen=True)
 class Kit:
-    """The kit's cells as `signoff extract` gives them: the reference flip-flop and the bench's drivers"""
+    """The kit's cells extracted with rc: the reference flip-flop and the bench's drivers and load"""
 
     netlists: dict  # cell to extracted netlist
 
@@ -58,18 +60,12 @@ def header():
     return models(pdk_root(), PROCESS, TEMPERATURE)
 
 
-def extract_kit(folder, cell, signoff="signoff", project="."):
-    """Extract the reference flip-flop and the drivers once for a run"""
-    folder = Path(folder)
-    cells = [REFERENCE, *DRIVERS]
+def extract_kit(folder, signoff="signoff", project="."):
+    """Extract the reference flip-flop and the drivers with rc once for a run"""
     try:
-        extraction.prepare(folder, cell, PROGRAM, project)
-    except OSError as error:
-        raise ToolFailure(f"configuration not copied into {folder}: {error}") from None
-    found = extraction.extract(folder, cells, signoff)
-    if found.outcome != "match":
-        raise ToolFailure(f"signoff extract of the kit's cells: {found.detail} (see {folder / 'extract.log'})")
-    return Kit({name: folder / "build" / "extracted" / f"{name}.spice" for name in cells})
+        return Kit(kit_extraction.extract(folder, [REFERENCE, *DRIVERS], signoff, project))
+    except (KitError, OSError) as error:
+        raise ToolFailure(str(error)) from None
 
 
 def figure_table(figures, area=None, sites=None):

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .deck import KIT, close_block, instance, models, number, open_block, pdk_root, pulse
+from .kit import KitError, extract as extract_kit
 from .ngspice import Analysis, Session, SimulationError
 from .spice import SpiceError, read_subcircuits, read_text
 
@@ -569,7 +570,8 @@ def main(argv=None):
     parser.add_argument("cell", help="flip-flop to measure")
     parser.add_argument("reference", nargs="?", help="flip-flop to compare it with, measured in the same run")
     parser.add_argument("--netlist", action="append", required=True,
-                        help="SPICE file with the flip-flops and the kit's clkbuf_1, buf_1 and inv_1; repeat for more")
+                        help="SPICE file with the flip-flops, and with the kit's clkbuf_1, buf_1 and inv_1 "
+                             "where --extract-kit is not given; repeat for more")
     parser.add_argument("--header", help="SPICE file that loads the models and sets the temperature")
     parser.add_argument("--process", default="tt", help="model corner, without --header")
     parser.add_argument("--temperature", type=float, default=25, help="in C, without --header")
@@ -577,6 +579,11 @@ def main(argv=None):
     parser.add_argument("--lef", action="append", default=[],
                         help="LEF with a cell's SIZE, for its area; repeat so that every cell has one")
     parser.add_argument("--work", default="build/step", help="run folder")
+    parser.add_argument("--extract-kit", action="store_true",
+                        help="extract the kit's flip-flop, drivers and load with rc through signoff/kit.toml, "
+                             "in the run folder, rather than read them from --netlist")
+    parser.add_argument("--signoff", default="signoff", help="signoff command, with --extract-kit")
+    parser.add_argument("--project", default=".", help="project root holding signoff/kit.toml, with --extract-kit")
     args = parser.parse_args(argv)
 
     cells = [args.cell] + ([args.reference] if args.reference else [])
@@ -584,6 +591,13 @@ def main(argv=None):
     try:
         # Read every area before the long runs
         areas = {cell: lef_area(args.lef, cell) for cell in cells} if args.lef else {}
+
+        # Extract the kit's cells of the bench with rc
+        if args.extract_kit:
+            kit_cells = [cell for cell in cells if cell.startswith(f"{KIT}__")] + [CLOCK_DRIVER, DATA_DRIVER, LOAD]
+            print(f"step: extracting {', '.join(kit_cells)} with rc", flush=True)
+            args.netlist += [str(path) for path in extract_kit(Path(args.work) / "kit", kit_cells, args.signoff,
+                                                               args.project).values()]
 
         # Run one ngspice session for each cell, in parallel
         print(f"step: {' and '.join(cells)} at {args.vdd:g} V in {args.work}", flush=True)
@@ -593,7 +607,7 @@ def main(argv=None):
             for cell, future in zip(cells, futures):
                 results[cell], seconds = future.result()
                 print(f"step: {cell} measured in {seconds:.0f} s", flush=True)
-    except (SimulationError, SpiceError, ValueError) as error:
+    except (KitError, SimulationError, SpiceError, ValueError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
 
