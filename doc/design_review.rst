@@ -135,8 +135,9 @@ each with a worked failing case, the fix the project took, and the test or
 bench that covers it. Rows R1 to R13 come from the first review of the plan.
 Rows R14 to R18 come from a second review of the plan and the specification.
 Rows R19 to R22 come from a review of the plan's layout revision, rows R23 to
-R27 from a review of the loop's layout step, and rows R28 to R31 from a review
-of the block-first order.
+R27 from a review of the loop's layout step, rows R28 to R31 from a review
+of the block-first order, and rows R32 to R35 from a review of the plan's
+revision for the buffer cells and the CI budget.
 A row whose test is not built yet says so and names the part that will carry
 it, and signoff/pending lists that part.
 
@@ -514,3 +515,59 @@ it, and signoff/pending lists that part.
        file alone.
      - reports/block_demo.md, which ``make block-compare`` writes with both
        columns.
+   * - R32
+     - "Rise and fall delays within 10% of their mean" lets each edge sit 10%
+       from the mean, an imbalance of 0.20 against the row's 0.10. A clkbuf_1
+       drawn like the kit's (126.7 ps rise, 110.7 ps fall at tt on the bench)
+       would pass the loop at 0.135 and fail clkbuf_balance. The bench also
+       printed clkbuf_imbalance for inverters and buffers, where inv_1's 0.42
+       would fail the row.
+     - high
+     - One definition everywhere: the difference of the rise and fall delays
+       over their mean, at most 0.10. clkbuf_imbalance is printed for clock
+       buffers only.
+     - Not built yet. The buffers bench will carry a test with unequal edges
+       in both orders, and clkbuf_balance in CI. signoff/pending lists
+       plan:bench:buffers and lullclock:spec:clkbuf_balance.
+   * - R33
+     - The loop bounded delay at tt only, with an allowance for a slower first
+       trial, while buffer_delay is judged at tt and ss. An inv_8 whose NMOS is
+       cut from 5.2 to about 2.2 um falls in about 100 ps at tt, inside the
+       bound, and in about 184 ps at ss against the kit's 169.5 ps (1.09).
+     - high
+     - The buffer loop's constraints are the rows themselves, with no
+       first-trial allowance. The starting widths must meet the kit's delay at
+       tt and ss, and the best candidates are re-checked for delay at ss and
+       balance, least energy first.
+     - Not built yet. The loop for the buffer cells will carry constraint
+       tests just past each limit, and buffer_delay at ss in CI.
+       signoff/pending lists lullclock:spec:buffer_delay and the buffer cells.
+   * - R34
+     - The CI budget did not close. The measured maxima (3378 s) plus the
+       stated budgets to come (866 s) pass 60 minutes on 2 cores before the 12
+       cells' own checks, and the faster step bench alone wins back too
+       little.
+     - high
+     - A budget for every stage, 3050 s in all: 360 s of unit tests, 600 s of
+       faults with the re-check's benches on every core, 180 s for the
+       buffers bench. Drives 2, 4 and 8 wait for a CI run that shows each
+       stage within its budget.
+     - The README's CI table, with each stage's time on 2 cores beside its
+       budget and the run that measured it. .ci/run prints the faults check's
+       time apart from the rest of signoff.
+   * - R35
+     - signoff extracts a kit cell that the project does not list with
+       capacitance only, which its help gives as 9 to 14% faster on a sky130
+       gate than rc. saff_energy's cells.spice held 175 resistors for
+       lullclock__saff_1 and none for dfxtp_1, clkbuf_1, buf_1 or inv_1, so
+       every delay ratio was set against a faster kit netlist.
+     - medium
+     - signoff/kit.toml lists the kit's dfxtp_1, clkbuf_1, buf_1 and inv_1
+       with rc and is never run whole. The step bench (``--extract-kit``, as
+       saff_energy runs it), the sizing loop's reference and drivers, and
+       ``make check-loop`` extract the kit's cells through it, and refuse a
+       kit netlist that holds no resistor.
+     - tests/test_kit.py: every cell that signoff/kit.toml lists extracts
+       with resistors, the step bench's kit cells are all listed, saff_energy
+       takes no kit cell from signoff's own netlist, and an extraction with no
+       resistor is refused. saff_d_to_q in CI. buffer_delay is not built yet.

@@ -39,9 +39,11 @@ finger width in sizes/chosen.toml.
 ## Energy bench
 
 The step bench measures one flip-flop, and signoff runs it as the saff_energy
-bench on lullclock__saff_1 and the kit's sky130_fd_sc_hd__dfxtp_1, both as
-`signoff extract` gives them, in one run. The sizing loop calls the same
-code, `lullclock.step`, for each step.
+bench on lullclock__saff_1 and the kit's sky130_fd_sc_hd__dfxtp_1 in one
+run. The sizing loop calls the same code, `lullclock.step`, for each step.
+Every netlist on the bench is extracted with resistances and capacitances:
+the lullclock cell as signoff extracts it, and the kit's flip-flop, drivers
+and load through signoff/kit.toml (see The kit's cells below).
 
 | part | set-up |
 | --- | --- |
@@ -141,16 +143,50 @@ energy after layout. Its choice writes a 1 through one 0.78 um P5 finger
 instead of three of 0.70 um, which takes load off SB, and it saves 6.8% at
 50% activity on the cell before it.
 
-signoff extracts lullclock__saff_1 with resistances and capacitances, as
-the library asks, and the kit's dfxtp_1 with capacitances only, its default
-for a kit cell. Its help reports capacitance-only extraction 9 to 14% faster
-on a sky130 gate, so the timing comparison leans toward the kit's cell.
+The flip-flop meets saff_energy_busy and saff_d_to_q at both corners. It
+misses saff_energy at 50% activity and saff_energy_idle, and signoff/pending
+lists each with its value. Its skew tolerance, the smaller clock-to-Q less
+the larger hold, is 161 ps at tt, against 71 ps with the starting widths.
 
-The flip-flop meets saff_energy_busy and saff_d_to_q at tt. It misses
-saff_energy at 50% activity, saff_energy_idle and saff_d_to_q at ss, and
-signoff/pending lists each with its value. Its skew tolerance, the smaller
-clock-to-Q less the larger hold, is 161 ps at tt, against 71 ps with the
-starting widths.
+### The kit's cells
+
+signoff extracts a kit cell that a configuration does not list with
+capacitances only, and its help gives that as 9 to 14% faster on a sky130
+gate than rc, which every lullclock cell gets. signoff/kit.toml therefore
+lists the kit cells that a bench sets beside a lullclock cell, with
+`parasitics = "rc"`:
+
+| kit cell | on the step bench |
+| --- | --- |
+| sky130_fd_sc_hd__dfxtp_1 | the flip-flop's counterpart |
+| sky130_fd_sc_hd__clkbuf_1 | clock driver |
+| sky130_fd_sc_hd__buf_1 | data driver |
+| sky130_fd_sc_hd__inv_1 | the four loads on Q |
+
+The file exists for `signoff extract` alone. Never run it whole, since the
+kit's own cells are not the project's to sign off. The step bench with
+`--extract-kit` (as saff_energy runs it), the sizing loop and `make
+check-loop` extract these cells through it, each in its own run folder, and
+refuse a kit netlist that holds no resistor. saff_energy takes only
+lullclock__saff_1 from signoff's netlist, so a kit cell there would stop the
+bench as a subcircuit defined twice.
+
+The step bench on dfxtp_1 at tt with each extraction gave these figures,
+from `lullclock.sizing.measure` on commit f34b343 in a probe that is not
+committed:
+
+| dfxtp_1 figure | c, c drivers | rc, c drivers | rc, rc drivers |
+| --- | --- | --- | --- |
+| clk_q rising Q (ps) | 359.2 | 382.2 | 383.4 |
+| clk_q falling Q (ps) | 340.5 | 368.8 | 370.2 |
+| setup rising D (ps) | 65.3 | 71.5 | 71.8 |
+| setup falling D (ps) | 104.1 | 109.3 | 110.0 |
+| energy_50 (fJ) | 98.24 | 97.63 | 97.25 |
+
+The rc netlist is 23 and 28 ps slower in clock-to-Q, 6 and 5 ps longer in
+setup and 0.61 fJ lower in energy_50. The plan's review, on a bench of its
+own with c drivers, found 22 and 28 ps, 6 and 6 ps and 0.63 fJ, so both
+benches see the same change. The rc drivers and load add little more.
 
 To run the bench alone at one corner:
 
@@ -229,6 +265,11 @@ Build the library and run sign-off:
 Run the tests:
 
     make test
+
+`make test` needs nothing built before it: the tests that read a layout draw
+their own in a folder of their own. On a clean clone of commit f34b343 with
+HOME empty, `make install` then `make test` passed all 604 tests in 290 s
+on two cores (`taskset -c 0,1`), 5 min 28 s with the install.
 
 ## Flow
 
@@ -408,7 +449,7 @@ reports/.
 | stage | what it does |
 | --- | --- |
 | loop | `lullclock size` from a copy of sizes/chosen.toml: 2 trials (trial 0 and one sampled point), one worker, seed 1, both trials candidates, re-checked at ss 1.60 V 100 C only, its four benches on every core given |
-| rebuild | the chosen widths alone, in build/check-loop/fresh: `lullclock schematic`, `lullclock layout`, then `signoff extract` of the cell and the bench's drivers |
+| rebuild | the chosen widths alone, in build/check-loop/fresh: `lullclock schematic`, `lullclock layout`, then `signoff extract` of the cell, and of the bench's drivers and load with rc through signoff/kit.toml |
 | bench | `python -m lullclock.step` on the fresh netlists at tt, the bench that signoff's saff_energy row runs |
 | compare | energy_50 within 2%, and clk_q within 2% or 1 ps, whichever is larger, of the figures in the loop's chosen.json |
 
@@ -613,7 +654,11 @@ The weights are in fJ per fF per cycle, from `make weights` on this machine
 (68 to 75 s on eight cores), measured on the starting widths. The sizing
 loop's run drew every candidate with this table. tests/test_weights.py
 measures the weights again on the committed schematic of the chosen widths,
-and they agree within its 5%. X costs more than VDD^2, because load on X
+with the faster step bench, and they agree within its 5% or 0.05 fJ/fF
+(on commit f34b343 the largest difference was Q_N's at 100% activity, 2.808
+against the table's 2.890, 2.8%), so the table was not made again. The
+table's weights come from the kit's drivers as schematics, beside the
+flip-flop's schematic; no extraction is involved. X costs more than VDD^2, because load on X
 slows it and adds switching on Q. DB and Q_N save up to 0.005 fJ per fF with
 D held, which the table writes as 0.
 
