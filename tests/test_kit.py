@@ -133,6 +133,7 @@ def test_extract_refuses_a_cell_the_configuration_does_not_list(tmp_path):
     (KIT_CONFIG.replace('parasitics = "rc"\n', ""), "parasitics"),
     (KIT_CONFIG.replace('"rc"', '"c"'), "parasitics"),
     (KIT_CONFIG.replace("[library]", "[library"), "not TOML"),
+    ('kind = "cells"\nlibrary = "rc"\n', "parasitics"),
 ])
 def test_listed_refuses_a_configuration_without_rc(tmp_path, text, message):
     with pytest.raises(KitError, match=message) as caught:

@@ -24,7 +24,7 @@ def listed(project="."):
     except tomllib.TOMLDecodeError as error:
         raise KitError(f"{path}: not TOML: {error}") from None
     library = data.get("library", {})
-    if library.get("parasitics") != "rc":
+    if not isinstance(library, dict) or library.get("parasitics") != "rc":
         raise KitError(f"{path}: [library] does not set parasitics = \"rc\"")
     return list(library.get("cells", [])) + [entry.get("name") for entry in data.get("cell", [])]
 

@@ -8,11 +8,11 @@ from pathlib import Path
 from . import extract as extraction
 from . import kit as kit_extraction
 from .deck import KIT, models, pdk_root
+from .kit import KitError
 from .layout import build
 from .layout.draw import DrawError
 from .layout.frame import FrameError
 from .layout.route import RouteError
-from .kit import KitError
 from .lef import LefError, write_lef
 from .ngspice import SimulationError, ToolError
 from .schematic import schematic

@@ -102,35 +102,39 @@ more, so the bench keeps the half period low and the 10 ps step. The
 comparison below holds the result.
 
 These figures are from the whole `signoff run` inside the `.ci/run` run of
-the CI section below (build/signoff/lullclock/spec/saff_energy/CORNER/command.log).
+commit 5e27940 in the CI section below
+(build/signoff/lullclock/spec/saff_energy/CORNER/command.log), with the kit's
+cells extracted with rc.
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
-| energy_0 (fJ) | 72.95 | 65.96 | 1.106 | 58.05 | 52.70 | 1.102 |
-| energy_50 (fJ) | 100.85 | 98.24 | 1.027 | 81.34 | 78.25 | 1.039 |
-| energy_100 (fJ) | 128.76 | 130.53 | 0.986 | 104.63 | 103.81 | 1.008 |
-| clk_q rising Q (ps) | 407.3 | 359.2 | | 632.2 | 578.1 | |
-| clk_q falling Q (ps) | 452.9 | 340.5 | | 805.1 | 569.6 | |
-| setup (ps) | 7.3 | 104.1 | | 0.8 | 194.3 | |
-| hold (ps) | 245.8 | -31.8 | | 424.7 | -45.5 | |
-| setup + clk_q (ps) | 460.2 | 463.4 | 0.993 | 805.9 | 772.4 | 1.043 |
+| energy_0 (fJ) | 72.74 | 65.24 | 1.115 | 57.89 | 52.32 | 1.106 |
+| energy_50 (fJ) | 100.55 | 97.25 | 1.034 | 81.12 | 77.73 | 1.044 |
+| energy_100 (fJ) | 128.36 | 129.27 | 0.993 | 104.36 | 103.13 | 1.012 |
+| clk_q rising Q (ps) | 408.4 | 383.4 | | 634.0 | 608.3 | |
+| clk_q falling Q (ps) | 454.1 | 370.2 | | 806.7 | 606.9 | |
+| setup (ps) | 7.5 | 110.0 | | 1.5 | 200.4 | |
+| hold (ps) | 250.2 | -32.7 | | 429.2 | -46.2 | |
+| setup + clk_q (ps) | 461.6 | 493.4 | 0.935 | 808.2 | 808.6 | 0.9995 |
 | area (um2) | 23.77 | 20.02 | | 23.77 | 20.02 | |
 
-The table below follows the flip-flop through its layouts and widths. The
-first three columns are from the same kind of `.ci/run` run on commits
-40aefff (met1 and met2), ca8bea1 (the first router on poly, li1 and met1)
-and c7fca05 (the router of the layout-speed change), all with the starting
-widths and the step bench before the faster one; the last is this run, with
-the widths that the sizing loop chose.
+The table below follows the flip-flop through its layouts, widths and
+extractions. The first three columns are from the same kind of `.ci/run`
+run on commits 40aefff (met1 and met2), ca8bea1 (the first router on poly,
+li1 and met1) and c7fca05 (the router of the layout-speed change), all with
+the starting widths and the step bench before the faster one. The fourth is
+the run of commit d838067, with the widths that the sizing loop chose and
+the kit's cells extracted with capacitances only, and the last is the run
+above.
 
-| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites | loop's widths, 19 sites |
-| --- | --- | --- | --- | --- |
-| saff_energy, 50% activity | 1.214 | 1.088 | 1.101 | 1.027 |
-| saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.106 |
-| saff_energy_busy | 1.156 | 1.039 | 1.057 | 0.986 |
-| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.993 |
-| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.043 |
-| wiring_fF | 18.56 | 15.12 | 14.85 | 13.44 |
+| row | met1 and met2, 20 sites | poly, li1 and met1, 20 sites | poly, li1 and met1, 19 sites | loop's widths, 19 sites, kit with c | the same, kit with rc |
+| --- | --- | --- | --- | --- | --- |
+| saff_energy, 50% activity | 1.214 | 1.088 | 1.101 | 1.027 | 1.034 |
+| saff_energy_idle | 1.329 | 1.185 | 1.191 | 1.106 | 1.115 |
+| saff_energy_busy | 1.156 | 1.039 | 1.057 | 0.986 | 0.993 |
+| saff_d_to_q at tt | 1.209 | 1.110 | 1.083 | 0.993 | 0.935 |
+| saff_d_to_q at ss | 1.304 | 1.189 | 1.164 | 1.043 | 0.9995 |
+| wiring_fF | 18.56 | 15.12 | 14.85 | 13.44 | 13.44 |
 
 Between the two routers, the 19-site cell has less wiring capacitance and
 less of it weighted by the net weights below (29.2 against 29.9 fJ per cycle
@@ -390,6 +394,13 @@ this machine with its eight cores. reports/pareto_saff_1.md is its report.
 | time | 56 min: dfxtp_1 and trial 0 side by side in 98 s, 199 trials in 49.9 min, the re-check in 4.2 min |
 | steps per minute | 4.0 on eight cores, a median step of 117 s |
 
+That run extracted dfxtp_1 and the bench's drivers and load with
+capacitances only; the loop now extracts them with rc (see The kit's cells).
+Its limits were trial 0's, and dfxtp_1's setup plus clock-to-Q lies below
+trial 0's 501.6 ps with either extraction (463.0 ps with c, 493.4 ps with
+rc), so the rc reference would have set the same limits. The loop has not
+been run again since.
+
 The loop's figures for trial 144 are those of the step that scored it, and
 signoff's saff_energy bench on the committed cell gave the same figures,
 100.85 fJ and 460.4 ps, in the CI run of commit 13742c9. The faster step
@@ -398,7 +409,12 @@ glitch figures at tt and ss equal those of signoff's own runs of the same
 decks in that CI run, to the digits that both print (precharge 0.980 and
 0.982, first capture 1.026 and 1.034, glitch 0.037 and 0.027), so the
 re-check runs the decks as signoff does; its six other corners use the same
-deck writer.
+deck writer. Since the kit's cells are extracted with rc, the re-check's
+decks read the kit's clkbuf_1 and inv_1 with rc, while signoff's own runs
+of counter, margin and glitch read them as signoff extracts an unlisted kit
+cell, with capacitances only. Listing them in signoff/lullclock.toml would
+put the kit's cells under the library's own checks, so those three rows
+keep signoff's extraction of the kit's drivers and loads.
 
 ### Loop rate
 
@@ -458,19 +474,22 @@ worker took trial 0. It exits 1 and prints "differs from the loop's step"
 for each figure out of tolerance. It also exits 1, without that message,
 when the loop chose nothing or stopped on a tool failure.
 
-In the CI run of the CI section below, on commit d838067, signoff's faults
-check ran it on both copies, one after the other, in 438 s on two cores:
+In the CI run of the CI section below, on commit 5e27940, signoff's faults
+check ran it on both copies, one after the other, in 504 s on two cores:
 
 | copy | trial 1 | chosen | energy_50, loop / rebuilt | clk_q, loop / rebuilt | verdict | time |
 | --- | --- | --- | --- | --- | --- | --- |
-| clean | over the delay limit, 476.7 ps | trial 0 | 100.854 / 100.854 fJ | 452.9 / 452.9 ps | pass | 241 s |
-| with score_prelayout.patch | under the skew floor, 51.3 ps | trial 0 | 70.834 / 100.854 fJ | 272.9 / 452.9 ps | fails on both figures, caught | 192 s |
+| clean | feasible, 140.95 fJ at 477.5 ps against the 493.4 ps limit | trial 0 | 100.549 / 100.549 fJ | 454.1 / 454.1 ps | pass | 251 s |
+| with score_prelayout.patch | under the skew floor, 46.9 ps | trial 0 | 70.506 / 100.549 fJ | 273.6 / 454.1 ps | fails on both figures, caught | 247 s |
 
-With the bench before the faster one, the CI run of commit 2f0226b gave the
-same choices in 929 s, 524 s for the clean copy and 401 s for the patched
-one. The CI run of commit 7f18c97 took 406 s for the stage, and that of
-commit bcc752a, where the re-check still ran its benches one after another,
-530 s.
+The delay limit there is dfxtp_1's 493.4 ps with rc, above trial 0's
+461.6 ps. In the CI run of commit d838067, with dfxtp_1 extracted with
+capacitances only, the limit was lower and trial 1 of the clean copy was
+over it at 476.7 ps; the stage took 438 s. With the bench before the faster
+one, the CI run of commit 2f0226b gave the same choices in 929 s, 524 s for
+the clean copy and 401 s for the patched one. The CI run of commit 7f18c97
+took 406 s for the stage, and that of commit bcc752a, where the re-check
+still ran its benches one after another, 530 s.
 
 The Makefile puts the tree's own src/ first on PYTHONPATH, since a copy of
 the project keeps the virtual environment, whose editable install points at
@@ -875,7 +894,7 @@ in mind:
 - The report's flip-flop power compares lullclock's Liberty with the kit's,
   which was characterised with other models (see the leakage under
   Datasheet). On the same models after extraction, the saff_energy bench
-  puts lullclock__saff_1 at 1.027 x dfxtp_1 per cycle at 50% activity.
+  puts lullclock__saff_1 at 1.034 x dfxtp_1 per cycle at 50% activity.
 - Q is the latch node, with no output buffer (design review R4 and R5). In
   the routed block its edges are slow: OpenSTA gives the 23 lullclock Q pins
   slews of 0.16 to 0.27 ns, against 0.03 to 0.10 ns on the kit run's
@@ -934,10 +953,10 @@ parasitics, from the same CI run.
 | first_capture | benches/margin.sp | at most 1.1 x steady clk-Q | 1.026 | 1.034 |
 | hold_margin | benches/margin.sp | at most 0.1 x VDD | 0.0019 | 0.0017 |
 | output_glitch | benches/glitch.sp | at most 0.1 x VDD | 0.037 | 0.027 |
-| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.027 | |
-| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.106 | |
-| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 0.986 | |
-| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.993 | 1.043 |
+| saff_energy | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.034 | |
+| saff_energy_idle | saff_energy | at most 1.0 x dfxtp_1, tt only | 1.115 | |
+| saff_energy_busy | saff_energy | at most 1.0 x dfxtp_1, tt only | 0.993 | |
+| saff_d_to_q | saff_energy | at most 1.0 x dfxtp_1 | 0.935 | 0.9995 |
 
 saff_energy_target, at most 0.7 x dfxtp_1 at 50% activity, is a stretch row
 that gates nothing.
@@ -957,27 +976,37 @@ excursion higher.
 `.ci/run` installs the package in a virtual environment, rebuilds every view,
 runs `make test`, characterises the Liberty views and writes the Verilog from
 them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
-stage times on this machine:
+stage times on this machine, on two cores, beside the plan's budget for each
+stage (design review R34):
 
-| stage | time |
-| --- | --- |
-| install | 41 s |
-| build (schematic, layout, LEF) | 4 s |
-| test (`make test`, 583 tests) | 299 s |
-| characterise (`make lib verilog`, tt and ss) | 447 s |
-| block (`make block`, the flow and the master count) | 155 s |
-| signoff (whole, with the benches and the faults) | 771 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 438 s |
-| total | 1717 s |
+| stage | commit 5e27940 | commit d838067 | budget on 2 cores |
+| --- | --- | --- | --- |
+| install | 42 s | 41 s | 60 s |
+| build (schematic, layout, LEF) | 4 s | 4 s | 30 s for 13 cells |
+| test (`make test`) | 336 s, 604 tests | 299 s, 583 tests | 360 s |
+| characterise (`make lib verilog`, tt and ss) | 429 s | 447 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
+| block (`make block`, the flow and the master count) | 155 s | 155 s | 180 s with 13 cells |
+| signoff, without the faults | 342 s | 333 s | 500 s, 300 s more for 12 cells |
+| shift register at 2 corners | not built | not built | 60 s |
+| buffers bench | not built | not built | 180 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 504 s | 438 s | 600 s |
+| total | 1812 s | 1717 s | 3050 s |
 
-These times are one run of `.ci/run` on a clean clone of commit d838067 with
-HOME empty, limited to two of this machine's eight cores with
-`taskset -c 0,1`, while the other cores stood idle. It ended SIGNOFF OPEN,
-every failure on a row of signoff/pending. In the block stage the flow itself
-took 98 s by its own stage times and 151 s from the start of block/flow.sh to
-its end. Two runs on earlier commits of this change, each on two cores while
-another run used two more: commit 7f18c97 took 1454 s (298 s of tests, 328 s
-of characterisation, 123 s of block, 661 s of signoff, 406 s of faults), and
+Each column is one run of `.ci/run` on a clean clone with HOME empty,
+limited to two of this machine's eight cores with `taskset -c 0,1`, while
+the other cores stood nearly idle. Both ended SIGNOFF OPEN, every failure on
+a row of signoff/pending. The signoff row is signoff's whole time less its
+faults check, which .ci/run prints apart (846 s and 771 s whole). Commit
+5e27940 extracts the kit's cells with rc for saff_energy and the faults'
+loop, and adds tests/test_kit.py and the fresh-clone form of the wiring
+test. Every stage is within its budget. The unit tests are the closest, at
+24 s under theirs.
+
+In the block stage of commit d838067 the flow itself took 98 s by its own
+stage times and 151 s from the start of block/flow.sh to its end. Two runs
+on earlier commits of that change, each on two cores while another run used
+two more: commit 7f18c97 took 1454 s (298 s of tests, 328 s of
+characterisation, 123 s of block, 661 s of signoff, 406 s of faults), and
 commit bcc752a, before the re-check ran on every core, 1609 s (288 s of
 tests, 346 s of characterisation, 145 s of block, 790 s of signoff, 530 s of
 faults).
@@ -988,10 +1017,12 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 1717 s CI is 31 minutes inside its 60-minute limit on two cores. The
+At 1812 s CI is 30 minutes inside its 60-minute limit on two cores. The
 faster step bench cut the faults stage from 1511 s and 1530 s in the last
-two runs before it to 406 s, 438 s and 530 s in the three runs of this
-change, and the unit tests from 675 s and 593 s to 288 s to 299 s, since
-their longest fixtures run the step bench. The kit's model section written
+two runs before it to 406 s to 530 s, and the unit tests from 675 s and
+593 s to 288 s to 336 s, since their longest fixtures run the step bench.
+With the kit's cells extracted with rc, whose netlists add nodes to every
+step bench, the faults stage took 504 s against 438 s before, a difference
+within this machine's spread. The kit's model section written
 out line by line, in place of a `.lib` line, loads in under a second where
 `.lib` took about 10 s, and that is part of every stage that runs ngspice.
