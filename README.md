@@ -41,8 +41,8 @@ finger width in sizes/chosen.toml.
 The step bench measures one flip-flop, and signoff runs it as the saff_energy
 bench on lullclock__saff_1 and the kit's sky130_fd_sc_hd__dfxtp_1 in one
 run. The sizing loop calls the same code, `lullclock.step`, for each step.
-Every netlist on the bench is extracted with resistances and capacitances:
-the lullclock cell as signoff extracts it, and the kit's flip-flop, drivers
+Every netlist on the bench is extracted with resistances and capacitances,
+the lullclock cell as signoff extracts it and the kit's flip-flop, drivers
 and load through signoff/kit.toml (see The kit's cells below).
 
 | part | set-up |
@@ -395,7 +395,7 @@ this machine with its eight cores. reports/pareto_saff_1.md is its report.
 | steps per minute | 4.0 on eight cores, a median step of 117 s |
 
 That run extracted dfxtp_1 and the bench's drivers and load with
-capacitances only; the loop now extracts them with rc (see The kit's cells).
+capacitances only. The loop now extracts them with rc (see The kit's cells).
 Its limits were trial 0's, and dfxtp_1's setup plus clock-to-Q lies below
 trial 0's 501.6 ps with either extraction (463.0 ps with c, 493.4 ps with
 rc), so the rc reference would have set the same limits. The loop has not
@@ -676,8 +676,8 @@ measures the weights again on the committed schematic of the chosen widths,
 with the faster step bench, and they agree within its 5% or 0.05 fJ/fF
 (on commit f34b343 the largest difference was Q_N's at 100% activity, 2.808
 against the table's 2.890, 2.8%), so the table was not made again. The
-table's weights come from the kit's drivers as schematics, beside the
-flip-flop's schematic; no extraction is involved. X costs more than VDD^2, because load on X
+table's weights come from the kit's drivers as schematics beside the
+flip-flop's schematic, with no extraction. X costs more than VDD^2, because load on X
 slows it and adds switching on Q. DB and Q_N save up to 0.005 fJ per fF with
 D held, which the table writes as 0.
 
