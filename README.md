@@ -104,7 +104,8 @@ comparison below holds the result.
 These figures are from the whole `signoff run` inside the `.ci/run` run of
 commit 5e27940 in the CI section below
 (build/signoff/lullclock/spec/saff_energy/CORNER/command.log), with the kit's
-cells extracted with rc.
+cells extracted with rc. The run of commit 4cb92ea gave the same ratios to
+every printed digit.
 
 | figure | saff_1 tt | dfxtp_1 tt | ratio tt | saff_1 ss | dfxtp_1 ss | ratio ss |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -979,28 +980,29 @@ them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
 stage times on this machine, on two cores, beside the plan's budget for each
 stage (design review R34):
 
-| stage | commit 5e27940 | commit d838067 | budget on 2 cores |
-| --- | --- | --- | --- |
-| install | 42 s | 41 s | 60 s |
-| build (schematic, layout, LEF) | 4 s | 4 s | 30 s for 13 cells |
-| test (`make test`) | 336 s, 604 tests | 299 s, 583 tests | 360 s |
-| characterise (`make lib verilog`, tt and ss) | 429 s | 447 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
-| block (`make block`, the flow and the master count) | 155 s | 155 s | 180 s with 13 cells |
-| signoff, without the faults | 342 s | 333 s | 500 s, 300 s more for 12 cells |
-| shift register at 2 corners | not built | not built | 60 s |
-| buffers bench | not built | not built | 180 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 504 s | 438 s | 600 s |
-| total | 1812 s | 1717 s | 3050 s |
+| stage | commit 4cb92ea | commit 5e27940 | commit d838067 | budget on 2 cores |
+| --- | --- | --- | --- | --- |
+| install | 48 s | 42 s | 41 s | 60 s |
+| build (schematic, layout, LEF) | 4 s | 4 s | 4 s | 30 s for 13 cells |
+| test (`make test`) | 352 s, 605 tests | 336 s, 604 tests | 299 s, 583 tests | 360 s |
+| characterise (`make lib verilog`, tt and ss) | 359 s | 429 s | 447 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
+| block (`make block`, the flow and the master count) | 125 s | 155 s | 155 s | 180 s with 13 cells |
+| signoff, without the faults | 330 s | 342 s | 333 s | 500 s, 300 s more for 12 cells |
+| shift register at 2 corners | not built | not built | not built | 60 s |
+| buffers bench | not built | not built | not built | 180 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 536 s | 504 s | 438 s | 600 s |
+| total | 1754 s | 1812 s | 1717 s | 3050 s |
 
 Each column is one run of `.ci/run` on a clean clone with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`, while
-the other cores stood nearly idle. Both ended SIGNOFF OPEN, every failure on
-a row of signoff/pending. The signoff row is signoff's whole time less its
-faults check, which .ci/run prints apart (846 s and 771 s whole). Commit
-5e27940 extracts the kit's cells with rc for saff_energy and the faults'
-loop, and adds tests/test_kit.py and the fresh-clone form of the wiring
-test. Every stage is within its budget. The unit tests are the closest, at
-24 s under theirs.
+the other cores stood nearly idle. Each ended SIGNOFF OPEN, every failure
+on a row of signoff/pending. The signoff row is signoff's whole time less
+its faults check, which .ci/run prints apart (866 s, 846 s and 771 s whole).
+Commits 5e27940 and 4cb92ea extract the kit's cells with rc for saff_energy
+and the faults' loop, and add tests/test_kit.py and the fresh-clone form of
+the wiring test. Every stage is within its budget. The unit tests are the
+closest, at 8 s and 24 s under theirs, so a few more tests of their length
+would pass it.
 
 In the block stage of commit d838067 the flow itself took 98 s by its own
 stage times and 151 s from the start of block/flow.sh to its end. Two runs
@@ -1017,12 +1019,13 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 1812 s CI is 30 minutes inside its 60-minute limit on two cores. The
+At 1754 s and 1812 s CI is about 30 minutes inside its 60-minute limit on
+two cores. The
 faster step bench cut the faults stage from 1511 s and 1530 s in the last
 two runs before it to 406 s to 530 s, and the unit tests from 675 s and
 593 s to 288 s to 336 s, since their longest fixtures run the step bench.
 With the kit's cells extracted with rc, whose netlists add nodes to every
-step bench, the faults stage took 504 s against 438 s before, a difference
-within this machine's spread. The kit's model section written
+step bench, the faults stage took 504 s and 536 s against 438 s before, a
+difference within this machine's spread. The kit's model section written
 out line by line, in place of a `.lib` line, loads in under a second where
 `.lib` took about 10 s, and that is part of every stage that runs ngspice.
