@@ -9,7 +9,8 @@ import pytest
 
 from lullclock import kit, step
 from lullclock.kit import KitError
-from lullclock.sizing import DRIVERS, REFERENCE
+from lullclock.sizing import REFERENCE
+from lullclock.step import DRIVERS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "kit"
@@ -54,7 +55,6 @@ def test_configuration_lists_every_kit_cell_of_the_step_bench():
     listed = kit.listed(ROOT)
     print(f"signoff/kit.toml lists {', '.join(listed)}")
     assert {REFERENCE, *DRIVERS} <= set(listed)
-    assert set(DRIVERS) == {step.CLOCK_DRIVER, step.DATA_DRIVER, step.LOAD}
 
 
 def test_saff_energy_takes_no_kit_cell_from_signoff():

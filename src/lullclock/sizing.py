@@ -17,11 +17,10 @@ from .lef import LefError, write_lef
 from .ngspice import SimulationError, ToolError
 from .schematic import schematic
 from .spice import SpiceError
-from .step import CLOCK_DRIVER, DATA_DRIVER, LOAD, StepBench, lef_area
+from .step import DRIVERS, StepBench, lef_area
 
 REFERENCE = f"{KIT}__dfxtp_1"
 KIT_LEF = f"sky130A/libs.ref/{KIT}/lef/{KIT}.lef"
-DRIVERS = (CLOCK_DRIVER, DATA_DRIVER, LOAD)
 PROGRAM = "lullclock size"
 
 # The step bench's corner

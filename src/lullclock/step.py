@@ -17,6 +17,7 @@ CLOCK_DRIVER = f"{KIT}__clkbuf_1"
 DATA_DRIVER = f"{KIT}__buf_1"
 LOAD = f"{KIT}__inv_1"
 LOADS = 4
+DRIVERS = (CLOCK_DRIVER, DATA_DRIVER, LOAD)
 
 # Clock and time step, in s
 PERIOD = 10e-9
@@ -323,7 +324,7 @@ class StepBench:
         self.vdd = vdd
         self.fixture = list(fixture)
         self.subcircuits = read_subcircuits(self.netlists)
-        for name in (cell, CLOCK_DRIVER, DATA_DRIVER, LOAD):
+        for name in (cell, *DRIVERS):
             if name.lower() not in self.subcircuits:
                 raise SpiceError(f"no subcircuit {name} in {', '.join(self.netlists)}")
         self.dut = self.subcircuits[cell.lower()]
@@ -594,7 +595,7 @@ def main(argv=None):
 
         # Extract the kit's cells of the bench with rc
         if args.extract_kit:
-            kit_cells = [cell for cell in cells if cell.startswith(f"{KIT}__")] + [CLOCK_DRIVER, DATA_DRIVER, LOAD]
+            kit_cells = [cell for cell in cells if cell.startswith(f"{KIT}__")] + list(DRIVERS)
             print(f"step: extracting {', '.join(kit_cells)} with rc", flush=True)
             args.netlist += [str(path) for path in extract_kit(Path(args.work) / "kit", kit_cells, args.signoff,
                                                                args.project).values()]
