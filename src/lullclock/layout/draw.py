@@ -86,18 +86,42 @@ def merged(rects, space, width):
                     f"after {FILL_ROUNDS} rounds of filling")
 
 
-def with_least_area(region, area):
-    """Stretch each piece smaller than AREA along x, as a lone mcon's met1 is (m1.6)"""
+def stretches(box, area):
+    """List the boxes that give a small piece AREA, along x first, then along y"""
+    wide = -(-area // box.height() // (2 * GRID)) * 2 * GRID
+    tall = -(-area // box.width() // (2 * GRID)) * 2 * GRID
+    grow_x = max(0, wide - box.width())
+    grow_y = max(0, tall - box.height())
+    return [
+        db.Box(box.left - grow_x // 2, box.bottom, box.right + grow_x // 2, box.top),
+        db.Box(box.left, box.bottom, box.right + grow_x, box.top),
+        db.Box(box.left - grow_x, box.bottom, box.right, box.top),
+        db.Box(box.left, box.bottom - grow_y // 2, box.right, box.top + grow_y // 2),
+        db.Box(box.left, box.bottom, box.right, box.top + grow_y),
+        db.Box(box.left, box.bottom - grow_y, box.right, box.top),
+    ]
+
+
+def with_least_area(region, area, others=None, space=0, frame=None):
+    """Stretch each piece smaller than AREA, as a lone mcon's met1 is (m1.6)
+
+    Take the first stretch that keeps SPACE to the other nets' shapes and stays
+    inside the frame's width, so that a pin pad never grows into a route beside it.
+    """
+    others = others if others is not None else db.Region()
     result = db.Region()
     for polygon in region.each():
-        if polygon.area() >= area:
-            result.insert(polygon)
-            continue
-        box = polygon.bbox()
-        wide = -(-area // box.height() // (2 * GRID)) * 2 * GRID
-        grow = max(0, wide - box.width()) // 2
         result.insert(polygon)
-        result.insert(db.Box(box.left - grow, box.bottom, box.right + grow, box.top))
+        if polygon.area() >= area:
+            continue
+        for stretched in stretches(polygon.bbox(), area):
+            inside = frame is None or (stretched.left >= frame.left and stretched.right <= frame.right)
+            if inside and others.interacting(db.Region(stretched.enlarged(space - 1, space - 1))).is_empty():
+                result.insert(stretched)
+                break
+        else:
+            raise DrawError(f"met1 piece at {polygon.bbox()} can't reach {area} nm2 with {space} nm "
+                            f"to the other nets")
     return result.merged()
 
 
@@ -157,13 +181,21 @@ def draw(name, frame, grid, routes, ports):
 
     # draw each net's shapes with the gaps that would break spacing filled
     for layer, by_net, space, least in ((tech.POLY, poly, tech.POLY_SPACE, tech.GATE_LENGTH),
-                                        (tech.LI, li, tech.LI_SPACE, tech.LI_WIDTH),
-                                        (tech.MET1, met1, tech.MET1_SPACE, tech.MET1_WIDTH)):
+                                        (tech.LI, li, tech.LI_SPACE, tech.LI_WIDTH)):
         for net in sorted(by_net):
-            region = merged(by_net[net], space, least)
-            if layer == tech.MET1:
-                region = with_least_area(region, tech.MET1_AREA)
-            canvas.region(layer, region)
+            canvas.region(layer, merged(by_net[net], space, least))
+
+    # draw met1 with each small piece stretched clear of the rails and the other nets
+    nets = {net: merged(met1[net], tech.MET1_SPACE, tech.MET1_WIDTH) for net in sorted(met1)}
+    rails = {net: db.Region(db.Box(0, y - row.RAIL_MET1 // 2, width, y + row.RAIL_MET1 // 2))
+             for net, y in (("VGND", 0), ("VPWR", row.HEIGHT))}
+    for net, region in nets.items():
+        others = db.Region()
+        for other, shapes in list(nets.items()) + list(rails.items()):
+            if other != net:
+                others += shapes
+        nets[net] = with_least_area(region, tech.MET1_AREA, others, tech.MET1_SPACE, db.Box(0, 0, width, row.HEIGHT))
+        canvas.region(tech.MET1, nets[net])
     canvas.region(tech.NPC, merged(npc, tech.NPC_SPACE, tech.NPC_WIDTH))
 
     # label the ports on their li1
