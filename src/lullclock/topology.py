@@ -99,7 +99,49 @@ SAFF = Template(
     notes=SAFF_NOTES,
 )
 
-TEMPLATES = {SAFF.cell: SAFF}
+INV_NOTES = """\
+Static inverter, Y = !A, on the kit's pins."""
+
+INV_1 = Template(
+    cell="lullclock__inv_1",
+    ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
+    inputs=("A",),
+    outputs=("Y",),
+    devices=(
+        _p("PY", "Y", "A", "VPWR"),
+        _n("NY", "Y", "A", "VGND"),
+    ),
+    notes=INV_NOTES,
+)
+
+
+def _buffer(cell, notes):
+    """Two inverters in a row, A to AB to X"""
+    return Template(
+        cell=cell,
+        ports=("A", "VGND", "VNB", "VPB", "VPWR", "X"),
+        inputs=("A",),
+        outputs=("X",),
+        devices=(
+            # input inverter
+            _p("PAB", "AB", "A", "VPWR"),
+            _n("NAB", "AB", "A", "VGND"),
+            # output inverter
+            _p("PX", "X", "AB", "VPWR"),
+            _n("NX", "X", "AB", "VGND"),
+        ),
+        notes=notes,
+    )
+
+
+BUF_1 = _buffer("lullclock__buf_1", """\
+Buffer, X = A: an input inverter driving the output inverter.""")
+
+CLKBUF_1 = _buffer("lullclock__clkbuf_1", """\
+Clock buffer, X = A: the buffer's two inverters, sized so that the rising
+and falling delays differ by at most 10% of their mean.""")
+
+TEMPLATES = {template.cell: template for template in (SAFF, INV_1, BUF_1, CLKBUF_1)}
 
 
 def template(cell):
