@@ -6,8 +6,13 @@ LULLCLOCK := $(VENV)/bin/lullclock
 SIGNOFF ?= signoff
 CONFIG := signoff/lullclock.toml
 
-CELLS := lullclock__saff_1
+CELLS := lullclock__saff_1 lullclock__inv_1 lullclock__buf_1 lullclock__clkbuf_1
 SIZES := sizes/chosen.toml
+GENERATORS := tech/generators.toml
+LCLAYOUT_VENV := .lclayout-venv
+LCLAYOUT_TECH := tech/lclayout_sky130.py tech/lclayout_sky130.map
+# lclayout's environment, where the generator file names lclayout for any cell
+LCLAYOUT_NEEDED := $(shell grep -qs '= "lclayout"' $(GENERATORS) && echo lclayout-install)
 SOURCES := $(wildcard src/lullclock/*.py src/lullclock/layout/*.py src/lullclock/layout/*.c)
 
 SCHEMATICS := $(CELLS:%=build/views/cells/%.spice)
@@ -18,7 +23,8 @@ LIBRARIES := build/views/lib/lullclock__tt_025C_1v80.lib build/views/lib/lullclo
 MODELS := $(CELLS:%=build/views/verilog/%.v)
 JOBS ?= $(shell nproc)
 
-.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout bench-step size check-loop lib verilog block block-compare
+.PHONY: all install cells layout lef access build views extract wiring signoff test clean weights bench-layout bench-step size check-loop lib verilog block block-compare \
+	lclayout-install lclayout-trial
 
 all: build
 
@@ -39,7 +45,7 @@ build/views/cells/%.spice: $(SIZES) $(SOURCES) | install
 # layouts from the built schematics
 layout: $(LAYOUTS)
 
-build/gds/%.gds: build/views/cells/%.spice $(SOURCES) | install
+build/gds/%.gds: build/views/cells/%.spice $(SOURCES) $(GENERATORS) $(LCLAYOUT_TECH) | install $(LCLAYOUT_NEEDED)
 	$(LULLCLOCK) layout $* --schematic $< -o $@ --report build/reports/layout_$*.txt
 
 # abstracts from the layouts
@@ -133,6 +139,24 @@ check-loop: install
 # one-core layout times of the flip-flop, its width sets and a schematic that can't route
 bench-layout: install
 	$(PYTHON) -m lullclock.layout.benchmark --match --signoff $(SIGNOFF)
+
+# lclayout 0.0.18 in its own environment: it crashes on KLayout 0.30, whose regions
+# yield polygons with properties, so it takes the last 0.29 release
+lclayout-install: $(LCLAYOUT_VENV)/.installed
+
+$(LCLAYOUT_VENV)/.installed:
+	python3 -m venv $(LCLAYOUT_VENV)
+	$(LCLAYOUT_VENV)/bin/pip install --quiet --upgrade pip
+	$(LCLAYOUT_VENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.29.12
+	touch $@
+
+# lclayout against the gdstk generator on every cell with a schematic: three runs each,
+# bounded by counts; writes reports/lclayout_trial.md and tech/generators.toml. Not part of CI
+TRIAL_JOBS ?= 2
+lclayout-trial: install lclayout-install
+	$(PYTHON) -m lullclock.layout.trial $(CELLS) --schematics cells \
+		--jobs $(TRIAL_JOBS) --signoff $(SIGNOFF) --work build/lclayout-trial \
+		--report reports/lclayout_trial.md --generators $(GENERATORS)
 
 test: install
 	$(VENV)/bin/pytest -v

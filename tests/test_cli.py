@@ -45,7 +45,10 @@ def test_routing_failure(tmp_path, monkeypatch, capsys):
 
     # fail the router at once instead of routing
     monkeypatch.setattr(build, "generate", fail)
-    code = cli.main(["layout", "inv_min", "--schematic", str(INVERTER), "-o", str(tmp_path / "inv_min.gds")])
+    chosen = tmp_path / "generators.toml"
+    chosen.write_text('[generators]\ninv_min = "gdstk"\n')
+    code = cli.main(["layout", "inv_min", "--schematic", str(INVERTER), "-o", str(tmp_path / "inv_min.gds"),
+                     "--generators", str(chosen)])
     stderr = capsys.readouterr().err
     print("run lullclock layout inv_min with a router that fails")
     check_refusal(code, stderr, "inv_min", "no seed routes")

@@ -39,7 +39,11 @@ parser.add_argument("cell")
 parser.add_argument("--schematic")
 parser.add_argument("-o")
 parser.add_argument("--report")
+parser.add_argument("--generators")
 args = parser.parse_args()
+if 'gdstk' not in Path(args.generators).read_text():
+    print(f"lullclock layout: {args.generators}: names no gdstk generator", file=sys.stderr)
+    sys.exit(1)
 text = Path(args.schematic).read_text()
 if "REFUSE" in text:
     print(f"lullclock layout: {args.cell}: no seed routes with 430 nm before every column", file=sys.stderr)

@@ -63,6 +63,9 @@ def main(argv=None):
     step.add_argument("--schematic", required=True)
     step.add_argument("-o", "--out", required=True)
     step.add_argument("--report", help="write the generator's placement and routing summary here")
+    step.add_argument("--generators", default="tech/generators.toml", help="the generator of each cell")
+    step.add_argument("--lclayout-venv", default=".lclayout-venv")
+    step.add_argument("--lclayout-work", default="build/lclayout", help="lclayout's run folders")
     step.set_defaults(run=write_layout)
 
     step = commands.add_parser("lef", help="write a LEF abstract from a layout")

@@ -14,6 +14,7 @@ from pathlib import Path
 from ..extract import extract as run_extract, last_line, prepare as prepare_config
 from ..sizes import SizesError, load_sizes
 from ..space import check_sizes
+from . import generators
 from .build import WIDTH_LINE
 
 PROGRAM = "bench-layout"
@@ -148,7 +149,12 @@ def time_layout(cell, folder, core, command):
     report = folder / f"layout_{cell}.txt"
     gds.unlink(missing_ok=True)
     report.unlink(missing_ok=True)
-    words = [*command, "layout", cell, "--schematic", str(schematic), "-o", str(gds), "--report", str(report)]
+
+    # Name the gdstk generator for the case, since the benchmark times that generator
+    chosen = folder / "generators.toml"
+    generators.write(chosen, {cell: "gdstk"}, "Written by the layout benchmark for its case.")
+    words = [*command, "layout", cell, "--schematic", str(schematic), "-o", str(gds), "--report", str(report),
+             "--generators", str(chosen)]
     started = time.perf_counter()
     done = subprocess.run(words, capture_output=True, text=True, preexec_fn=pinned(core))
     seconds = time.perf_counter() - started

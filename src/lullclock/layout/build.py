@@ -161,7 +161,13 @@ def build_cell(schematic_path, out_path, say=print):
 
 
 def main(args):
-    report = build_cell(args.schematic, args.out, say=lambda line: print(f"layout: {args.cell}: {line}", flush=True))
+    from . import generators
+    say = lambda line: print(f"layout: {args.cell}: {line}", flush=True)
+    generator = generators.generator_of(args.cell, args.generators)
+    if generator == "lclayout":
+        main_lclayout(args, say)
+        return
+    report = build_cell(args.schematic, args.out, say=say)
 
     # Print the report from the choice on; the seeds' lines were printed as they came
     chosen = next(index for index, line in enumerate(report) if line.startswith("chosen:"))
@@ -172,3 +178,18 @@ def main(args):
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(
             f"# {args.cell} layout, drawn by the lullclock gdstk generator\n" + "\n".join(report) + "\n")
+
+
+def main_lclayout(args, say):
+    """Draw the cell with lclayout in its own environment, then post-process it"""
+    from . import lclayout_run
+    work = Path(args.lclayout_work) / args.cell
+    report = lclayout_run.build_cell(args.cell, args.schematic, args.out, work, venv=args.lclayout_venv, say=say)
+    for line in report:
+        say(line)
+    say(f"wrote {args.out}")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(
+            f"# {args.cell} layout, drawn by lclayout {lclayout_run.VERSION} and post-processed by "
+            f"lullclock.layout.post\n" + "\n".join(report) + "\n")

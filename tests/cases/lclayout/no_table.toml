@@ -1,0 +1,2 @@
+# Generator file test case: the cells are not under [generators]
+inv_min = "gdstk"
