@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = "lullclock__saff_1"
 LIBRARY = ROOT / "lib" / "lullclock__tt_025C_1v80.lib"
 MODEL = ROOT / "verilog" / f"{CELL}.v"
+GATES = {"lullclock__inv_1": ("Y", "(~A)"), "lullclock__buf_1": ("X", "(A)"), "lullclock__clkbuf_1": ("X", "(A)")}
 
 
 @pytest.fixture(scope="module")
@@ -24,8 +25,10 @@ def specify(text):
     return re.search(r"specify(.*?)endspecify", text, re.DOTALL).group(1)
 
 
-def test_committed_model_is_the_generated_one(cell):
-    assert MODEL.read_text() == verilog.model(cell, liberty.read(LIBRARY).names[0])
+@pytest.mark.parametrize("name", [CELL, *GATES])
+def test_committed_model_is_the_generated_one(name):
+    top = liberty.read(LIBRARY)
+    assert (ROOT / "verilog" / f"{name}.v").read_text() == verilog.model(top.one("cell", name), top.names[0])
 
 
 def test_delays_are_the_named_table_entries(cell):
@@ -65,6 +68,34 @@ def test_entry_nearest_the_typical_point(monkeypatch, targets, expected):
     assert value == [[1, 2], [3, 4]][expected[0]][expected[1]]
 
 
+@pytest.mark.parametrize("name", GATES)
+def test_gate_delay_is_the_named_table_entries(name):
+    gate = liberty.read(LIBRARY).one("cell", name)
+    output, function = GATES[name]
+    timing = gate.one("pin", output).one("timing")
+    rise, slew, load = verilog.entry(timing.one("cell_rise"), name)
+    fall, _, _ = verilog.entry(timing.one("cell_fall"), name)
+    text = verilog.model(gate, "case")
+    print(f"{name}: rise {rise:.3f}, fall {fall:.3f} ns at {slew} ns, {load} pF")
+    assert f"(A => {output}) = ({rise:.3f}, {fall:.3f});" in specify(text)
+    assert f"assign {output} = {function};" in text
+    assert "setup, hold" not in text and "$setuphold" not in text
+
+
+@pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
+def test_negative_gate_delay_refused(edge):
+    text = LIBRARY.read_text()
+    gate = liberty.parse(text, "case").one("cell", "lullclock__inv_1")
+    group = gate.one("pin", "Y").one("timing").one(edge)
+    (slews, loads), rows = liberty.table(group)
+    i = verilog.nearest(slews, verilog.TYPICAL_SLEW)
+    j = verilog.nearest(loads, verilog.TYPICAL_LOAD)
+    rows[i][j] = -0.001
+    group.complex["values"] = [tuple(", ".join(str(value) for value in row) for row in rows)]
+    with pytest.raises(verilog.ModelError, match="negative"):
+        verilog.model(gate, "case")
+
+
 def test_output_without_function_refused(cell):
     text = LIBRARY.read_text().replace('function : "IQ_N";', "")
     with pytest.raises(verilog.ModelError, match="no function"):
@@ -83,11 +114,13 @@ def test_command_fails_on_a_missing_library(tmp_path, capsys):
     assert not (tmp_path / "out").exists()
 
 
-def test_yosys_reads_the_model(tmp_path):
+@pytest.mark.parametrize("name", [CELL, *GATES])
+def test_yosys_reads_the_model(tmp_path, name):
     yosys = shutil.which("yosys")
     if yosys is None:
         pytest.fail("yosys is not on PATH")
-    done = subprocess.run([yosys, "-q", "-p", f"read_verilog {MODEL}; hierarchy -top {CELL}; proc; stat"],
+    model = ROOT / "verilog" / f"{name}.v"
+    done = subprocess.run([yosys, "-q", "-p", f"read_verilog {model}; hierarchy -top {name}; proc; stat"],
                           capture_output=True, text=True, cwd=tmp_path)
     print(done.stdout[-400:], done.stderr[-400:])
     assert done.returncode == 0

@@ -1,19 +1,25 @@
-"""Liberty characterisation of the flip-flop"""
+"""Liberty characterisation of the flip-flop, the inverters and the buffers"""
 
 import argparse
+import functools
+import heapq
+import itertools
 import math
 import os
+import re
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
 from .deck import KIT, close_block, models, number, open_block, pdk_root
 from .ngspice import Analysis, SimulationError, begin, end, simulate
-from .spice import SpiceError, read_subcircuits
+from .spice import SpiceError, read_subcircuits, read_text
 from .step import LEVEL, PUSHOUT, judge_capture, lef_area, level_right
 
 # Library thresholds: delays at 50%, slews from 20% to 80% of the swing
@@ -35,9 +41,11 @@ BEND_POINTS = 2
 BEND_SHARE = 0.05
 BEND_FLOOR = 2e-3  # ns
 
-# Time after an input edge for the cell to settle, in s, before a bench reads it
+# Time after an input edge for the cell to settle, in s, before a bench reads it. A gate has no
+# internal state to settle, so its windows are shorter
 SETTLE = 3e-9
 SETTLE_PER_PF = 60e-9
+GATE_SETTLE = 1e-9
 
 # Searches: fixed halvings over windows that grow with the slews
 SEARCH_STEPS = 14
@@ -52,6 +60,12 @@ LEAKAGE_GMIN = 1e-15
 MAX_STEP = 50e-12
 TIMING_STEP = 5e-12
 TIMING_STEP_PER_PF = 0.5e-9
+
+# A gate's step grows with its load only. Its 0.5 fF edges last about 10 ps, and at a 5 ps step
+# inv_1's falling transition read 0.8 ps long. A buffer sharpens a slow input, so a step that
+# grew by 1% of the input slew read buf_1's 0.5 fF transition 14 ps long at 5 ns
+GATE_STEP = 1e-12
+GATE_STEP_PER_PF = 0.5e-9
 READ_BEFORE = 10e-12
 
 
@@ -97,11 +111,17 @@ def kit_library(root, corner):
     return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" / f"{KIT}__{corner.label}.lib"
 
 
+@functools.lru_cache(maxsize=4)
+def read_kit(path):
+    """The kit's Liberty file, read once, since each corner's takes about 3 s"""
+    return liberty.read(path)
+
+
 # Indices
 
 def kit_indices(path):
     """CLK slews and Q loads of the kit's delay tables, and its constraint slews, in ns and pF"""
-    cell = liberty.read(path).one("cell", KIT_CELL)
+    cell = read_kit(path).one("cell", KIT_CELL)
     arc = cell.one("pin", "Q").one("timing")
     (slews, loads), _ = liberty.table(arc.one("cell_rise"))
     setup = cell.one("pin", "D").timing("setup_rising")
@@ -192,7 +212,7 @@ class Bench:
     written state and not the keeper pair's metastable point.
     """
 
-    def __init__(self, cell, netlists, corner, header=None, fixture=()):
+    def __init__(self, cell, netlists, corner, header=None, fixture=(), ports=PORTS):
         self.cell = cell
 
         # Name the netlists absolutely, since each session runs in its own folder
@@ -205,9 +225,9 @@ class Bench:
         if cell.lower() not in subcircuits:
             raise SpiceError(f"no subcircuit {cell} in {', '.join(self.netlists)}")
         self.subcircuit = subcircuits[cell.lower()]
-        if sorted(self.subcircuit.ports) != sorted(PORTS):
+        if sorted(self.subcircuit.ports) != sorted(ports):
             raise SpiceError(f"{cell} has ports {' '.join(self.subcircuit.ports)}; "
-                             f"the characteriser drives {' '.join(PORTS)}")
+                             f"the characteriser drives {' '.join(ports)}")
 
     @property
     def vdd(self):
@@ -775,13 +795,52 @@ def sessions(corner, bench, parts, count, tag):
             for index, (cost, bin_runs) in enumerate(bins)]
 
 
-def run_sessions(found, jobs, work, log=print):
-    """Run sessions, JOBS at once and the longest first; return each corner's printed measures"""
+class Cores:
+    """At most COUNT sessions at once across runs that go side by side, a lower rank first"""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+
+    def rank(self, rank):
+        return Turn(self, rank)
+
+
+class Turn:
+    """Hold one of the cores for a session of one rank. Sessions of one rank wait in turn"""
+
+    def __init__(self, cores, rank):
+        self.cores, self.rank = cores, rank
+
+    def __enter__(self):
+        cores = self.cores
+        with cores.condition:
+            ticket = (self.rank, next(cores.order))
+            heapq.heappush(cores.waiting, ticket)
+            cores.condition.wait_for(lambda: cores.free > 0 and cores.waiting[0] == ticket)
+            heapq.heappop(cores.waiting)
+            cores.free -= 1
+            cores.condition.notify_all()
+
+    def __exit__(self, *error):
+        with self.cores.condition:
+            self.cores.free += 1
+            self.cores.condition.notify_all()
+
+
+def run_sessions(found, jobs, work, log=print, limit=None):
+    """Run sessions, JOBS at once and the longest first; return each corner's printed measures
+
+    LIMIT, a Turn of shared Cores, bounds the sessions at once across several calls that run together.
+    """
     values = {}
 
     def one(session):
-        started = time.monotonic()
-        printed = simulate(session.deck, Path(work) / session.corner / session.name, session.analyses)
+        with limit or nullcontext():
+            started = time.monotonic()
+            printed = simulate(session.deck, Path(work) / session.corner / session.name, session.analyses)
         log(f"characterise: {session.corner} {session.name}: {len(session.analyses)} analyses in "
             f"{time.monotonic() - started:.0f} s")
         return session.corner, printed
@@ -904,14 +963,368 @@ def refine(plan, runs, values):
     return pick(along_loads), pick(along_slews)
 
 
+# Gates: inverters and buffers with one input and one output
+
+@dataclass(frozen=True)
+class Gate:
+    """Pins, function and timing sense of a single-input cell"""
+
+    input: str
+    output: str
+    function: str
+    sense: str
+
+    @property
+    def inverting(self):
+        return self.sense == "negative_unate"
+
+    @property
+    def ports(self):
+        return (self.input, "VGND", "VNB", "VPB", "VPWR", self.output)
+
+    def level(self, bit):
+        """The output's level, 0 or 1, with the input at BIT"""
+        return 1 - bit if self.inverting else bit
+
+
+# The kit's pin names and function strings, so that a kit cell and its counterpart can be swapped
+GATES = {
+    "inv": Gate("A", "Y", "(!A)", "negative_unate"),
+    "buf": Gate("A", "X", "(A)", "positive_unate"),
+    "clkbuf": Gate("A", "X", "(A)", "positive_unate"),
+}
+
+# The input's two edges, in the order a grid drives them
+EDGES = ("rise", "fall")
+
+# Probe loads, as shares of the kit counterpart's max_capacitance, that bracket the cell's own
+PROBE_SHARES = (0.25, 0.5, 1.0, 2.0, 4.0)
+
+
+def cell_kind(cell):
+    """The kind of a lullclock cell, saff or one of GATES, and its kit counterpart"""
+    match = re.fullmatch(r"lullclock__([a-z]+)_(\d+)", cell)
+    if not match or (match.group(1) != "saff" and match.group(1) not in GATES):
+        raise CharacterisationError(f"{cell}: the characteriser knows lullclock__saff_1 and "
+                                    f"lullclock__{{{','.join(GATES)}}}_N, not this cell")
+    if match.group(1) == "saff":
+        return "saff", KIT_CELL
+    return match.group(1), f"{KIT}__{match.group(1)}_{match.group(2)}"
+
+
+def gate_kit_indices(path, kit_cell, gate):
+    """The kit counterpart's input slews and loads, its max_capacitance and its input's max_transition"""
+    cell = read_kit(path).one("cell", kit_cell)
+    pin = cell.one("pin", gate.output)
+    (slews, loads), _ = liberty.table(pin.one("timing").one("cell_rise"))
+    return slews, loads, pin.number("max_capacitance"), cell.one("pin", gate.input).number("max_transition")
+
+
+def load_at_slew(loads, rise, fall, target):
+    """The load at which the slower output transition reaches TARGET, linear between bracketing loads
+
+    LOADS ascend, and RISE and FALL are the transitions at each. A slower edge
+    that does not grow with the load, or a TARGET outside the probed range, is refused.
+    """
+    slower = [max(pair) for pair in zip(rise, fall)]
+    if any(b <= a for a, b in zip(loads, loads[1:])) or any(b <= a for a, b in zip(slower, slower[1:])):
+        raise CharacterisationError(f"probe: the slower transition {slower} ns does not grow with the "
+                                    f"load {loads} pF")
+    if slower[0] > target:
+        raise CharacterisationError(f"probe: the slower transition is {slower[0]:.4g} ns at {loads[0]:.4g} pF, "
+                                    f"the smallest probe load, already past {target:g} ns")
+    if slower[-1] < target:
+        raise CharacterisationError(f"probe: the slower transition is {slower[-1]:.4g} ns at {loads[-1]:.4g} pF, "
+                                    f"the largest probe load, short of {target:g} ns")
+    for (a, sa), (b, sb) in zip(zip(loads, slower), zip(loads[1:], slower[1:])):
+        if sa <= target <= sb:
+            return a + (b - a) * (target - sa) / (sb - sa)
+
+
+class GateBench(Bench):
+    """One inverter or buffer driven by an ideal ramp, with its own supply and load capacitor"""
+
+    def __init__(self, cell, netlists, corner, header=None, fixture=()):
+        kind, self.kit_cell = cell_kind(cell)
+        if kind not in GATES:
+            raise CharacterisationError(f"{cell} is not an inverter or a buffer")
+        self.gate = GATES[kind]
+        super().__init__(cell, netlists, corner, header, fixture, ports=self.gate.ports)
+
+    def copy(self, name, level):
+        """A copy's input source at LEVEL, its supply and its instance, on nodes named after NAME"""
+        gate = self.gate
+        nodes = {gate.input: f"a_{name}", "VGND": "0", "VNB": "0", "VPB": f"p_{name}", "VPWR": f"p_{name}",
+                 gate.output: f"y_{name}"}
+        return [f"va_{name} a_{name} 0 {level}", f"vp_{name} p_{name} 0 {number(self.vdd)}",
+                f"x{name} " + " ".join(nodes[port] for port in self.subcircuit.ports) + f" {self.cell}"]
+
+    def text(self, title, circuit, control):
+        lines = self.prologue(title) + [OPTIONS, *circuit]
+        if self.fixture:
+            lines += ["", "* fixture", *self.fixture]
+        lines += ["", ".control", *control, ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def deck(self, title, runs):
+        """One session: the gate, then each run's control lines in turn"""
+        circuit = ["", "* supply, input and load", *self.copy("dut", "pwl(0 0 1 0)"), "c_dut y_dut 0 1f"]
+        control = ["save v(y_dut) i(vp_dut) i(va_dut)"] + [line for run in runs for line in run.lines]
+        return self.text(title, circuit, control)
+
+
+def gate_settle(load):
+    """Time after an input ramp for a gate's output to settle, in s"""
+    return GATE_SETTLE + SETTLE_PER_PF * load
+
+
+class Point:
+    """A gate's input rising and then falling at one slew, with one load on its output"""
+
+    def __init__(self, bench, slew, load, tag):
+        self.bench, self.slew, self.load = bench, slew, load
+        self.name = f"{tag}_{id_slew(slew)}_{id_load(load)}"
+        self.phase = ramp(slew * 1e-9) + gate_settle(load)
+        self.step = GATE_STEP + GATE_STEP_PER_PF * load
+
+    def start(self, edge):
+        return FIRST_ACTION + EDGES.index(edge) * self.phase
+
+    def middle(self, edge):
+        return self.start(edge) + ramp(self.slew * 1e-9) / 2
+
+    @property
+    def stop(self):
+        return FIRST_ACTION + len(EDGES) * self.phase
+
+    def output_up(self, edge):
+        """Whether the output rises on this input edge"""
+        return (edge == "rise") != self.bench.gate.inverting
+
+    def measures(self):
+        return [f"{self.name}_{edge}_{part}" for edge in EDGES
+                for part in ("low", "mid", "high", "energy", "input", "out")]
+
+    def run(self):
+        vdd = self.bench.vdd
+        wave = Edges(0.0)
+        for edge in EDGES:
+            wave.to(self.middle(edge), self.slew * 1e-9, vdd if edge == "rise" else 0.0)
+        lines = ["", f"* input slew {self.slew:g} ns, load {self.load:g} pF", f"alter @va_dut[pwl] = [ {wave.text()} ]",
+                 f"alter c_dut = {number(self.load * 1e-12)}", tran(self.stop, self.step), *open_block(self.name)]
+        for edge in EDGES:
+            start, stop = self.start(edge), self.start(edge) + self.phase
+            window = f"from={number(start)} to={number(stop)}"
+            direction = "rise" if self.output_up(edge) else "fall"
+            for level, share in (("low", SLEW_LOW), ("mid", THRESHOLD), ("high", SLEW_HIGH)):
+                lines.append(f"meas tran {self.name}_{edge}_{level} when v(y_dut)={number(share * vdd)} "
+                             f"{direction}=LAST {window}")
+            lines += [f"meas tran {self.name}_{edge}_energy integ i(vp_dut) {window}",
+                      f"meas tran {self.name}_{edge}_input integ i(va_dut) {window}",
+                      f"meas tran {self.name}_{edge}_out find v(y_dut) at={number(stop - READ_BEFORE)}"]
+        lines += close_block(self.name) + ["destroy all"]
+        return Run([Analysis(self.name, self.stop, tuple(self.measures()))], lines, self.stop / self.step)
+
+    def read(self, values):
+        """Delay and transition in ns by output edge, energy in pJ and input charge in C by input edge"""
+        vdd, gate = self.bench.vdd, self.bench.gate
+        times, energy, charge = {}, {}, {}
+        for edge in EDGES:
+            up = self.output_up(edge)
+            level = gate.level(int(edge == "rise"))
+            volts = values[f"{self.name}_{edge}_out"]
+            if abs(volts - level * vdd) > 0.02 * vdd:
+                raise CharacterisationError(f"{self.name}: {gate.output} = {volts:.3f} V at the end of the input's "
+                                            f"{edge}, not {level * vdd:.3g} V; the cell failed or did not settle")
+            low, mid, high = (values[f"{self.name}_{edge}_{part}"] for part in ("low", "mid", "high"))
+            if not (low < mid < high if up else high < mid < low):
+                raise CharacterisationError(f"{self.name}: {gate.output} crossings out of order at the input's {edge}")
+            times["rise" if up else "fall"] = ((mid - self.middle(edge)) * 1e9, abs(high - low) * 1e9)
+            energy[edge] = -vdd * values[f"{self.name}_{edge}_energy"] * 1e12
+            charge[edge] = values[f"{self.name}_{edge}_input"]
+        return times, energy, charge
+
+
+def gate_state(level):
+    return f"leak_{level}"
+
+
+def when_input(gate, level):
+    return gate.input if level else f"!{gate.input}"
+
+
+class GateLeakage:
+    """Both input levels as their own copy of the gate, solved in one operating point"""
+
+    def __init__(self, bench):
+        self.bench = bench
+
+    def deck(self):
+        bench, vdd = self.bench, self.bench.vdd
+        circuit = [f".option gmin={number(LEAKAGE_GMIN)}"]
+        for level in (0, 1):
+            circuit += ["", f"* {when_input(bench.gate, level)}", *bench.copy(gate_state(level), number(level * vdd))]
+        control = ["op", f'echo "{begin("leakage")}"']
+        for level in (0, 1):
+            name = gate_state(level)
+            control += [f"let {name}_power = -({number(vdd)} * i(vp_{name}) + {number(level * vdd)} * i(va_{name}))",
+                        f"print {name}_power", f"let {name}_out = v(y_{name})", f"print {name}_out"]
+        control.append(f'echo "{end("leakage")}"')
+        return bench.text("leakage", circuit, control)
+
+    def analysis(self):
+        return Analysis("leakage", 0.0, tuple(f"{gate_state(level)}_{part}" for level in (0, 1)
+                                              for part in ("power", "out")), timed=False)
+
+    def read(self, values):
+        """Leakage at each input level in nW, refusing an output off its level"""
+        vdd, gate = self.bench.vdd, self.bench.gate
+        found = {}
+        for level in (0, 1):
+            name = gate_state(level)
+            volts = values[f"{name}_out"]
+            if not level_right(gate.level(level), volts, vdd):
+                raise CharacterisationError(f"leakage {when_input(gate, level)}: {gate.output} = {volts:.3f} V, "
+                                            f"off its level {gate.level(level) * vdd:.3g} V")
+            found[level] = values[f"{name}_power"] * 1e9
+        return found
+
+
+@dataclass
+class GateFigures:
+    """A gate's measured figures at one corner, in ns, pF, pJ and nW"""
+
+    corner: Corner
+    gate: Gate
+    plan: Plan
+    tables: dict  # (figure, output edge) to rows over slews and loads
+    capacitance: tuple  # (rise, fall)
+    leakage: dict  # input level to nW
+    limit: float  # the input's max_transition, which sets max_capacitance
+
+
+def gate_refine(plan, read):
+    """Loads and slews to add where a delay or transition table bends sharply, as refine does"""
+    along_loads, along_slews = {}, {}
+    for figure in (0, 1):
+        for edge in ("rise", "fall"):
+            rows = [[read[(slew, load)][edge][figure] for load in plan.loads] for slew in plan.slews]
+            for rank, load in enumerate(bend_points(plan.loads, rows, True)):
+                along_loads[load] = min(along_loads.get(load, rank), rank)
+            for rank, slew in enumerate(bend_points(plan.slews, rows, False)):
+                along_slews[slew] = min(along_slews.get(slew, rank), rank)
+    pick = lambda found: sorted(sorted(found, key=lambda x: (found[x], x))[:BEND_POINTS])
+    return pick(along_loads), pick(along_slews)
+
+
+def gate_assemble(bench, plan, points, values, leakage, limit):
+    """Turn a gate's printed measures at one corner into tables"""
+    vdd = bench.vdd
+    read = {(point.slew, point.load): (point, *point.read(values)) for point in points}
+    tables = {(figure, edge): [[0.0] * len(plan.loads) for _ in plan.slews]
+              for figure in ("delay", "slew", "power") for edge in ("rise", "fall")}
+    for i, slew in enumerate(plan.slews):
+        for j, load in enumerate(plan.loads):
+            point, times, energy, _ = read[(slew, load)]
+            for edge in EDGES:
+                # Name each figure by the output's edge, since an inverter's output rises as its input falls
+                output = "rise" if point.output_up(edge) else "fall"
+                delay, transition = times[output]
+                tables[("delay", output)][i][j] = delay
+                tables[("slew", output)][i][j] = transition
+                leak = leakage[int(edge == "rise")] * 1e-9 * point.phase * 1e12
+                tables[("power", output)][i][j] = energy[edge] - leak - 0.5 * load * vdd ** 2
+
+    # Input capacitance from the runs at the smallest load, over every slew
+    charges = [read[(slew, plan.side)][3] for slew in plan.slews]
+    rise = sum(-charge["rise"] for charge in charges) / len(charges) / vdd * 1e12
+    fall = sum(charge["fall"] for charge in charges) / len(charges) / vdd * 1e12
+    return GateFigures(bench.corner, bench.gate, plan, tables, (rise, fall), leakage, limit)
+
+
+def characterise_gate(cell, netlists, corners, root, jobs, work, log=print, limit=None):
+    """Figures of one inverter or buffer at each corner"""
+    benches = {corner.name: GateBench(cell, netlists, corner) for corner in corners}
+    folder = Path(work) / cell
+    values = {corner.name: {} for corner in corners}
+
+    def note(text):
+        log(text.replace("characterise: ", f"characterise: {cell} ", 1))
+
+    def run(found):
+        for corner, printed in run_sessions(found, jobs, folder, note, limit).items():
+            values[corner].update(printed)
+
+    # Pass one: leakage, and the probe that sets max_capacitance
+    kits, probes, leakages, first = {}, {}, {}, []
+    for corner in corners:
+        bench = benches[corner.name]
+        kits[corner.name] = gate_kit_indices(kit_library(root, corner), bench.kit_cell, bench.gate)
+        _, _, kit_largest, limit_slew = kits[corner.name]
+        probes[corner.name] = [Point(bench, limit_slew, kit_largest * share, "probe") for share in PROBE_SHARES]
+        leakages[corner.name] = GateLeakage(bench)
+        first += sessions(corner.name, bench, probes[corner.name], 1, "probe")
+        first.append(Session(corner.name, "leakage", leakages[corner.name].deck(),
+                             [leakages[corner.name].analysis()], 0.0))
+    log(f"characterise: {cell}, {len(first)} sessions for leakage and max_capacitance on {jobs} cores")
+    run(first)
+
+    # Pass two: the grid up to max_capacitance
+    plans, points, second = {}, {}, []
+    for corner in corners:
+        bench = benches[corner.name]
+        slews, kit_loads, _, limit_slew = kits[corner.name]
+        probed = [point.read(values[corner.name])[0] for point in probes[corner.name]]
+        largest = load_at_slew([point.load for point in probes[corner.name]], [times["rise"][1] for times in probed],
+                               [times["fall"][1] for times in probed], limit_slew)
+        plan = plans[corner.name] = Plan(list(slews), load_index(kit_loads, end=largest), [])
+        log(f"characterise: {cell} at {corner.name}: max_capacitance {largest:.5g} pF")
+        points[corner.name] = [Point(bench, slew, load, "grid") for slew in plan.slews for load in plan.loads]
+        second += sessions(corner.name, bench, points[corner.name], jobs, "grid")
+    run(second)
+
+    # Pass three: loads and slews where a table bends sharply
+    third = []
+    for corner in corners:
+        bench, plan = benches[corner.name], plans[corner.name]
+        read = {(point.slew, point.load): point.read(values[corner.name])[0] for point in points[corner.name]}
+        loads, slews = gate_refine(plan, read)
+        if not (loads or slews):
+            continue
+        log(f"characterise: {cell} at {corner.name}: adds loads {', '.join(f'{x:.5g}' for x in loads) or 'none'} "
+            f"and slews {', '.join(f'{x:.5g}' for x in slews) or 'none'} at sharp bends")
+        plan.loads, plan.slews = sorted(plan.loads + loads), sorted(plan.slews + slews)
+        extra = [Point(bench, slew, load, "bends") for slew in plan.slews for load in plan.loads
+                 if (slew, load) not in read]
+        points[corner.name] += extra
+        third += sessions(corner.name, bench, extra, jobs, "bends")
+    if third:
+        run(third)
+
+    # Tables of each corner
+    figures = {}
+    for corner in corners:
+        leakage = leakages[corner.name].read(values[corner.name])
+        figures[corner.name] = gate_assemble(benches[corner.name], plans[corner.name], points[corner.name],
+                                             values[corner.name], leakage, kits[corner.name][3])
+    return figures
+
+
 # Liberty text
 
 HEADER = """\
-/* {cell} at {corner} ({process}, {vdd:.2f} V, {temperature:g} C)
- * Generated by lullclock characterise from the netlist that signoff extract writes,
+/* {cells} at {corner} ({process}, {vdd:.2f} V, {temperature:g} C)
+ * Generated by lullclock characterise from the netlists that signoff extract writes,
  * with rc parasitics. Don't edit: make views writes it again.
  *
  * Inputs are straight ramps. Slews are 20% to 80% times and delays run from 50% to 50%.
+ * Internal energy is the supplies' energy less leakage and half the loads' CV2 on
+ * each edge. Leakage comes from operating points at gmin {gmin:g} S.
+"""
+
+FLIP_FLOP_NOTES = """\
+ *
+ * {cell}:
  * Each output's delay, slew and power tables hold the other output at {side:g} pF.
  * Q_N is driven from Q, so its delays grow with Q's load beyond that.
  * Setup and hold are the least offsets of D's 50% point before or after CLK's at
@@ -919,26 +1332,38 @@ HEADER = """\
  * value with D moved long before or after, with Q and Q_N at {side:g} pF.
  * Minimum pulse widths are the least CLK high and low widths, 50% to 50%, at which
  * both data values are captured by the same rule, with Q at its max_capacitance.
- * Internal energy is the supplies' energy less leakage and half the loads' CV2 on
- * each edge. Q's and Q_N's arcs each carry half the capture at {side:g} pF and what
+ * Q's and Q_N's arcs each carry half the capture at {side:g} pF and what
  * their own load adds.
- * CLK carries the edges that leave Q as it is. Leakage comes from operating points
- * with the stored state set, at gmin {gmin:g} S.
- */
+ * CLK carries the edges that leave Q as it is. Leakage is taken with the stored state set.
+"""
+
+GATE_NOTES = """\
+ *
+ * {cells}:
+ * max_capacitance is the load at which the slower output transition, with a {limit:g} ns
+ * input, reaches {limit:g} ns, the max_transition of the kit's inputs, as in the kit's hd
+ * cells. The tables end at it. Input capacitance is the input's charge over the swing
+ * with the output at {side:g} pF, the mean over the slews.
 """
 
 
-def library_text(cell, area, figures):
-    """One corner's Liberty library with the flip-flop"""
-    corner, plan = figures.corner, figures.plan
+def library_text(corner, cells):
+    """One corner's Liberty library with each cell of CELLS, given as its name, area and figures there"""
     name = f"lullclock__{corner.label}"
-    where = f"{cell} at {corner.name}"
-    slews, loads, constraint = plan.slews, plan.loads, plan.constraint_slews
-    n, m, k = len(slews), len(loads), len(constraint)
     vdd = f"{corner.vdd:.2f}"
-    lines = HEADER.format(cell=cell, corner=corner.name, process=corner.process, vdd=corner.vdd,
-                          temperature=corner.temperature, side=plan.side, level=LEVEL, pushout=PUSHOUT,
+    lines = HEADER.format(cells=", ".join(cell for cell, _, _ in cells), corner=corner.name,
+                          process=corner.process, vdd=corner.vdd, temperature=corner.temperature,
                           gmin=LEAKAGE_GMIN).splitlines()
+    gates = [(cell, figures) for cell, _, figures in cells if isinstance(figures, GateFigures)]
+    for cell, _, figures in cells:
+        if isinstance(figures, Figures):
+            lines += FLIP_FLOP_NOTES.format(cell=cell, side=figures.plan.side, level=LEVEL,
+                                            pushout=PUSHOUT).splitlines()
+    for limit in sorted({figures.limit for _, figures in gates}):
+        same = [(cell, figures) for cell, figures in gates if figures.limit == limit]
+        lines += GATE_NOTES.format(cells=", ".join(cell for cell, _ in same), limit=limit,
+                                   side=same[0][1].plan.side).splitlines()
+    lines.append(" */")
     lines += [f'library ("{name}") {{', '  technology ("cmos");', '  delay_model : "table_lookup";',
               '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
               '  leakage_power_unit : "1nW";', '  pulling_resistance_unit : "1kohm";',
@@ -953,29 +1378,56 @@ def library_text(cell, area, figures):
               f'  operating_conditions ("{corner.label}") {{', "    process : 1;", f"    voltage : {vdd};",
               f"    temperature : {corner.temperature:g};", "  }"]
 
-    # Table templates
-    delay = ("input_net_transition", "total_output_net_capacitance")
-    power = ("input_transition_time", "total_output_net_capacitance")
-    constrained = ("related_pin_transition", "constrained_pin_transition")
-    lines += template("lu_table_template", f"delay_{n}_{m}", delay, (n, m))
-    lines += template("lu_table_template", f"constraint_{k}_{k}", constrained, (k, k))
-    lines += template("lu_table_template", f"pulse_{k}", constrained[:1], (k,))
-    lines += template("power_lut_template", f"power_{n}_{m}", power, (n, m))
-    lines += template("power_lut_template", f"power_{n}", power[:1], (n,))
+    # Table templates, each once
+    groups, written = [], set()
+    for cell, area, figures in cells:
+        kind = flip_flop_group if isinstance(figures, Figures) else gate_group
+        templates, group = kind(cell, area, figures)
+        for found in templates:
+            if found[1] not in written:
+                lines += template(*found)
+                written.add(found[1])
+        groups += group
+    lines += groups + ["}"]
+    return "\n".join(lines) + "\n"
 
-    # Cell, supplies, state and leakage
-    mean = sum(figures.leakage.values()) / len(figures.leakage)
-    lines += [f'  cell ("{cell}") {{', f"    area : {liberty.figure(area)};",
-              f"    cell_leakage_power : {liberty.figure(liberty.checked('leakage', mean, where))};"]
-    for state in STATES:
-        value = liberty.checked("leakage", figures.leakage[state], f"{where} {when(*state)}")
-        lines += ["    leakage_power () {", f"      value : {liberty.figure(value)};",
-                  f'      when : "{when(*state)}";', "    }"]
+
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def pg_pin_lines():
+    lines = []
     for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
                             ("VPWR", "primary_power", "VPB")):
         lines += [f'    pg_pin ("{pin}") {{', f'      pg_type : "{kind}";', f'      voltage_name : "{pin}";']
         lines += [f'      related_bias_pin : "{bias}";'] if bias else ['      physical_connection : "device_layer";']
         lines.append("    }")
+    return lines
+
+
+def flip_flop_group(cell, area, figures):
+    """The flip-flop's table templates and cell group"""
+    corner, plan = figures.corner, figures.plan
+    where = f"{cell} at {corner.name}"
+    slews, loads, constraint = plan.slews, plan.loads, plan.constraint_slews
+    n, m, k = len(slews), len(loads), len(constraint)
+    templates = [("lu_table_template", f"delay_{n}_{m}", DELAY_VARIABLES, (n, m)),
+                 ("lu_table_template", f"constraint_{k}_{k}", CONSTRAINT_VARIABLES, (k, k)),
+                 ("lu_table_template", f"pulse_{k}", CONSTRAINT_VARIABLES[:1], (k,)),
+                 ("power_lut_template", f"power_{n}_{m}", POWER_VARIABLES, (n, m)),
+                 ("power_lut_template", f"power_{n}", POWER_VARIABLES[:1], (n,))]
+
+    # Cell, supplies, state and leakage
+    mean = sum(figures.leakage.values()) / len(figures.leakage)
+    lines = [f'  cell ("{cell}") {{', f"    area : {liberty.figure(area)};",
+             f"    cell_leakage_power : {liberty.figure(liberty.checked('leakage', mean, where))};"]
+    for state in STATES:
+        value = liberty.checked("leakage", figures.leakage[state], f"{where} {when(*state)}")
+        lines += ["    leakage_power () {", f"      value : {liberty.figure(value)};",
+                  f'      when : "{when(*state)}";', "    }"]
+    lines += pg_pin_lines()
     lines += ['    ff ("IQ", "IQ_N") {', '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
 
     # CLK
@@ -1030,8 +1482,54 @@ def library_text(cell, area, figures):
             lines += liberty.table_lines(group, f"delay_{n}_{m}", figure, slews, figures.tables[(key, figure, edge)],
                                          f"{where} {pin} {group}", "        ", loads)
         lines += ["      }", "    }"]
-    lines += ["  }", "}"]
-    return "\n".join(lines) + "\n"
+    return templates, lines + ["  }"]
+
+
+def gate_group(cell, area, figures):
+    """An inverter's or a buffer's table templates and cell group"""
+    corner, plan, gate = figures.corner, figures.plan, figures.gate
+    where = f"{cell} at {corner.name}"
+    slews, loads = plan.slews, plan.loads
+    n, m = len(slews), len(loads)
+    templates = [("lu_table_template", f"delay_{n}_{m}", DELAY_VARIABLES, (n, m)),
+                 ("power_lut_template", f"power_{n}_{m}", POWER_VARIABLES, (n, m))]
+
+    # Cell, leakage and supplies
+    mean = sum(figures.leakage.values()) / len(figures.leakage)
+    lines = [f'  cell ("{cell}") {{', f"    area : {liberty.figure(area)};",
+             f"    cell_leakage_power : {liberty.figure(liberty.checked('leakage', mean, where))};"]
+    for level in (0, 1):
+        condition = when_input(gate, level)
+        value = liberty.checked("leakage", figures.leakage[level], f"{where} {condition}")
+        lines += ["    leakage_power () {", f"      value : {liberty.figure(value)};", f'      when : "{condition}";',
+                  "    }"]
+    lines += pg_pin_lines()
+
+    # Input
+    lines += [f'    pin ("{gate.input}") {{', '      direction : "input";',
+              *capacitance_lines(figures.capacitance, f"{where} {gate.input}"),
+              f"      max_transition : {liberty.figure(liberty.checked('slew', figures.limit, where))};",
+              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+
+    # Output
+    lines += [f'    pin ("{gate.output}") {{', '      direction : "output";', f'      function : "{gate.function}";',
+              f"      max_capacitance : {liberty.figure(liberty.checked('load', plan.largest, where))};",
+              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";',
+              "      internal_power () {", f'        related_pin : "{gate.input}";']
+    for edge in ("rise", "fall"):
+        lines += liberty.table_lines(f"{edge}_power", f"power_{n}_{m}", "energy", slews,
+                                     figures.tables[("power", edge)], f"{where} {gate.output} power", "        ",
+                                     loads)
+    lines += ["      }", "      timing () {", f'        related_pin : "{gate.input}";',
+              f'        timing_sense : "{gate.sense}";', '        timing_type : "combinational";']
+    for group, figure, edge, kind in (("cell_rise", "delay", "rise", "gate_delay"),
+                                      ("cell_fall", "delay", "fall", "gate_delay"),
+                                      ("rise_transition", "slew", "rise", "slew"),
+                                      ("fall_transition", "slew", "fall", "slew")):
+        lines += liberty.table_lines(group, f"delay_{n}_{m}", kind, slews, figures.tables[(figure, edge)],
+                                     f"{where} {gate.output} {group}", "        ", loads)
+    lines += ["      }", "    }", "  }"]
+    return templates, lines
 
 
 def template(group, name, variables, sizes):
@@ -1051,8 +1549,8 @@ def capacitance_lines(pair, where):
 
 # Command
 
-def characterise(cell, netlists, corners, root, jobs, work, log=print):
-    """Figures of one cell at each corner"""
+def characterise(cell, netlists, corners, root, jobs, work, log=print, limit=None):
+    """Figures of the flip-flop at each corner"""
     benches = {corner.name: Bench(cell, netlists, corner) for corner in corners}
     plans = {corner.name: plan_for(corner, root) for corner in corners}
 
@@ -1066,7 +1564,7 @@ def characterise(cell, netlists, corners, root, jobs, work, log=print):
         parts[corner.name] = (leakage, runs, captures)
         first += sessions(corner.name, bench, runs + captures, jobs, "grid")
     log(f"characterise: {cell}, {len(first)} sessions on {jobs} cores")
-    values = run_sessions(first, jobs, work, log)
+    values = run_sessions(first, jobs, work, log, limit)
 
     # Pass two: loads and slews where a table bends sharply
     second = []
@@ -1085,7 +1583,7 @@ def characterise(cell, netlists, corners, root, jobs, work, log=print):
             runs += extra
             second += sessions(corner.name, bench, extra, jobs, "bends")
     if second:
-        for corner, found in run_sessions(second, jobs, work, log).items():
+        for corner, found in run_sessions(second, jobs, work, log, limit).items():
             values[corner].update(found)
 
     found = {}
@@ -1096,13 +1594,65 @@ def characterise(cell, netlists, corners, root, jobs, work, log=print):
     return found
 
 
+def netlists_of(cell, netlists):
+    """The one netlist among several that defines CELL"""
+    found = [path for path in netlists if cell.lower() in read_subcircuits([path])]
+    if len(found) != 1:
+        raise SpiceError(f"{cell} is defined in {len(found)} of the netlists {', '.join(map(str, netlists))}, "
+                         f"not one")
+    return found
+
+
+def snapshot(netlists, work):
+    """Copies of the netlists in the run folder, so that every session reads the same text"""
+    folder = Path(work) / "netlists"
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = []
+    for index, path in enumerate(netlists):
+        copy = folder / f"{index}_{Path(path).name}"
+        copy.write_text(read_text(path))
+        copies.append(copy)
+    return copies
+
+
+def characterise_cells(cells, netlists, corners, root, jobs, work, log=print):
+    """Figures of each cell at each corner, the cells side by side with at most JOBS sessions at once
+
+    Read each netlist once, at the start, since a netlist written again while the sessions
+    run would otherwise give a library of two layouts, or a session that finds no file.
+    """
+    cores = Cores(max(1, jobs))
+    tasks = []
+    copies = snapshot(netlists, work)
+
+    # Read the kit's libraries before the threads start, or each thread reads its own copy
+    for corner in corners:
+        read_kit(kit_library(root, corner))
+
+    # Run each cell in a thread of its own
+    for cell in cells:
+        kind, _ = cell_kind(cell)
+        own = netlists_of(cell, copies)
+
+        # Give the gates' short sessions the first free core. Each gate runs three passes in turn,
+        # and behind the flip-flop's long sessions the last of them ended after the flip-flop
+        if kind == "saff":
+            tasks.append((cell, characterise, (cell, own, corners, root, jobs, work, log, cores.rank(1))))
+        else:
+            tasks.append((cell, characterise_gate, (cell, own, corners, root, jobs, work, log, cores.rank(0))))
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {cell: pool.submit(function, *arguments) for cell, function, arguments in tasks}
+        return {cell: future.result() for cell, future in futures.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lullclock characterise", description=__doc__)
-    parser.add_argument("cell")
-    parser.add_argument("--netlist", action="append", required=True, help="extracted netlist with the cell")
+    parser.add_argument("cells", nargs="+", help="cells to write into each corner's library, in this order")
+    parser.add_argument("--netlist", action="extend", nargs="+", required=True,
+                        help="extracted netlists, one for each cell")
     parser.add_argument("--limits", default="signoff/lullclock.limits.toml", help="specification with the corners")
     parser.add_argument("--corner", action="append", help="corner name; repeat; default every corner")
-    parser.add_argument("--lef", required=True, help="LEF with the cell's SIZE, for its area")
+    parser.add_argument("--lef", action="extend", nargs="+", required=True, help="LEF files with each cell's SIZE")
     parser.add_argument("--out", default="build/views/lib", help="folder for the Liberty files")
     parser.add_argument("--work", default="build/characterise", help="run folder")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
@@ -1116,10 +1666,13 @@ def main(argv=None):
         missing = [name for name in names if name not in known]
         if missing:
             raise CharacterisationError(f"{args.limits} has no corner {', '.join(missing)}")
+        if len(set(args.cells)) != len(args.cells):
+            raise CharacterisationError(f"a cell is named twice in {' '.join(args.cells)}")
         corners = [known[name] for name in names]
-        area = lef_area([args.lef], args.cell)
-        found = characterise(args.cell, args.netlist, corners, pdk_root(), args.jobs, args.work)
-        texts = {corner.name: library_text(args.cell, area, found[corner.name]) for corner in corners}
+        areas = {cell: lef_area(args.lef, cell) for cell in args.cells}
+        found = characterise_cells(args.cells, args.netlist, corners, pdk_root(), args.jobs, args.work)
+        texts = {corner.name: library_text(corner, [(cell, areas[cell], found[cell][corner.name])
+                                                    for cell in args.cells]) for corner in corners}
     except (SimulationError, SpiceError, liberty.LibertyError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -175,17 +175,19 @@ def table(group):
 # Bounds on written figures, in the library's units (ns, pF, pJ, nW)
 BOUNDS = {
     "delay": (0.0, 20.0),
+    "gate_delay": (-20.0, 20.0),  # a slow input on a light load can switch the output before its own 50%
     "slew": (0.0, 20.0),
     "constraint": (-10.0, 10.0),
     "pulse": (0.0, 20.0),
     "capacitance": (0.0, 0.1),
+    "load": (0.0, 10.0),  # an output's max_capacitance, where "capacitance" is an input's
     "energy": (-1.0, 1.0),
     "leakage": (0.0, 10000.0),
     "index": (0.0, 20.0),
 }
 
 # Kinds whose lower bound is open: zero itself is refused
-OPEN_BELOW = {"delay", "slew", "pulse", "capacitance", "leakage", "index"}
+OPEN_BELOW = {"delay", "slew", "pulse", "capacitance", "load", "leakage", "index"}
 
 
 def checked(kind, value, where):
