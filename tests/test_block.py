@@ -5,17 +5,21 @@ import json
 import os
 import re
 import subprocess
+import tomllib
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from lullclock import block
+from lullclock import block, liberty
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "block"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "sky130hd"
 KIT_LIBERTY = PLATFORM / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+LULLCLOCK_LIBERTY = CASES / "lullclock_cells.lib"
+ROW_CELLS = ["lullclock__saff_1", "lullclock__inv_1", "lullclock__buf_1", "lullclock__clkbuf_1"]
 
 SAFF = "lullclock__saff_1"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -37,6 +41,23 @@ def census(**counts):
     found = block.Census(Counter(counts))
     found.classes = {master: "CORE" for master in counts}
     return found
+
+
+def build_database(tmp_path, case, lefs=()):
+    """An OpenDB database of a case DEF on the kit's LEFs and further LEFs"""
+    script = tmp_path / f"build_{case}.tcl"
+    reads = [PLATFORM / "lef" / "sky130_fd_sc_hd.tlef", PLATFORM / "lef" / "sky130_fd_sc_hd_merged.lef"]
+    reads += list(lefs)
+    odb = tmp_path / f"{case}.odb"
+    script.write_text("".join(f"read_lef {{{path}}}\n" for path in reads) +
+                      f"read_def {{{CASES / (case + '.def')}}}\nwrite_db {{{odb}}}\n")
+    subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], check=True,
+                   stdout=subprocess.DEVNULL, timeout=120)
+    return odb
+
+
+def row_cell_lefs():
+    return [ROOT / "lef" / f"{cell}.lef" for cell in ROW_CELLS]
 
 
 def judge(found, library=(SAFF,), minimum=23):
@@ -175,6 +196,191 @@ def test_kit_sequential_list_excludes_every_kit_flip_flop_and_latch_and_nothing_
     caught = sorted(name for name in names - sequential if excluded(name, patterns))
     assert missed == [], f"kit cells that hold state and stay usable: {missed}"
     assert caught == [], f"kit cells without state that the list excludes: {caught}"
+
+
+
+# every lullclock row cell in a database
+
+def check_case(tmp_path, capsys, case, cells, flip_flops):
+    """Run the check on a case database; return its exit code, output and errors"""
+    odb = build_database(tmp_path, case, row_cell_lefs())
+    arguments = ["check", str(odb), "--liberty", str(LULLCLOCK_LIBERTY), "--flip-flops", str(flip_flops),
+                 "--work", str(tmp_path / "census")]
+    for cell in cells:
+        arguments += ["--cell", cell]
+    code = block.main(arguments)
+    out, err = capsys.readouterr()
+    print(f"  {case}, cells {cells}: exit {code}\n{out}{err}")
+    return code, out, err
+
+
+def test_check_passes_a_database_with_every_row_cell(tmp_path, capsys):
+    code, out, err = check_case(tmp_path, capsys, "every_cell", ROW_CELLS, 3)
+    assert code == 0 and err == ""
+    assert "each of 4 row cells is used" in out
+    counts = block.read_census(tmp_path / "every_cell.odb", tmp_path / "recount").counts
+    assert counts == Counter({"lullclock__saff_1": 3, "lullclock__inv_1": 2, "lullclock__buf_1": 1,
+                              "lullclock__clkbuf_1": 4, "sky130_fd_sc_hd__tapvpwrvgnd_1": 1})
+
+
+def test_check_fails_one_flip_flop_past_the_least(tmp_path, capsys):
+    code, _, err = check_case(tmp_path, capsys, "every_cell", ROW_CELLS, 4)
+    assert code == 1
+    assert err.strip() == "block: 3 flip-flops placed, fewer than 4"
+
+
+@pytest.mark.parametrize("cells", [ROW_CELLS, ROW_CELLS[::-1]], ids=["clock_buffer_last", "clock_buffer_first"])
+def test_check_fails_a_row_cell_without_instance_in_either_order(tmp_path, capsys, cells):
+    code, _, err = check_case(tmp_path, capsys, "no_clock_buffer", cells, 3)
+    assert code == 1
+    assert err.strip() == "block: row cell lullclock__clkbuf_1 has no instance"
+
+
+# dont_touch before floorplan
+
+KEEP_SCRIPT = ROOT / "block" / "keep_lullclock.tcl"
+
+
+def keep(tmp_path, odb):
+    """Source the block's PRE_FLOORPLAN_TCL on a database; return its exit code and output"""
+    script = tmp_path / "keep.tcl"
+    script.write_text(f"read_db {{{odb}}}\n"
+                      f"source {{{KEEP_SCRIPT}}}\n"
+                      "foreach instance [[ord::get_db_block] getInsts] {\n"
+                      "    puts \"kept [$instance getName] [$instance isDoNotTouch]\"\n"
+                      "}\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
+    print(f"  exit {done.returncode}\n{done.stdout}")
+    return done.returncode, done.stdout
+
+
+def test_keep_sets_lullclock_inverters_and_buffers_dont_touch_and_nothing_else(tmp_path):
+    code, out = keep(tmp_path, build_database(tmp_path, "every_cell", row_cell_lefs()))
+    assert code == 0
+    kept = dict(line.split()[1:] for line in out.splitlines() if line.startswith("kept "))
+    free = {name for name, flag in kept.items() if flag == "0"}
+    assert free == {"tap_0", "flop_0", "flop_1", "flop_2"}
+    assert len(kept) - len(free) == 7 and set(kept.values()) == {"0", "1"}
+    assert "lullclock__saff_1" not in out
+    assert "keep_lullclock: lullclock__clkbuf_1 4 instances set dont_touch" in out
+    assert "keep_lullclock: lullclock__buf_1 1 instances set dont_touch" in out
+
+
+def test_keep_stops_on_a_loaded_row_cell_without_instance(tmp_path):
+    code, out = keep(tmp_path, build_database(tmp_path, "no_clock_buffer", row_cell_lefs()))
+    assert code != 0
+    assert "lullclock__clkbuf_1 has no instance before floorplan" in out
+
+
+def test_keep_stops_on_a_block_without_lullclock_cells(tmp_path):
+    code, out = keep(tmp_path, build_database(tmp_path, "tiny"))
+    assert code != 0
+    assert "the block has no lullclock inverter or buffer" in out
+
+
+CONNECT_SCRIPT = ROOT / "block" / "connect_lullclock.tcl"
+
+# The platform's global connections, as in sky130hd's pdn.tcl
+SUPPLY_RULES = {"VPWR": "VDD -power", "VPB": "VDD", "VGND": "VSS -ground", "VNB": "VSS"}
+
+
+def connect(tmp_path, odb, pins):
+    """Keep, connect the supplies of some pins after, and print each lullclock pin's net"""
+    script = tmp_path / "connect.tcl"
+    rules = "".join(f"add_global_connection -net {SUPPLY_RULES[pin].split()[0]} -inst_pattern {{.*}} "
+                    f"-pin_pattern {{^{pin}$}} {' '.join(SUPPLY_RULES[pin].split()[1:])}\n" for pin in pins)
+    script.write_text(f"read_db {{{odb}}}\n"
+                      f"source {{{KEEP_SCRIPT}}}\n"
+                      f"{rules}global_connect\n"
+                      f"source {{{CONNECT_SCRIPT}}}\n"
+                      "foreach instance [[ord::get_db_block] getInsts] {\n"
+                      "    foreach pin [$instance getITerms] {\n"
+                      "        set net [$pin getNet]\n"
+                      "        set name [expr {$net eq \"NULL\" ? \"none\" : [$net getName]}]\n"
+                      "        puts \"pin [$instance getName] [[$pin getMTerm] getName] $name "
+                      "[$instance isDoNotTouch]\"\n"
+                      "    }\n"
+                      "}\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
+    print(f"  exit {done.returncode}\n{done.stdout}")
+    return done.returncode, done.stdout
+
+
+def test_connect_reaches_the_supplies_of_kept_instances_and_keeps_them(tmp_path):
+    code, out = connect(tmp_path, build_database(tmp_path, "every_cell", row_cell_lefs()), SUPPLY_RULES)
+    assert code == 0
+    assert "is marked do not touch and will be skipped" in out
+    assert "connect_lullclock: supplies of 7 kept instances connected" in out
+    pins = [line.split()[1:] for line in out.splitlines() if line.startswith("pin ")]
+    supplies = [pin for pin in pins if pin[1] in SUPPLY_RULES]
+    assert len(supplies) == 10 * 4 + 2
+    assert all(net == SUPPLY_RULES[name].split()[0] for _, name, net, _ in supplies)
+    kept = {instance for instance, _, _, flag in pins if flag == "1"}
+    assert kept == {"inverter_0", "inverter_1", "buffer_0"} | {f"clock_buffer_{index}" for index in range(4)}
+
+
+def test_connect_stops_on_a_supply_pin_that_no_rule_reaches(tmp_path):
+    code, out = connect(tmp_path, build_database(tmp_path, "every_cell", row_cell_lefs()), ["VPWR", "VPB", "VGND"])
+    assert code != 0
+    assert re.search(r"connect_lullclock: \S+ pin VNB has no supply net", out)
+
+
+# block configuration
+
+def make_variable(name):
+    """The value of a variable of block/config.mk, as make expands it"""
+    done = subprocess.run(["make", "-s", "-f", str(ROOT / "block" / "config.mk"), "--eval",
+                           f"print: ; @echo $({name})", "print"], stdout=subprocess.PIPE, text=True,
+                          check=True, timeout=60)
+    return done.stdout.split()
+
+
+def test_block_config_names_every_row_cell_of_the_signoff_library():
+    library = tomllib.loads((ROOT / "signoff" / "lullclock.toml").read_text())["library"]["cells"]
+    cells = make_variable("LULLCLOCK_CELLS")
+    print(f"  signoff {library}, block {cells}")
+    assert sorted(cells) == sorted(library)
+    assert [Path(path).name for path in make_variable("ADDITIONAL_LEFS")] == [f"{cell}.lef" for cell in cells]
+    assert [Path(path).name for path in make_variable("ADDITIONAL_GDS")] == [f"{cell}.gds" for cell in cells]
+    assert make_variable("CTS_BUF_LIST") == [cell for cell in cells if cell.startswith("lullclock__clkbuf_")]
+
+
+def test_wrapper_instantiates_every_row_cell_but_the_flip_flop():
+    wrapper = (ROOT / "block" / "lullclock_demo.v").read_text()
+    core = (ROOT / "block" / "lullclock_demo_core.v").read_text()
+    masters = Counter(re.findall(r"^\s*(lullclock__\w+)\s+\w+\s*\(", wrapper, re.MULTILINE))
+    print(f"  wrapper instances {dict(masters)}")
+    assert set(masters) == set(make_variable("LULLCLOCK_CELLS")) - {SAFF}
+    assert "lullclock__" not in core
+
+
+def test_kit_buffer_list_excludes_every_kit_inverter_and_buffer_and_nothing_else():
+    # Take a kit cell with one input and one output A or !A as an inverter or buffer
+    text = (ROOT / "block" / "kit_buffers.mk").read_text()
+    patterns = re.findall(r"(sky130_fd_sc_hd__\S+)", text)
+    platform = re.findall(r"(sky130_fd_sc_hd__\S+)", (PLATFORM / "config.mk").read_text())
+    buffers, others = set(), set()
+    for cell in liberty.read(KIT_LIBERTY).find("cell"):
+        pins = cell.find("pin")
+        inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
+        outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+        functions = [pin.attributes.get("function", "").replace("(", "").replace(")", "") for pin in outputs]
+        if len(inputs) == 1 and functions in (["A"], ["!A"]):
+            buffers.add(cell.names[0])
+        else:
+            others.add(cell.names[0])
+    print(f"  {len(patterns)} patterns, {len(buffers)} of {len(buffers | others)} kit cells invert or buffer")
+
+    def excluded(name, among):
+        return any(fnmatch.fnmatchcase(name, pattern) for pattern in among)
+
+    missed = sorted(name for name in buffers if not excluded(name, patterns + platform))
+    caught = sorted(name for name in others if excluded(name, patterns))
+    assert missed == [], f"kit inverters and buffers that stay usable: {missed}"
+    assert caught == [], f"kit cells that the list excludes and that neither invert nor buffer: {caught}"
+    assert "sky130_fd_sc_hd__clkinv_1" in buffers and "sky130_fd_sc_hd__dlygate4sd3_1" in buffers
 
 
 # comparison report
