@@ -176,11 +176,24 @@ def signoff(root, *words):
     assert done.returncode == 0, f"signoff {words[0]} exited {done.returncode}"
 
 
+def flip_flop_only(text):
+    """Keep the flip-flop alone in a copy of the library's configuration"""
+    blocks = re.split(r"\n(?=\[)", text)
+    kept = [block for block in blocks
+            if not (block.startswith("[[cell]]") and f'name = "{SAFF}"' not in block)]
+    text = "\n".join(kept)
+    return re.sub(r"^cells = \[.*\]$", f'cells = ["{SAFF}"]', text, count=1, flags=re.MULTILINE)
+
+
 def drawn_project(folder):
     """A project root in FOLDER with the committed schematic drawn, as make layout draws it"""
     for path in (SIGNOFF_CONFIG, SIGNOFF_LIMITS, f"cells/{SAFF}.spice"):
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / path, folder / path)
+
+    # List the flip-flop alone, since only its layout is drawn here
+    config = folder / SIGNOFF_CONFIG
+    config.write_text(flip_flop_only(config.read_text()))
     print(f"drawing {SAFF} in {folder}")
     subprocess.run([sys.executable, "-m", "lullclock.cli", "layout", SAFF,
                     "--schematic", folder / "cells" / f"{SAFF}.spice", "-o", folder / "build" / "gds" / f"{SAFF}.gds",
