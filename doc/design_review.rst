@@ -155,12 +155,19 @@ it, and signoff/pending lists that part.
        with hand-placed lullclock buffers lost four of them, so the routed check
        ("uses every row cell") would fail.
      - high
-     - dont_touch on every lullclock instance before floorplan, and the kit's inv,
-       buf, clkbuf, dfxtp and dfxbp cells in DONT_USE_CELLS, because the platform
-       swaps cells of equal footprint.
-     - Not built yet. The routed block, lullclock_demo, will carry an instance
-       count test on its 6_final.odb and signoff's routed check, and
-       signoff/pending lists it.
+     - dont_touch on every lullclock inverter, buffer and clock buffer before
+       floorplan, and the kit's inverters, buffers, clock buffers and delay
+       buffers in DONT_USE_CELLS, because the platform swaps cells of equal
+       footprint. The plan set dont_touch on every lullclock instance, but on
+       the flip-flops it stopped CTS ("Attempt to disconnect term CLK of
+       dont_touch instance", ODB-0370), so the flip-flops are left out. The
+       kit's flip-flops are excluded by block/kit_sequential.mk.
+       global_connect skips dont_touch instances, so
+       block/connect_lullclock.tcl connects their supplies after the PDN.
+     - ``make block`` ends with ``python -m lullclock.block check``, which
+       fails on a lullclock cell with no instance in 6_final.odb
+       (tests/test_block.py), and signoff's routed check runs DRC and LVS
+       on the block in CI.
    * - R2
      - The ripple counter has no reset. Started from an operating point, one stage
        sat mid-rail, and with Q clocking the next stage the circuit counts down.
@@ -203,9 +210,11 @@ it, and signoff/pending lists that part.
      - high
      - lclayout draws a cell only where three trial runs all match and give equal
        GDS. The flip-flop is drawn by the project's gdstk generator.
-     - For the flip-flop, signoff's lvs and rebuilt checks on its LEF. The
-       lclayout trial (``make lclayout-trial``) is not built yet, and
-       signoff/pending lists it.
+     - ``make lclayout-trial`` and reports/lclayout_trial.md, which chose
+       lclayout for lullclock__inv_1 alone. Every layout goes through the
+       netgen match of ``signoff extract`` before a figure is taken from it
+       (tests/test_open_output.py), and signoff's lvs and rebuilt checks run
+       on every cell in CI.
    * - R7
      - The planted-fault test could end with no feasible candidate on a clean copy,
        because random widths were infeasible 40 to 80% of the time.
@@ -471,9 +480,8 @@ it, and signoff/pending lists that part.
      - high
      - CTS_BUF_LIST names the lullclock clock buffers, and every drive of every
        lullclock buffer, inverter and clock buffer is also instantiated by hand
-       in the block's wrapper with dont_touch. The library has no clock buffer
-       yet, so the block's clock tree is the kit's until the feeding-cells issue
-       adds lullclock__clkbuf_1.
+       in the block's wrapper with dont_touch. CTS_BUF_LIST names
+       lullclock__clkbuf_1, the one clock buffer so far.
      - ``make block`` ends with ``python -m lullclock.block check``, which
        counts the masters of the final database and fails on a row cell with
        no instance (tests/test_block.py,

@@ -11,15 +11,25 @@ sky130_fd_sc_hd cells, and is judged after extraction.
 | cell | function | ports | area | kit counterpart |
 | --- | --- | --- | --- | --- |
 | lullclock__saff_1 | positive-edge D flip-flop, Q and Q_N | CLK D VGND VNB VPB VPWR Q Q_N | 23.77 um2 (8.74 by 2.72 um) | sky130_fd_sc_hd__dfxtp_1, 20.02 um2 |
+| lullclock__inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 6.26 um2 (2.30 by 2.72 um) | sky130_fd_sc_hd__inv_1, 3.75 um2 |
+| lullclock__buf_1 | X = A | A VGND VNB VPB VPWR X | 5.00 um2 (1.84 by 2.72 um) | sky130_fd_sc_hd__buf_1, 3.75 um2 |
+| lullclock__clkbuf_1 | X = A, rise and fall delays balanced | A VGND VNB VPB VPWR X | 6.26 um2 (2.30 by 2.72 um) | sky130_fd_sc_hd__clkbuf_1, 3.75 um2 |
 
-The area is signoff's `lullclock__saff_1.area_um2` figure, the cell
-boundary, from the `.ci/run` run of the CI section below. It misses the
-specification's limit of dfxtp_1's area, and signoff/pending holds that row.
-signoff's saff_area row itself reads 29.18 um2, because it measures the
-bounding box of all layers, nwell and rail overhang included.
-The cell's views are cells/ (schematic), lef/, lib/ (Liberty at tt and ss)
-and verilog/. The inverters, buffers and clock buffers of the plan are not
-drawn yet, and signoff/pending lists them.
+Each area is signoff's `CELL.area_um2` figure, the cell boundary, from the
+`.ci/run` run of the CI section below, and each kit area is the kit LEF's
+SIZE. The flip-flop misses the specification's limit of dfxtp_1's area, and
+signoff/pending holds that row. signoff's saff_area row itself reads
+29.18 um2, because it measures the bounding box of all layers, nwell and
+rail overhang included. The buffers have no area row in the specification.
+inv_1 is two sites wider than the kit's, because lclayout draws it (see
+Layout generators) and spaces its gates 1.5 sites apart. The gdstk generator
+draws the same schematic in 3 sites. buf_1 is one site wider than the kit's,
+because the gdstk generator puts the two stages in two columns with a
+diffusion break, and clkbuf_1 is two sites wider, for its output PMOS in two
+fingers (see Inverter, buffer and clock buffer below).
+The cells' views are cells/ (schematics), lef/, lib/ (Liberty at tt and ss)
+and verilog/. Drives 2, 4 and 8 of the plan are not drawn yet, and
+signoff/pending lists them.
 
 ### The flip-flop
 
@@ -35,6 +45,40 @@ N5 sits in series with the keeper's NMOS and is gated by SB, so it releases
 the keeper while a 1 is written. The flip-flop has no reset. Its devices are
 nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, each sized as fingers times a
 finger width in sizes/chosen.toml.
+
+### Inverter, buffer and clock buffer
+
+| cell | devices | widths in sizes/chosen.toml (fingers x um) |
+| --- | --- | --- |
+| lullclock__inv_1 | PY NY, A to Y | PY 2 x 0.65, NY 1 x 0.65 |
+| lullclock__buf_1 | PAB NAB (A to AB), PX NX (AB to X) | PAB 0.65, NAB 0.62, PX 0.80, NX 0.48 |
+| lullclock__clkbuf_1 | the buffer's four devices | PAB 0.65, NAB 0.65, PX 2 x 0.45, NX 0.50 |
+
+The three cells use the kit's pin names, so you can swap each for its kit
+counterpart in a netlist. Their devices are nfet_01v8 and pfet_01v8_hvt at
+L = 0.15 um, as in the flip-flop. These are starting widths, which the
+buffers loop has not sized yet. Each was chosen on the extracted layout with
+the buffers bench's driver and load from the plan: the kit's buf_1 driven by
+a 50 ps ramp, and four kit inv_1 inputs on the output, every kit cell
+extracted with rc. The table gives the delays from the cell's input pin to
+its output pin at 50%. The runs were probes in ngspice, not committed,
+since the buffers bench is the next issue's. The kit cells ran on the same
+deck.
+
+| cell | tt, output rising and falling | ss, output rising and falling | kit's larger edge, tt and ss |
+| --- | --- | --- | --- |
+| lullclock__inv_1 | 93.2, 66.0 ps | 131.6, 100.1 ps | 107.5 and 146.6 ps (Y rising) |
+| lullclock__buf_1 | 160.9, 141.5 ps | 227.3, 218.7 ps | 166.7 and 237.4 ps (X rising) |
+| lullclock__clkbuf_1 | 152.1, 150.4 ps | 229.6, 229.4 ps | 166.4 and 237.1 ps (X rising) |
+
+The clock buffer's rise and fall differ by 1.1% of their mean at tt and
+0.1% at ss, against the specification's 10%. The kit's clkbuf_1 has the
+same widths as its buf_1 and differs by 30% at tt on this deck. With the
+output PMOS in one finger, at most 0.80 um, no width set tried kept the
+edges within 10% at tt and the fall within the kit's delay at ss, so the
+output PMOS has two fingers. The inverter's figures are on the layout that
+lclayout draws, and its PMOS fingers went from 0.60 to 0.65 um on that
+layout, where 0.60 um rose in 150.1 ps at ss against the kit's 146.6 ps.
 
 ## Energy bench
 
@@ -261,7 +305,9 @@ Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The install
 builds the router's core from C, so you also need a C compiler and Python's
 headers (Debian's gcc and python3-dev, which `.ci/run` installs where they
 are missing). The install takes Optuna and Matplotlib from PyPI for the
-sizing loop.
+sizing loop. `make build` also installs lclayout 0.0.18 and KLayout 0.29.12
+from PyPI into .lclayout-venv, because tech/generators.toml names lclayout
+for lullclock__inv_1, and runs it under setarch from util-linux.
 
 Build the library and run sign-off:
 
@@ -292,6 +338,8 @@ on two cores (`taskset -c 0,1`), 5 min 28 s with the install.
 | kit comparison | `make block-compare` | reports/block_demo.md, from a second run of the block's core on the kit's flip-flops |
 | sign-off | `make signoff` | build/signoff/lullclock/report.json |
 | energy bench | `signoff sim signoff/lullclock.toml saff_energy` | the saff_energy figures at tt and ss |
+| shift register | `signoff sim signoff/lullclock.toml shift_register` | shift_register.errors at tt and ss |
+| lclayout trial | `make lclayout-trial` | reports/lclayout_trial.md and tech/generators.toml |
 | pin access | `make access` | a table of each pin's access points, from OpenROAD |
 | net weights | `make weights` | src/lullclock/layout/weights.toml |
 | wiring report | `make wiring` | reports/wiring_saff_1.md |
@@ -506,7 +554,61 @@ is not a catch. tests/test_check_loop.py covers each tolerance one step past
 its edge in both senses, a missing or garbled loop record, a loop that chose
 nothing, and that the patch still applies.
 
-## Layout generator
+## Layout generators
+
+Each cell is drawn by one of two generators, which tech/generators.toml
+names: the project's gdstk generator, or lclayout 0.0.18 followed by
+lullclock's post-processing in KLayout's Python API. `make lclayout-trial`
+writes that file and reports/lclayout_trial.md. It runs lclayout three times
+on every cell with a schematic, bounded by router iterations and
+placements, and checks each run with the netgen match of `signoff extract`.
+A cell gets lclayout only where all three runs match and give identical
+GDS. Rerun the trial when lclayout, tech/ or a schematic changes. CI does
+not run it.
+
+| cell | generator | trial result |
+| --- | --- | --- |
+| lullclock__saff_1 | gdstk | placed, not routed within 50 router iterations |
+| lullclock__inv_1 | lclayout | three matches, identical GDS |
+| lullclock__buf_1 | gdstk | lclayout logged success with X open in all three runs |
+| lullclock__clkbuf_1 | gdstk | lclayout stopped on an assertion in its router in all three runs |
+
+| command | what it does |
+| --- | --- |
+| `make lclayout-install` | installs lclayout in .lclayout-venv, with KLayout 0.29.12 |
+| `make lclayout-trial` | runs the trial and writes tech/generators.toml and reports/lclayout_trial.md |
+
+lclayout 0.0.18 crashes on KLayout 0.30, whose regions give back polygons
+with properties, so it runs in its own environment with 0.29.12, the last
+release before 0.30. It reads tech/lclayout_sky130.py, the project's
+technology file for 2.72 um rows on the unithd site, with a gate pitch of
+0.69 um (1.5 sites). Each of its rule values names its rule in the kit's
+design rules. lclayout's metal1 is li1 and its via1 is mcon, so signal
+routing stays on li1 and pins are on li1, as in the kit's cells. Its li1
+spacing is 0.21 um where li.3 allows 0.17 um, because lclayout checks a
+wire against another net's contact pad from the pad's side only, and with
+0.17 um its inverter failed li.3. lclayout takes the device type from the
+model name's first letter, so it reads a copy of the schematic with NMOS and
+PMOS model names, made in its run folder.
+
+lullclock.layout.post then draws what lclayout does not: the met1 rails with
+their mcon, npc around the poly contacts, nwell, nsdm, psdm and hvtp
+stretched to the width padded to whole sites, the port labels on li1, and
+the cell boundary. lclayout's router can log success with a net left open,
+so every layout goes through the netgen match of `signoff extract` before
+any figure is taken from it (tests/test_open_output.py cuts the output of
+inv_1 and buf_1 and checks that a loop step refuses the layout at its
+extraction).
+
+`lullclock layout CELL` refuses a cell that tech/generators.toml does not
+name, and its report, build/reports/layout_CELL.txt, begins with the
+generator's name. lclayout walks sets of objects in the order of their
+memory addresses, and with a fixed hash seed alone three runs gave three
+different layouts. It therefore runs with address randomisation off
+(`setarch --addr-no-randomize`, from util-linux), hash seed 0 and a bare
+environment.
+
+### The gdstk generator
 
 The gdstk generator in src/lullclock/layout draws a cell from its schematic
 alone, deterministically, on poly, li1 and met1. No cell draws met2, and the
@@ -732,6 +834,30 @@ the whole characterisation with ngspice's message, and nothing is written.
 specify block holds each delay at the table entry nearest 0.05 ns and 9 fF,
 and each $setuphold and $width at its table's largest entry.
 
+### Inverters and buffers
+
+`make lib` writes lullclock__inv_1, lullclock__buf_1 and lullclock__clkbuf_1
+into the same two Liberty files as the flip-flop. Each cell is characterised
+on its own extracted netlist, beside the flip-flop, and all sessions together
+stay within `JOBS`. The gates' short sessions take the first free core.
+
+| figure | how it is taken |
+| --- | --- |
+| A to Y or X delay and transition | a straight ramp on A, one analysis for each slew and load, over the kit counterpart's slews at the same corner and its loads up to the cell's max_capacitance, filled to 7 points, with points added at sharp bends as for the flip-flop |
+| max_capacitance | the load at which the slower output transition, with a 1.5 ns input, reaches 1.5 ns, the max_transition of the kit's inputs, linear between five probe loads from a quarter to four times the kit counterpart's max_capacitance. The kit's hd cells follow the same rule (inv_1 reaches 1.498 ns at its 0.181 pF at tt) |
+| internal power | the supply's energy in each window less leakage and half the load's CV2, named by the output's edge |
+| leakage | one operating point with A low and one with A high, at gmin 1e-15 S. An output off its rail fails the run |
+| input capacitance | charge from the A source over the swing, rising and falling, with 0.5 fF on the output, the mean over the slews |
+
+The time step grows with the load only, 1 ps plus 0.5 ps per fF. A buffer
+sharpens a slow input, and a step that grew with the input slew read buf_1's
+output transition up to 14 ps long at a 5 ns input at ss.
+
+With a slow input on a light load an inverter's output crosses 50% before
+its input does, so inv_1's tables hold small negative delays (-14 ps at
+1.5 ns and 0.5 fF at tt). Each Verilog delay is taken at 0.05 ns and 9 fF,
+where every delay is positive, and `make verilog` refuses a negative one.
+
 ### Q_N
 
 INV2 drives Q_N from Q, so Q_N moves only after Q's whole load has. The
@@ -822,20 +948,32 @@ of the period.
 | file | holds |
 | --- | --- |
 | block/lullclock_demo_core.v | the core: shift register, counter and LFSR |
-| block/lullclock_demo.v | the wrapper around the core, where hand-placed lullclock cells will go |
+| block/lullclock_demo.v | the wrapper around the core, with hand-placed lullclock cells: two clkbuf_1 on the clock, two inv_1 on shift_in, a buf_1 on shift_out |
 | block/config.mk | the flow's set-up for lullclock_demo |
 | block/compare.mk | the same set-up for the core alone on the kit's flip-flops |
 | block/common.mk | what the two share: platform, SDC and 40% core utilisation |
 | block/kit_sequential.mk | the kit's flip-flops, latches, scan flip-flops and clock-gating latches |
+| block/kit_buffers.mk | the kit's inverters, buffers, clock buffers and delay buffers |
+| block/keep_lullclock.tcl | sets every lullclock inverter and buffer dont_touch before floorplan (PRE_FLOORPLAN_TCL) |
+| block/connect_lullclock.tcl | connects the supplies of those instances after the PDN (POST_PDN_TCL) |
 | block/flow.sh | runs the flow on one configuration in an emptied work folder |
 
 block/config.mk adds the lullclock views as built, build/views/lef/,
 build/views/lib/lullclock__tt_025C_1v80.lib and build/gds/, through
 ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS. Every cell of
 block/kit_sequential.mk goes into DONT_USE_CELLS, so Yosys maps each flip-flop
-to lullclock__saff_1 through its Liberty. Logic, port buffers and the clock
-tree are the kit's cells until the library has its own. The kit's tap and
-fill cells fill the rows.
+to lullclock__saff_1 through its Liberty. Every cell of
+block/kit_buffers.mk goes into DONT_USE_CELLS too, so port buffers, repair
+and the clock tree use lullclock cells, and CTS_BUF_LIST names
+lullclock__clkbuf_1. The wrapper instantiates every lullclock inverter,
+buffer and clock buffer by hand, because the flow may leave a drive unused.
+Those instances are set dont_touch before floorplan, since repair and
+timing-driven global placement remove buffers. The flip-flops are not,
+because CTS moves their clock pins and stops on a dont_touch instance.
+global_connect skips dont_touch instances, so block/connect_lullclock.tcl
+connects their supplies again after the PDN. Logic gates other than
+inverters and buffers are the kit's. The kit's tap and fill cells fill the
+rows.
 
 `make block` runs block/flow.sh, which empties build/block, runs the flow on
 all the cores that `nproc` gives, and prints the time of each stage. It then
