@@ -853,6 +853,13 @@ The time step grows with the load only, 1 ps plus 0.5 ps per fF. A buffer
 sharpens a slow input, and a step that grew with the input slew read buf_1's
 output transition up to 14 ps long at a 5 ns input at ss.
 
+A second simulation checks max_capacitance once. A separate ngspice deck,
+not the characteriser's, drove each extracted cell of commit 2ad7cdd at tt
+with a 2.5 ns straight ramp (1.5 ns from 20% to 80%) into its Liberty
+max_capacitance alone. The slower output transition, 20% to 80%, came out at
+1.487 ns for inv_1 (156.6 fF), 1.499 ns for buf_1 (105.0 fF) and 1.499 ns
+for clkbuf_1 (115.6 fF), against the rule's 1.5 ns.
+
 With a slow input on a light load an inverter's output crosses 50% before
 its input does, so inv_1's tables hold small negative delays (-14 ps at
 1.5 ns and 0.5 fF at tt). Each Verilog delay is taken at 0.05 ns and 9 fF,
