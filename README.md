@@ -1006,22 +1006,28 @@ start values synchronously, as lullclock_demo loads its LFSR's seed.
 
 ### Results
 
-From the block run of `make block-compare` on commit 2e06d40, on six of this
-machine's cores (`taskset -c 2-7`). The flow's time on two cores is in the CI
+From the block run of `make block-compare` on commit 29457ed, on four of this
+machine's cores (`taskset -c 2-5`). The flow's time on two cores is in the CI
 section.
 
 | figure | lullclock_demo |
 | --- | --- |
-| standard-cell area | 1149.8 um2, of which the flip-flops 546.8 um2 |
-| core area | 1981.9 um2, 16 rows |
-| cells, taps included | 103, with 27 taps and 157 fill cells beside them |
+| standard-cell area | 1039.8 um2, of which the flip-flops 546.8 um2 |
+| core area | 2001.9 um2, 16 rows |
+| cells, taps included | 107, with 27 taps and 176 fill cells beside them |
 | flip-flops | 23, all lullclock__saff_1 |
-| worst setup slack at tt | 6.712 ns |
-| worst hold slack at tt | 0.142 ns |
+| lullclock inverters and buffers | 24 buf_1, 5 clkbuf_1, 3 inv_1 |
+| worst setup slack at tt | 6.304 ns |
+| worst hold slack at tt | 0.133 ns |
 | hold buffers inserted | 0 |
-| flow time | 95 s on six cores, from an empty work folder |
+| flow time | 110 s on four cores, from an empty work folder |
 
-The block is timed at tt only, the corner of the platform's Liberty.
+Of the 24 buf_1, one is the wrapper's, 22 buffer the ports and one came from
+placement repair. Of the 5 clkbuf_1, two are the wrapper's chain and three
+are CTS's, and of the 3 inv_1 two are the wrapper's and one is CTS's dummy
+load. That split was read from an earlier run of the same set-up, whose
+counts were the same. The block is timed at tt only, the corner of the
+platform's Liberty.
 
 ### Beside the kit's flip-flops
 
@@ -1032,39 +1038,41 @@ commit. It is a comparison, not a gate, and CI does not run it. On commit
 edfxtp_1, the counter's enable folded into the flip-flop.
 
 The report gives area, flip-flops, slack, hold buffers and power for both
-blocks. On that run the lullclock block took 1149.8 um2 of cells against
-1047.2 um2, and drew 202.43 uW against 172.71 uW. Power is OpenSTA's at 0.1
-transitions per clock period on each input but the clock. Read it with these
-in mind:
+blocks. On commit 29457ed the lullclock block took 1039.8 um2 of cells
+against 1047.2 um2, and drew 170.76 uW against 172.71 uW. Power is
+OpenSTA's at 0.1 transitions per clock period on each input but the clock.
+Read it with these in mind:
 
-- The report's flip-flop power compares lullclock's Liberty with the kit's,
-  which was characterised with other models (see the leakage under
-  Datasheet). On the same models after extraction, the saff_energy bench
-  puts lullclock__saff_1 at 1.034 x dfxtp_1 per cycle at 50% activity.
-- Q is the latch node, with no output buffer (design review R4 and R5). In
-  the routed block its edges are slow: OpenSTA gives the 23 lullclock Q pins
-  slews of 0.16 to 0.27 ns, against 0.03 to 0.10 ns on the kit run's
-  flip-flops. The logic draws 44.56 uW against 25.24 uW, both its internal
-  and its switching power being higher. The lullclock block also has two more
+- The report's flip-flop power, 94.49 uW against 107.11 uW, compares
+  lullclock's Liberty with the kit's, which was characterised with other
+  models (see the leakage under Datasheet). On the same models after
+  extraction, the saff_energy bench puts lullclock__saff_1 at 1.034 x
+  dfxtp_1 per cycle at 50% activity.
+- Q is the latch node, with no output buffer (design review R4 and R5). On
+  commit 2e06d40 OpenSTA gave the 23 lullclock Q pins slews of 0.16 to
+  0.27 ns, against 0.03 to 0.10 ns on the kit run's flip-flops. The logic
+  draws 32.15 uW against 25.24 uW. The lullclock block also has two more
   mux2 for the counter's enable, which the kit run folds into edfxtp_1. No
   run here separates the two causes.
-- The clock tree draws 65.00 uW against 40.36 uW. It carries 23 CLK pins of
-  2.6 fF against dfxtp_1's 1.8 fF, and CTS also balanced the tree with a
-  clkbuf_16 as a dummy load in lullclock_demo and a clkbuf_1 in the kit run.
+- The clock tree draws 44.12 uW against 40.36 uW. It carries 23 CLK pins of
+  2.6 fF against dfxtp_1's 1.8 fF. Its buffers are lullclock__clkbuf_1 and
+  CTS's dummy load a lullclock__inv_1. On commit 2e06d40, before the library
+  had a clock buffer, the tree took 65.00 uW with a kit clkbuf_16 as its
+  dummy load.
 
-A hand calculation checks the power figures once. The three nets that the
-clock buffers drive hold 105.2 fF in all in the lullclock block, pins and
-extracted wire, the mean of OpenSTA's rising and falling figures. C V^2 f at
-1.8 V and 100 MHz gives 34.07 uW, and OpenSTA's switching power of the clock
-group is 34.43 uW, 1% apart.
+A hand calculation checked the power figures once, on the run of commit
+2e06d40. The three nets that the clock buffers drove held 105.2 fF in all,
+pins and extracted wire, the mean of OpenSTA's rising and falling figures.
+C V^2 f at 1.8 V and 100 MHz gives 34.07 uW, and OpenSTA's switching power
+of the clock group was 34.43 uW, 1% apart.
 
 ### What the block showed
 
 - Every flip-flop leaves Q_N open but one, so the flow warns of a one-pin net
   for each (RSZ-0104). The nets are legal and carry no wire.
-- The flow buffered every port with the kit's clkdlybuf4s50_1, 24 in each
-  block. That is the flow's choice of port buffer on this platform, not the
-  library's.
+- The flow buffers every port. With the kit's buffers excluded it took
+  lullclock__buf_1 for 22 ports of lullclock_demo, and the kit run took the
+  kit's clkdlybuf4s50_1 for 24.
 - The detailed router reached every lullclock__saff_1 pin, and its last
   pass ended with no violation.
 - The counter's low bit feeds its own Q_N back through a mux2 while its Q
