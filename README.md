@@ -914,21 +914,27 @@ its widths.
 
 ### Characterisation time
 
-On two cores the characterise stage of the CI run below took 447 s for
-both corners, and 328 s in the run of commit 7f18c97. On two other cores (`taskset -c 4,5`, `--jobs 2`), while
-other runs used the rest of the machine, the characterisation of commit
-0e3973c took 354 s and wrote libraries byte-identical to the committed ones.
-`make lib verilog JOBS=6` on commit c9d5ca7, whose decks write out the
-kit's model section in place of a `.lib` line, took 148 s on six cores and
-also wrote byte-identical libraries and Verilog.
+On two cores the characterise stage of the CI run of commit f64ca26 below
+took 486 s for the four cells at both corners. In a run of the uncommitted
+tree before inv_1 took its final widths, `taskset -c 2,3 make lib JOBS=2`
+took 413.7 s, of which the three cells took 39 s before the flip-flop's
+sessions began. With the flip-flop alone the stage took 447 s on commit
+d838067 and 328 s on commit 7f18c97. On two other cores (`taskset -c 4,5`,
+`--jobs 2`), while other runs used the rest of the machine, the
+characterisation of commit 0e3973c took 354 s and wrote libraries byte-
+identical to the committed ones. `make lib verilog JOBS=6` on commit
+c9d5ca7, whose decks write out the kit's model section in place of a `.lib`
+line, took 148 s on six cores and also wrote byte-identical libraries and
+Verilog.
 
 ## Routed block
 
 block/ holds lullclock_demo, a small synchronous block whose flip-flops are
-all lullclock__saff_1. `make block` places and routes it with
+all lullclock__saff_1, and whose clock tree, port buffers and hand-placed
+inverters and buffers are lullclock cells. `make block` places and routes it with
 OpenROAD-flow-scripts on the sky130hd platform, beside the kit's cells, and
 signoff's routed check runs DRC (Magic and KLayout) and LVS on its GDS. It
-shows that the flip-flop's pins, rails and abstract work in a real row.
+shows that the cells' pins, rails and abstracts work in a real row.
 
 | part | flip-flops | function |
 | --- | --- | --- |
@@ -1094,13 +1100,14 @@ arcs checks judge lib/ and verilog/ against fresh ngspice runs at tt and ss,
 and its rebuilt check compares them with the views that `make lib verilog`
 has just built. Its routed check runs DRC and LVS on the GDS of
 lullclock_demo, which `make block` has just routed, and checks that the block
-uses the flip-flop as now drawn.
+uses every row cell as now drawn.
 
-These are the figures of the flip-flop's benches after extraction, with rc
-parasitics, from the same CI run.
+These are the figures of the benches after extraction, with rc
+parasitics, from the run of commit f64ca26 in the CI section.
 
 | row | bench | limit | tt 1.80 V 25 C | ss 1.60 V 100 C |
 | --- | --- | --- | --- | --- |
+| shift_register | benches/shift_register.sp | 0 bits wrong | 0 | 0 |
 | counter | benches/counter.sp | 0 states wrong | 0 | 0 |
 | saff_transistors | saff_devices | 25 | 25 | 25 |
 | precharge_margin | benches/margin.sp | at least 0.9 x VDD | 0.980 | 0.982 |
@@ -1133,29 +1140,37 @@ them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
 stage times on this machine, on two cores, beside the plan's budget for each
 stage (design review R34):
 
-| stage | commit 4cb92ea | commit 5e27940 | commit d838067 | budget on 2 cores |
+| stage | commit f64ca26, four cells | commit 4cb92ea, the flip-flop | commit 5e27940, the flip-flop | budget on 2 cores |
 | --- | --- | --- | --- | --- |
-| install | 48 s | 42 s | 41 s | 60 s |
-| build (schematic, layout, LEF) | 4 s | 4 s | 4 s | 30 s for 13 cells |
-| test (`make test`) | 352 s, 605 tests | 336 s, 604 tests | 299 s, 583 tests | 360 s |
-| characterise (`make lib verilog`, tt and ss) | 359 s | 429 s | 447 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
-| block (`make block`, the flow and the master count) | 125 s | 155 s | 155 s | 180 s with 13 cells |
-| signoff, without the faults | 330 s | 342 s | 333 s | 500 s, 300 s more for 12 cells |
-| shift register at 2 corners | not built | not built | not built | 60 s |
+| install | 53 s | 48 s | 42 s | 60 s |
+| build (schematic, layout, LEF) | 11 s | 4 s | 4 s | 30 s for 13 cells |
+| test (`make test`) | 372 s, 741 tests | 352 s, 605 tests | 336 s, 604 tests | 360 s |
+| characterise (`make lib verilog`, tt and ss) | 486 s | 359 s | 429 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
+| block (`make block`, the flow and the master count) | 108 s | 125 s | 155 s | 180 s with 13 cells |
+| signoff, without the faults | 426 s | 330 s | 342 s | 500 s, 300 s more for 12 cells |
+| shift register at 2 corners | inside signoff's spec check | not built | not built | 60 s |
 | buffers bench | not built | not built | not built | 180 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 536 s | 504 s | 438 s | 600 s |
-| total | 1754 s | 1812 s | 1717 s | 3050 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 573 s | 536 s | 504 s | 600 s |
+| total | 2029 s | 1754 s | 1812 s | 3050 s |
 
 Each column is one run of `.ci/run` on a clean clone with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`, while
-the other cores stood nearly idle. Each ended SIGNOFF OPEN, every failure
-on a row of signoff/pending. The signoff row is signoff's whole time less
-its faults check, which .ci/run prints apart (866 s, 846 s and 771 s whole).
-Commits 5e27940 and 4cb92ea extract the kit's cells with rc for saff_energy
-and the faults' loop, and add tests/test_kit.py and the fresh-clone form of
-the wiring test. Every stage is within its budget. The unit tests are the
-closest, at 8 s and 24 s under theirs, so a few more tests of their length
-would pass it.
+the other cores stood nearly idle or ran other work on their own cores. Each
+ended SIGNOFF OPEN, every failure on a row of signoff/pending. The signoff
+row is signoff's whole time less its faults check, which .ci/run prints
+apart (999 s, 866 s and 846 s whole).
+
+Commit f64ca26 adds lullclock__inv_1, buf_1 and clkbuf_1 to every stage.
+Its install builds lclayout's environment beside the package's (make -j 2),
+since the build draws inv_1 with lclayout. With four cells signoff took
+426 s without its faults, against 330 s and 342 s with the flip-flop alone,
+so the three cells, with the shift register, cost about 30 s each. On its own
+the shift register takes 56 s and 58 s at both corners on two cores
+(`signoff sim signoff/lullclock.toml shift_register`, with `taskset -c 0,1`).
+The unit tests took 372 s against their 360 s budget, and signoff/pending
+holds that row (plan:ci:test_time). Every other stage is within its budget,
+the characterisation at 486 s against the 480 s of the flip-flop plus its
+share of the buffer cells' 300 s.
 
 In the block stage of commit d838067 the flow itself took 98 s by its own
 stage times and 151 s from the start of block/flow.sh to its end. Two runs
@@ -1172,8 +1187,8 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 1754 s and 1812 s CI is about 30 minutes inside its 60-minute limit on
-two cores. The
+At 2029 s CI is about 26 minutes inside its 60-minute limit on two cores,
+and at 1754 s and 1812 s the runs with the flip-flop alone were about 30. The
 faster step bench cut the faults stage from 1511 s and 1530 s in the last
 two runs before it to 406 s to 530 s, and the unit tests from 675 s and
 593 s to 288 s to 336 s, since their longest fixtures run the step bench.
