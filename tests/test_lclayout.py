@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from lullclock import cli, row
+from lullclock import cli, extract, row
 from lullclock.layout import build, generators, lclayout_run, post, tech, trial
 from refusal import check_refusal
 
@@ -415,3 +415,16 @@ def test_report_lists_each_run_and_the_choice():
     assert "| inv | 0123456789ab | 2 of 3 | yes | gdstk |" in text
     assert text.count("| inv | ") == 4
     assert "Run on commit abc" in text
+
+
+@pytest.mark.parametrize("outcome", ["match", "mismatch"])
+def test_a_match_or_mismatch_is_a_trial_result(outcome):
+    found = extract.Extraction(outcome, "" if outcome == "match" else "port X lacks 1 nfet_01v8 source/drain")
+    assert trial.matched_outcome("lullclock__buf_1", found) is found
+
+
+def test_a_failed_extraction_stops_the_trial():
+    """A broken signoff must not read as lclayout failing the cell"""
+    found = extract.Extraction("failed", "nosuchsignoff not run: No such file or directory")
+    with pytest.raises(trial.TrialError, match="signoff extract failed"):
+        trial.matched_outcome("lullclock__inv_1", found)

@@ -44,6 +44,17 @@ def choose(results, runs=RUNS):
     return "lclayout"
 
 
+class TrialError(ValueError):
+    """A tool that failed during the trial, which no choice may rest on"""
+
+
+def matched_outcome(cell, matched):
+    """Take a match or a mismatch; stop the trial where signoff extract itself failed"""
+    if matched.outcome == "failed":
+        raise TrialError(f"{cell}: signoff extract failed: {matched.detail}")
+    return matched
+
+
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -72,7 +83,7 @@ def one_run(cell, schematic, work, run, signoff, project, venv, tech):
     (root / "cells").mkdir(parents=True, exist_ok=True)
     shutil.copyfile(schematic, root / "cells" / f"{cell}.spice")
     extract.prepare(root, cell, "lullclock.layout.trial", project)
-    matched = extract.extract(root, [cell], signoff)
+    matched = matched_outcome(cell, extract.extract(root, [cell], signoff))
     say(f"netgen {matched.outcome} {matched.detail}".rstrip())
     return Result(**outcome, netgen=matched.outcome, detail=matched.detail, digest=digest(gds))
 
