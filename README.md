@@ -1103,7 +1103,8 @@ lullclock_demo, which `make block` has just routed, and checks that the block
 uses every row cell as now drawn.
 
 These are the figures of the benches after extraction, with rc
-parasitics, from the run of commit f64ca26 in the CI section.
+parasitics, from the runs of commits b92bd0a and f64ca26 in the CI
+section, which gave the same figures.
 
 | row | bench | limit | tt 1.80 V 25 C | ss 1.60 V 100 C |
 | --- | --- | --- | --- | --- |
@@ -1140,37 +1141,40 @@ them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
 stage times on this machine, on two cores, beside the plan's budget for each
 stage (design review R34):
 
-| stage | commit f64ca26, four cells | commit 4cb92ea, the flip-flop | commit 5e27940, the flip-flop | budget on 2 cores |
+| stage | commit b92bd0a, four cells | commit f64ca26, four cells | commit 4cb92ea, the flip-flop | budget on 2 cores |
 | --- | --- | --- | --- | --- |
-| install | 53 s | 48 s | 42 s | 60 s |
-| build (schematic, layout, LEF) | 11 s | 4 s | 4 s | 30 s for 13 cells |
-| test (`make test`) | 372 s, 741 tests | 352 s, 605 tests | 336 s, 604 tests | 360 s |
-| characterise (`make lib verilog`, tt and ss) | 486 s | 359 s | 429 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
-| block (`make block`, the flow and the master count) | 108 s | 125 s | 155 s | 180 s with 13 cells |
-| signoff, without the faults | 426 s | 330 s | 342 s | 500 s, 300 s more for 12 cells |
-| shift register at 2 corners | inside signoff's spec check | not built | not built | 60 s |
+| install | 64 s | 53 s | 48 s | 60 s |
+| build (schematic, layout, LEF) | 14 s | 11 s | 4 s | 30 s for 13 cells |
+| test (`make test`) | 367 s, 744 tests | 372 s, 741 tests | 352 s, 605 tests | 360 s |
+| characterise (`make lib verilog`, tt and ss) | 494 s | 486 s | 359 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
+| block (`make block`, the flow and the master count) | 103 s | 108 s | 125 s | 180 s with 13 cells |
+| signoff, without the faults | 389 s | 426 s | 330 s | 500 s, 300 s more for 12 cells |
+| shift register at 2 corners | inside signoff's spec check | inside signoff's spec check | not built | 60 s |
 | buffers bench | not built | not built | not built | 180 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 573 s | 536 s | 504 s | 600 s |
-| total | 2029 s | 1754 s | 1812 s | 3050 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 561 s | 573 s | 536 s | 600 s |
+| total | 1992 s | 2029 s | 1754 s | 3050 s |
 
 Each column is one run of `.ci/run` on a clean clone with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`, while
 the other cores stood nearly idle or ran other work on their own cores. Each
 ended SIGNOFF OPEN, every failure on a row of signoff/pending. The signoff
 row is signoff's whole time less its faults check, which .ci/run prints
-apart (999 s, 866 s and 846 s whole).
+apart (950 s, 999 s and 866 s whole).
 
-Commit f64ca26 adds lullclock__inv_1, buf_1 and clkbuf_1 to every stage.
-Its install builds lclayout's environment beside the package's (make -j 2),
-since the build draws inv_1 with lclayout. With four cells signoff took
-426 s without its faults, against 330 s and 342 s with the flip-flop alone,
-so the three cells, with the shift register, cost about 30 s each. On its own
+Commits f64ca26 and b92bd0a add lullclock__inv_1, buf_1 and clkbuf_1 to
+every stage. Their install builds lclayout's environment beside the
+package's (make -j 2), since the build draws inv_1 with lclayout, and took
+53 s and 64 s against 60 s, most of it downloads from PyPI. With four cells
+signoff took 389 s and 426 s without its faults, against 330 s and 342 s
+with the flip-flop alone (commits 4cb92ea and 5e27940), so the three cells,
+with the shift register, cost about 20 to 30 s each. On its own
 the shift register takes 56 s and 58 s at both corners on two cores
 (`signoff sim signoff/lullclock.toml shift_register`, with `taskset -c 0,1`).
-The unit tests took 372 s against their 360 s budget, and signoff/pending
-holds that row (plan:ci:test_time). Every other stage is within its budget,
-the characterisation at 486 s against the 480 s of the flip-flop plus its
-share of the buffer cells' 300 s.
+The unit tests took 367 s and 372 s against their 360 s budget, and the
+install 64 s in one run against 60 s. signoff/pending holds both rows
+(plan:ci:test_time and plan:ci:install_time). Every other stage is within
+its budget, the characterisation at 486 s and 494 s against the 480 s of
+the flip-flop plus its share of the buffer cells' 300 s.
 
 In the block stage of commit d838067 the flow itself took 98 s by its own
 stage times and 151 s from the start of block/flow.sh to its end. Two runs
@@ -1187,8 +1191,9 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 2029 s CI is about 26 minutes inside its 60-minute limit on two cores,
-and at 1754 s and 1812 s the runs with the flip-flop alone were about 30. The
+At 1992 s and 2029 s CI is about 26 minutes inside its 60-minute limit on
+two cores, and at 1754 s and 1812 s the runs with the flip-flop alone were
+about 30. The
 faster step bench cut the faults stage from 1511 s and 1530 s in the last
 two runs before it to 406 s to 530 s, and the unit tests from 675 s and
 593 s to 288 s to 336 s, since their longest fixtures run the step bench.
