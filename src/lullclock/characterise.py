@@ -945,22 +945,26 @@ def worst(a, b):
     return a if a >= b else b
 
 
+def sharp_bends(plan, tables):
+    """Loads and slews to add where any of TABLES, rows over the plan's slews and loads, bends sharply"""
+    along_loads, along_slews = {}, {}
+    for rows in tables:
+        for rank, load in enumerate(bend_points(plan.loads, rows, True)):
+            along_loads[load] = min(along_loads.get(load, rank), rank)
+        for rank, slew in enumerate(bend_points(plan.slews, rows, False)):
+            along_slews[slew] = min(along_slews.get(slew, rank), rank)
+    pick = lambda found: sorted(sorted(found, key=lambda x: (found[x], x))[:BEND_POINTS])
+    return pick(along_loads), pick(along_slews)
+
+
 def refine(plan, runs, values):
     """Loads and slews to add where any delay or slew table bends sharply"""
     read = {(run.slew, run.q_load, run.q_n_load): run.read(values)[0] for run in runs}
     side = plan.side
-    along_loads, along_slews = {}, {}
-    for pin in ("q", "q_n"):
-        for figure in (0, 1):
-            for edge in ("rise", "fall"):
-                rows = [[read[(slew, load, side) if pin == "q" else (slew, side, load)][(pin, edge)][figure]
-                         for load in plan.loads] for slew in plan.slews]
-                for rank, load in enumerate(bend_points(plan.loads, rows, True)):
-                    along_loads[load] = min(along_loads.get(load, rank), rank)
-                for rank, slew in enumerate(bend_points(plan.slews, rows, False)):
-                    along_slews[slew] = min(along_slews.get(slew, rank), rank)
-    pick = lambda found: sorted(sorted(found, key=lambda x: (found[x], x))[:BEND_POINTS])
-    return pick(along_loads), pick(along_slews)
+    tables = [[[read[(slew, load, side) if pin == "q" else (slew, side, load)][(pin, edge)][figure]
+                for load in plan.loads] for slew in plan.slews]
+              for pin in ("q", "q_n") for figure in (0, 1) for edge in ("rise", "fall")]
+    return sharp_bends(plan, tables)
 
 
 # Gates: inverters and buffers with one input and one output
@@ -1204,17 +1208,10 @@ class GateFigures:
 
 
 def gate_refine(plan, read):
-    """Loads and slews to add where a delay or transition table bends sharply, as refine does"""
-    along_loads, along_slews = {}, {}
-    for figure in (0, 1):
-        for edge in ("rise", "fall"):
-            rows = [[read[(slew, load)][edge][figure] for load in plan.loads] for slew in plan.slews]
-            for rank, load in enumerate(bend_points(plan.loads, rows, True)):
-                along_loads[load] = min(along_loads.get(load, rank), rank)
-            for rank, slew in enumerate(bend_points(plan.slews, rows, False)):
-                along_slews[slew] = min(along_slews.get(slew, rank), rank)
-    pick = lambda found: sorted(sorted(found, key=lambda x: (found[x], x))[:BEND_POINTS])
-    return pick(along_loads), pick(along_slews)
+    """Loads and slews to add where a gate's delay or transition table bends sharply"""
+    tables = [[[read[(slew, load)][edge][figure] for load in plan.loads] for slew in plan.slews]
+              for figure in (0, 1) for edge in ("rise", "fall")]
+    return sharp_bends(plan, tables)
 
 
 def gate_assemble(bench, plan, points, values, leakage, limit):
