@@ -16,7 +16,7 @@ import klayout.db as db
 import pytest
 
 from lullclock import cli, extract, row
-from lullclock.layout import build, generators, lclayout_run, post, tech, trial
+from lullclock.layout import generators, lclayout_run, post, tech, trial
 from refusal import check_refusal
 
 ROOT = Path(__file__).parents[1]
@@ -275,10 +275,6 @@ def test_post_processing_gives_identical_bytes(tmp_path):
     post.post_process(raw, "inv_raw", ports, tmp_path / "first.gds")
     post.post_process(raw, "inv_raw", ports, tmp_path / "second.gds")
     assert (tmp_path / "first.gds").read_bytes() == (tmp_path / "second.gds").read_bytes()
-
-
-def test_post_processing_stamps_as_the_generator():
-    assert post.GDS_TIMESTAMP == build.GDS_TIMESTAMP
 
 
 def test_post_processing_refuses_a_missing_port_label(tmp_path):

@@ -1,6 +1,5 @@
 """Post-processing of lclayout's layouts with KLayout"""
 
-import datetime
 import tempfile
 from pathlib import Path
 
@@ -9,18 +8,14 @@ import klayout.db as db
 
 from .. import row
 from . import tech
+from .build import GDS_TIMESTAMP
+from .draw import GRID
 
 # Layers that lclayout draws and the post-processing keeps, merged
 KEPT = (tech.DIFF, tech.POLY, tech.LICON, tech.LI, tech.MCON, tech.MET1)
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
-# Manufacturing grid, nm
-GRID = 5
-
-# The gdstk generator's fixed time stamp (build.GDS_TIMESTAMP), kept here since build
-# runs this module, so that equal layouts give equal bytes
-GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 class PostError(ValueError):
