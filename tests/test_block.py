@@ -241,18 +241,23 @@ def test_check_fails_a_row_cell_without_instance_in_either_order(tmp_path, capsy
 KEEP_SCRIPT = ROOT / "block" / "keep_lullclock.tcl"
 
 
-def keep(tmp_path, odb):
-    """Source the block's PRE_FLOORPLAN_TCL on a database; return its exit code and output"""
-    script = tmp_path / "keep.tcl"
-    script.write_text(f"read_db {{{odb}}}\n"
-                      f"source {{{KEEP_SCRIPT}}}\n"
-                      "foreach instance [[ord::get_db_block] getInsts] {\n"
-                      "    puts \"kept [$instance getName] [$instance isDoNotTouch]\"\n"
-                      "}\n")
+def openroad_script(tmp_path, name, text):
+    """Run a Tcl script in OpenROAD; return its exit code and output"""
+    script = tmp_path / f"{name}.tcl"
+    script.write_text(text)
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
     print(f"  exit {done.returncode}\n{done.stdout}")
     return done.returncode, done.stdout
+
+
+def keep(tmp_path, odb):
+    """Source the block's PRE_FLOORPLAN_TCL on a database; return its exit code and output"""
+    return openroad_script(tmp_path, "keep", f"read_db {{{odb}}}\n"
+                           f"source {{{KEEP_SCRIPT}}}\n"
+                           "foreach instance [[ord::get_db_block] getInsts] {\n"
+                           "    puts \"kept [$instance getName] [$instance isDoNotTouch]\"\n"
+                           "}\n")
 
 
 def test_keep_sets_lullclock_inverters_and_buffers_dont_touch_and_nothing_else(tmp_path):
@@ -287,25 +292,20 @@ SUPPLY_RULES = {"VPWR": "VDD -power", "VPB": "VDD", "VGND": "VSS -ground", "VNB"
 
 def connect(tmp_path, odb, pins):
     """Keep, connect the supplies of some pins after, and print each lullclock pin's net"""
-    script = tmp_path / "connect.tcl"
     rules = "".join(f"add_global_connection -net {SUPPLY_RULES[pin].split()[0]} -inst_pattern {{.*}} "
                     f"-pin_pattern {{^{pin}$}} {' '.join(SUPPLY_RULES[pin].split()[1:])}\n" for pin in pins)
-    script.write_text(f"read_db {{{odb}}}\n"
-                      f"source {{{KEEP_SCRIPT}}}\n"
-                      f"{rules}global_connect\n"
-                      f"source {{{CONNECT_SCRIPT}}}\n"
-                      "foreach instance [[ord::get_db_block] getInsts] {\n"
-                      "    foreach pin [$instance getITerms] {\n"
-                      "        set net [$pin getNet]\n"
-                      "        set name [expr {$net eq \"NULL\" ? \"none\" : [$net getName]}]\n"
-                      "        puts \"pin [$instance getName] [[$pin getMTerm] getName] $name "
-                      "[$instance isDoNotTouch]\"\n"
-                      "    }\n"
-                      "}\n")
-    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=120)
-    print(f"  exit {done.returncode}\n{done.stdout}")
-    return done.returncode, done.stdout
+    return openroad_script(tmp_path, "connect", f"read_db {{{odb}}}\n"
+                           f"source {{{KEEP_SCRIPT}}}\n"
+                           f"{rules}global_connect\n"
+                           f"source {{{CONNECT_SCRIPT}}}\n"
+                           "foreach instance [[ord::get_db_block] getInsts] {\n"
+                           "    foreach pin [$instance getITerms] {\n"
+                           "        set net [$pin getNet]\n"
+                           "        set name [expr {$net eq \"NULL\" ? \"none\" : [$net getName]}]\n"
+                           "        puts \"pin [$instance getName] [[$pin getMTerm] getName] $name "
+                           "[$instance isDoNotTouch]\"\n"
+                           "    }\n"
+                           "}\n")
 
 
 def test_connect_reaches_the_supplies_of_kept_instances_and_keeps_them(tmp_path):
