@@ -1,6 +1,5 @@
 """Layout generator entry point"""
 
-import datetime
 import re
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import gdstk
 
 from .. import row, weights as net_weights
 from . import floor, frame as frames, place, route
-from .draw import draw
+from .draw import GDS_TIMESTAMP, draw
 from .netlist import read_circuit
 
 # Placement seeds, tried in turn until one routes. Keep 2 and 7 first, so that every
@@ -30,10 +29,6 @@ TAKE_BACK_PATIENCE = 150
 
 # The report's width line, which the layout benchmark and the sizing loop read
 WIDTH_LINE = re.compile(r"^width: (\d+) sites", re.MULTILINE)
-
-# Stamp every GDS with one fixed date, so that a rebuilt GDS is byte-identical
-# and the committed LEF and the rebuilt-view check stay stable
-GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 def cell_weights(circuit):

@@ -1,5 +1,6 @@
 """Cell drawing with gdstk"""
 
+import datetime
 from collections import defaultdict
 
 import gdstk
@@ -20,6 +21,10 @@ FILL_ROUNDS = 12
 
 # Manufacturing grid, nm
 GRID = 5
+
+# Stamp every GDS with one fixed date, so that a rebuilt GDS is byte-identical
+# and the committed LEF and the rebuilt-view check stay stable
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 class Canvas:

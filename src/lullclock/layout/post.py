@@ -8,8 +8,7 @@ import klayout.db as db
 
 from .. import row
 from . import tech
-from .build import GDS_TIMESTAMP
-from .draw import GRID
+from .draw import GDS_TIMESTAMP, GRID
 
 # Layers that lclayout draws and the post-processing keeps, merged
 KEPT = (tech.DIFF, tech.POLY, tech.LICON, tech.LI, tech.MCON, tech.MET1)
