@@ -8,8 +8,8 @@ import pytest
 
 from lullclock import characterise, extract, liberty
 from lullclock.characterise import Bench, Captures, Corner, Search, Timing
-from lullclock.deck import number
-from lullclock.ngspice import Analysis, simulate
+from lullclock.deck import close_block, number, open_block
+from lullclock.ngspice import Analysis, Session, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "lullclock__saff_1"
@@ -76,6 +76,91 @@ def test_setup_search_agrees_with_a_sweep(bench, cell):
     passed = capture.swept(values, offsets)
     print(f"setup {value * 1e3:.2f} ps in Liberty; sweep at -10, -2, +2, +10 ps: {passed}")
     assert passed == [False, False, True, True]
+
+
+# An ordinary clock cycle before each clocked capture: a first edge writes the other bit, CLK stays
+# high 5 ns, then low 10 ns before the captured edge
+CYCLE_HIGH = 5e-9
+CYCLE_LOW = 10e-9
+CYCLE_FIRST = 1e-9
+CYCLE_STEP = 10e-12
+CYCLE_HALVINGS = 13
+
+
+class ClockedSetup:
+    """Setup captures of D rising after an ordinary clock cycle, one ngspice session for them all
+
+    The session starts from a stored 1, so that the first edge writes a 0 and the
+    captured edge writes a 1. Slews are 20% to 80%, and offsets run between the
+    ramps' 50% points.
+    """
+
+    def __init__(self, bench, slew, folder):
+        self.vdd = bench.vdd
+        self.ramp = slew / 0.6
+        self.first = CYCLE_FIRST + self.ramp / 2
+        self.edge = self.first + CYCLE_HIGH + CYCLE_LOW
+        self.count = 0
+        vdd = number(self.vdd)
+        circuit = bench.prologue("setup captures after a clock cycle") + [
+            ".option klu method=gear reltol=1e-4", f"vp vp 0 {vdd}", "vclk clk 0 pwl(0 0 1 0)",
+            "vd d 0 pwl(0 0 1 0)", bench.dut("dut", "clk", "d", "vp", "q", "q_n"), "cq q 0 0.5f", "cqn q_n 0 0.5f",
+            f".ic v(q)={vdd} v(q_n)=0", ".end"]
+        self.session = Session("\n".join(circuit) + "\n", folder)
+
+    def clock_to_q(self, offset):
+        """Clock-to-Q in s of the capture with D rising OFFSET before the captured edge, or None where Q stays 0"""
+        vdd, ramp, edge = self.vdd, self.ramp, self.edge
+        self.count += 1
+        name = f"capture_{self.count}"
+        clock = [(0, 0), (self.first - ramp / 2, 0), (self.first + ramp / 2, vdd),
+                 (self.first + CYCLE_HIGH - ramp / 2, vdd), (self.first + CYCLE_HIGH + ramp / 2, 0),
+                 (edge - ramp / 2, 0), (edge + ramp / 2, vdd)]
+        data = [(0, 0), (edge - offset - ramp / 2, 0), (edge - offset + ramp / 2, vdd)]
+        stop = edge + 4e-9
+        text = lambda points: " ".join(f"{number(t)} {number(v)}" for t, v in points)
+        lines = [f"alter @vclk[pwl] = [ {text(clock)} ]", f"alter @vd[pwl] = [ {text(data)} ]",
+                 f"tran {number(CYCLE_STEP / 10)} {number(stop)} 0 {number(CYCLE_STEP)}", *open_block(name),
+                 f"meas tran {name}_q find v(q) at={number(stop - CYCLE_STEP)}",
+                 f"meas tran {name}_clock when v(clk)={number(vdd / 2)} rise=1 from={number(edge - ramp)}",
+                 f"if {name}_q >= {number(0.9 * vdd)}",
+                 f"  meas tran {name}_cross when v(q)={number(vdd / 2)} rise=LAST from={number(edge - ramp)}",
+                 "else", f"  let {name}_cross = 0", f"  print {name}_cross", "end", *close_block(name), "destroy all"]
+        values = self.session.run(lines, [Analysis(name, stop, (f"{name}_q", f"{name}_clock", f"{name}_cross"))])
+        if values[f"{name}_q"] < 0.9 * self.vdd:
+            return None
+        return values[f"{name}_cross"] - values[f"{name}_clock"]
+
+    def setup(self, low, high):
+        """The README's rule: the least offset at which Q is right and clock-to-Q is within 10% of its value
+        with D risen halfway through the low phase"""
+        reference = self.clock_to_q(CYCLE_LOW / 2)
+        assert reference is not None, "the reference capture did not write a 1"
+        limit = 1.1 * reference
+        passes = lambda offset: (lambda delay: delay is not None and delay <= limit)(self.clock_to_q(offset))
+        assert not passes(low) and passes(high), "the search window does not hold the setup"
+        for _ in range(CYCLE_HALVINGS):
+            middle = (low + high) / 2
+            if passes(middle):
+                high = middle
+            else:
+                low = middle
+        return reference, high
+
+
+def test_setup_after_a_clock_cycle(bench, cell):
+    """The tt setup entry at 0.5 ns CLK and D slews, D rising, by the README's rule after an ordinary cycle"""
+    _, (clock_slews, data_slews) = constraint(cell, "D", "setup_rising", "rise_constraint")
+    i, j = clock_slews.index(0.5), data_slews.index(0.5)
+    table, _ = constraint(cell, "D", "setup_rising", "rise_constraint", i, j)
+    print("searching the setup of D rising after a clock cycle, 0.5 ns slews")
+    captures = ClockedSetup(bench, 0.5e-9, bench_folder(bench, "clocked_setup"))
+    with captures.session:
+        reference, setup = captures.setup(-1e-9, 1e-9)
+    error = table - setup * 1e9
+    print(f"clock-to-Q with D long before {reference * 1e12:.1f} ps; setup {setup * 1e12:.1f} ps by the rule, "
+          f"{table * 1e3:.1f} ps in Liberty, off by {error * 1e3:+.1f} ps")
+    assert abs(error) <= max(0.05 * setup * 1e9, 2e-3)
 
 
 def test_pulse_search_agrees_with_a_sweep(bench, cell):
