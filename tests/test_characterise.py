@@ -276,6 +276,99 @@ def test_search_captures_the_right_bit(kind, edge, value, bit):
     assert search.start_bit() == 1 - bit
 
 
+# Clocked captures
+
+# The kit's constraint slews at tt and ss
+KIT_SLEWS = {"tt": (0.01, 0.5, 1.5), "ss": (0.01, 2.5, 5.0)}
+CLOCKED = [Search(kind, clock, data, edge=edge, load=0.0005, side=0.0005) for kind in ("setup", "hold")
+           for edge in ("rise", "fall") for slews in KIT_SLEWS.values() for clock in slews for data in slews]
+
+
+def waveforms(search, x):
+    """Corner points of CLK and D from a capture's control lines, with x set"""
+    names, found = {"x": x}, {}
+    for line in search.source_lines(1.8):
+        words = line.split(maxsplit=3)
+        if words[0] == "let":
+            names[words[1]] = eval(words[3], {}, names)
+            continue
+        source = line.split("@")[1].split("[")[0]
+        values = [names[word[2:]] if word.startswith("$&") else float(word)
+                  for word in line.split("[ ", 1)[1].rstrip(" ]").split()]
+        found[source] = list(zip(values[::2], values[1::2]))
+    return found["vclk"], found["vd"]
+
+
+def level_at(points, time):
+    """A waveform's level at TIME, on or outside its ramps"""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+@pytest.mark.parametrize("search", CLOCKED, ids=lambda search: search.name)
+def test_clocked_capture_follows_a_cycle_that_writes_the_other_bit(search):
+    low, high = search.window()
+    first, fall, edge = search.cycle()
+    half = search.clock_ramp / 2
+    for x in (low, high, search.reference()):
+        clock, data = waveforms(search, x)
+        for points in (clock, data):
+            assert all(a < b for (a, _), (b, _) in zip(points, points[1:]))
+        assert [level for _, level in clock] == [0, 0, 1.8, 1.8, 0, 0, 1.8]
+        assert [t for t, _ in clock][1::2] == pytest.approx([first - half, fall - half, edge - half])
+
+        # D holds the other bit through the first cycle's edges, and moves only while CLK is low
+        other = 1.8 * (1 - search.bit)
+        assert data[0][1] == other and level_at(data, fall + half) == other
+        moves = [t for (t, v), (_, w) in zip(data, data[1:]) if v != w]
+        assert min(moves) >= fall + half
+        assert max(t for t, _ in clock + data) < search.times()[1]
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", "rise"), ("hold", "fall")])
+def test_clocked_capture_holds_the_captured_bit_at_the_reference(kind, edge):
+    search = Search(kind, 0.5, 0.5, edge=edge, load=0.0005, side=0.0005)
+    _, _, clock_edge = search.cycle()
+    _, data = waveforms(search, search.reference())
+    level = level_at(data, clock_edge)
+    print(f"{search.name}: reference at {search.reference() * 1e9:g} ns, D at the edge {level:g} V")
+    assert level == 1.8 * search.bit
+    assert search.reference() == (search.low_phase / 2 if kind == "setup" else search.window()[1])
+
+
+@pytest.mark.parametrize("slew, stretched", [(1.30, False), (1.40, True)])
+def test_low_phase_stretches_past_the_ramps(slew, stretched):
+    """CLK stays low 10 ns, or long enough for hold's D to arrive halfway and return at the window's bottom"""
+    search = Search("hold", slew, slew, edge="rise", load=0.0005, side=0.0005)
+    first, fall, edge = search.cycle()
+    low, _ = search.window()
+    print(f"{slew} ns slews: CLK low {(edge - fall) * 1e9:.3f} ns")
+    assert (edge - fall > characterise.CYCLE_LOW * (1 + 1e-9)) == stretched
+    if stretched:
+        arrived = edge - (edge - fall) / 2 + search.data_ramp / 2
+        assert edge + low - search.data_ramp / 2 - arrived == pytest.approx(characterise.RAMP_GAP)
+
+
+@pytest.mark.parametrize("slew, stretched", [(1.1, False), (1.3, True)])
+def test_high_phase_stretches_past_the_ramp(slew, stretched):
+    """CLK stays high 5 ns, or for its ramp and the settling time where that is longer"""
+    search = Search("hold", slew, 0.01, edge="rise", load=0.0005, side=0.0005)
+    first, fall, _ = search.cycle()
+    print(f"{slew} ns CLK ramp: CLK high {(fall - first) * 1e9:.3f} ns")
+    assert fall - first == pytest.approx(max(characterise.CYCLE_HIGH, search.clock_ramp + characterise.settle(0.0005)))
+    assert (fall - first > characterise.CYCLE_HIGH * (1 + 1e-9)) == stretched
+
+
+def test_clocked_captures_take_the_finer_step(bench):
+    high = Search("high", 0.01, 0.01, value=1, load=0.0005, side=0.0005)
+    clocked = "\n".join(Captures(bench, SEARCH).capture("probe", True))
+    pulse = "\n".join(Captures(bench, high).capture("probe", True))
+    assert f" 0 {deck.number(characterise.CAPTURE_STEP)}\n" in clocked
+    assert f" 0 {deck.number(characterise.MAX_STEP)}\n" in pulse
+
+
 # Leakage
 
 def leakage_values(bench, mid_rail=None, flipped=None):

@@ -21,8 +21,8 @@ module lullclock__saff_1 (
     specify
         $width(posedge CLK, 1.123);
         $width(negedge CLK, 1.435);
-        $setuphold(posedge CLK, posedge D, 0.681, 0.321);
-        $setuphold(posedge CLK, negedge D, 0.444, 0.844);
+        $setuphold(posedge CLK, posedge D, 0.701, 0.311);
+        $setuphold(posedge CLK, negedge D, 0.436, 0.847);
         (posedge CLK => (Q : CLK)) = (0.403, 0.463);
         (posedge CLK => (Q_N : CLK)) = (0.691, 0.398);
     endspecify

@@ -52,6 +52,15 @@ SEARCH_STEPS = 14
 SEARCH_MARGIN = (0.5e-9, 1.0e-9)  # beyond the ramps, below and above
 PULSE_FLOOR = 1e-12
 
+# Setup and hold captures follow an ordinary clock cycle: a first edge writes the other bit, CLK
+# stays high, then low before the captured edge. Start none from the operating point, whose DC
+# levels in the sensing stage slow the long-setup reference. Slow ramps stretch both phases
+CYCLE_HIGH = 5e-9
+CYCLE_LOW = 10e-9
+
+# Keep a hold capture's two D ramps apart by at least this much
+RAMP_GAP = 10e-12
+
 # Leakage is solved at this gmin: the default 1e-12 S across every junction is several times the cell's own leakage
 LEAKAGE_GMIN = 1e-15
 
@@ -60,6 +69,10 @@ LEAKAGE_GMIN = 1e-15
 MAX_STEP = 50e-12
 TIMING_STEP = 5e-12
 TIMING_STEP_PER_PF = 0.5e-9
+
+# Read the push-out at a finer step: clock-to-Q moves little with the offset near the setup, so
+# its error moves the setup several times as far
+CAPTURE_STEP = 10e-12
 
 # A gate's step grows with its load only. Its 0.5 fF edges last about 10 ps, and at a 5 ps step
 # inv_1's falling transition read 0.8 ps long. A buffer sharpens a slow input, so a step that
@@ -437,19 +450,55 @@ class Search:
     def data_ramp(self):
         return ramp(self.data_slew * 1e-9)
 
+    @property
+    def clocked(self):
+        """Setup and hold captures follow an ordinary clock cycle"""
+        return self.kind in ("setup", "hold")
+
+    @property
+    def step(self):
+        return CAPTURE_STEP if self.clocked else MAX_STEP
+
     def window(self):
         """Offsets or widths searched, in s"""
-        if self.kind in ("setup", "hold"):
+        if self.clocked:
             spread = (self.clock_ramp + self.data_ramp) / 2
             return -spread - SEARCH_MARGIN[0], spread + SEARCH_MARGIN[1]
         return PULSE_FLOOR, self.clock_ramp + settle(self.load)
 
+    @property
+    def low_phase(self):
+        """CLK low before the captured edge
+
+        Stretch it where hold's D, arriving halfway through, would still be on its
+        ramp when the earliest return that the window tries begins. That also starts
+        every D move after CLK has fallen.
+        """
+        spread = (self.clock_ramp + self.data_ramp) / 2
+        return max(CYCLE_LOW, 2 * (self.data_ramp + spread + SEARCH_MARGIN[0] + RAMP_GAP))
+
+    @property
+    def arrival(self):
+        """D moves this long before the captured edge for setup's long-setup reference, and takes the
+        captured bit then for hold: halfway through the low phase, as in the timing runs"""
+        return self.low_phase / 2
+
+    def reference(self):
+        """Offset or width of the capture whose clock-to-Q sets the limit, in s"""
+        return self.arrival if self.kind == "setup" else self.window()[1]
+
+    def cycle(self):
+        """Middles of the first CLK edge, its falling edge and the captured edge, in s"""
+        first = FIRST_ACTION + self.clock_ramp / 2
+        fall = first + max(CYCLE_HIGH, self.clock_ramp + settle(self.load))
+        return first, fall, fall + self.low_phase
+
     def times(self):
         """Middle of the capturing CLK edge, and the stop time, in s"""
-        low, high = self.window()
+        _, high = self.window()
         clock, data = self.clock_ramp, self.data_ramp
-        if self.kind in ("setup", "hold"):
-            edge = FIRST_ACTION + max(high, -low) + data + clock
+        if self.clocked:
+            _, _, edge = self.cycle()
             return edge, edge + max(high, 0.0) + data + settle(self.load)
         first = FIRST_ACTION + clock
         if self.kind == "high":
@@ -459,17 +508,27 @@ class Search:
 
     def source_lines(self, vdd):
         """Control lines that set CLK and D for a capture at the offset or width held in x"""
-        edge, _ = self.times()
         clock, data = number(self.clock_ramp), number(self.data_ramp)
-        if self.kind in ("setup", "hold"):
-            old = vdd * (1 - self.bit) if self.kind == "setup" else vdd * self.bit
-            rise = pwl([(0, 0), (edge - self.clock_ramp / 2, 0), (edge + self.clock_ramp / 2, vdd)])
-            sign = "-" if self.kind == "setup" else "+"
-            return [f"let a = {number(edge)} {sign} x - {data} / 2", f"let b = a + {data}",
-                    f"alter @vclk[pwl] = [ {rise} ]",
-                    f"alter @vd[pwl] = [ 0 {number(old)} $&a {number(old)} $&b {number(vdd - old)} ]"]
+        if self.clocked:
+            first, fall, edge = self.cycle()
+            half = self.clock_ramp / 2
+            cycle = pwl([(0, 0), (first - half, 0), (first + half, vdd), (fall - half, vdd), (fall + half, 0),
+                         (edge - half, 0), (edge + half, vdd)])
+            other, now = number(vdd * (1 - self.bit)), number(vdd * self.bit)
+            if self.kind == "setup":
+                return [f"let a = {number(edge)} - x - {data} / 2", f"let b = a + {data}",
+                        f"alter @vclk[pwl] = [ {cycle} ]",
+                        f"alter @vd[pwl] = [ 0 {other} $&a {other} $&b {now} ]"]
+
+            # Hold: D takes the captured bit halfway through the low phase and leaves it x after the edge
+            arrive = edge - self.arrival - self.data_ramp / 2
+            return [f"let a = {number(edge)} + x - {data} / 2", f"let b = a + {data}",
+                    f"alter @vclk[pwl] = [ {cycle} ]",
+                    f"alter @vd[pwl] = [ 0 {other} {number(arrive)} {other} {number(arrive + self.data_ramp)} {now} "
+                    f"$&a {now} $&b {other} ]"]
 
         # Narrow pulses become triangles with the same slopes and 50% width
+        edge, _ = self.times()
         rest, top = (0.0, vdd) if self.kind == "high" else (vdd, 0.0)
         if self.kind == "high":
             lines = [f"let a = {number(edge - self.clock_ramp / 2)}"]
@@ -517,7 +576,7 @@ class Captures:
                  else f"{name}_q <= {number(LEVEL * vdd)}")
         lines = ["", "let x = $x", *self.bench.start(search.start_bit()), *search.source_lines(vdd),
                  f"alter cq = {number(search.load * 1e-12)}", f"alter cqn = {number(search.side * 1e-12)}",
-                 tran(stop), *open_block(name), f"let {name}_offset = $x", f"print {name}_offset",
+                 tran(stop, search.step), *open_block(name), f"let {name}_offset = $x", f"print {name}_offset",
                  f"meas tran {name}_q find v(q) at={number(stop - READ_BEFORE)}",
                  f"if {right}",
                  f"  meas tran {name}_cross when v(q)={number(THRESHOLD * vdd)} cross=LAST "
@@ -529,11 +588,10 @@ class Captures:
         return lines + close_block(name)
 
     def reference(self):
-        """Control lines of the capture at the window's top, whose clock-to-Q sets $limit"""
+        """Control lines of the reference capture, whose clock-to-Q sets $limit"""
         prefix = self.search.name
         edge, _ = self.search.times()
-        _, high = self.search.window()
-        return [f"set x = {number(high)}", *self.capture(f"{prefix}_reference", False),
+        return [f"set x = {number(self.search.reference())}", *self.capture(f"{prefix}_reference", False),
                 f"let limit = {number(1 + PUSHOUT)} * ({prefix}_reference_cross - {number(edge)})",
                 'set limit = "$&limit"', "destroy all"]
 
@@ -546,7 +604,6 @@ class Captures:
         search = self.search
         prefix = search.name
         low, high = search.window()
-        _, stop = search.times()
         lines = ["", f"* {search.kind} search {prefix}"]
 
         # Time the reference capture, then check both ends and halve
@@ -561,19 +618,22 @@ class Captures:
             lines += [f"if {name}_pass > 0.5", '  set upper = "$x"', "else", '  set lower = "$x"', "end",
                       "destroy all"]
         analyses = [self.analysis(name, not name.endswith("_reference")) for name in self.names()]
-        return Run(analyses, lines, stop * len(analyses))
+        return Run(analyses, lines, self.cost(len(analyses)))
+
+    def cost(self, count):
+        _, stop = self.search.times()
+        return stop * MAX_STEP / self.search.step * count
 
     def sweep(self, offsets):
         """A reference capture, then one capture at each offset or width in s, with no halving"""
         prefix = self.search.name
-        _, stop = self.search.times()
         lines = ["", f"* {self.search.kind} sweep {prefix}", *self.reference()]
         analyses = [self.analysis(f"{prefix}_reference", False)]
         for index, offset in enumerate(offsets):
             name = f"{prefix}_sweep_{index}"
             lines += [f"set x = {number(offset)}", *self.capture(name, True), "destroy all"]
             analyses.append(self.analysis(name))
-        return Run(analyses, lines, stop * len(analyses))
+        return Run(analyses, lines, self.cost(len(analyses)))
 
     def swept(self, values, offsets):
         """Whether each capture of a sweep passed"""

@@ -820,11 +820,39 @@ bounded by counts, never by time.
 | --- | --- |
 | CLK to Q and CLK to Q_N delay and slew | straight ramps on CLK, 50% to 50% delays and 20% to 80% slews, over the kit dfxtp_1's CLK slews at the same corner and the kit's loads up to 61.8 fF, filled to 7 points; the other output at 0.5 fF |
 | added points | after the grid, a load or slew is added (at most two on each axis) where the curve through three points leaves the straight line by more than the arcs check allows, 5% or 2 ps |
-| setup and hold | 3 by 3 over CLK and D slews: the least offset at which Q is right within 10% of VDD and clock-to-Q is within 10% of its value with D moved long before or after, 14 halvings |
+| setup and hold | 3 by 3 over CLK and D slews: the least offset at which Q is right within 10% of VDD and clock-to-Q is within 10% of its value with D moved long before or after, 14 halvings. Each capture follows an ordinary clock cycle (below) |
 | minimum CLK high and low | the same rule for both data values, with Q at its max_capacitance, 61.8 fF (design review R14) |
 | internal power | supply energy less leakage and half the loads' CV2 on each edge; Q and Q_N each take half the capture at 0.5 fF and what their own load adds; CLK carries the edges that leave Q as it is, `when` D&Q and !D&!Q |
 | leakage | one operating point of eight copies, one for each CLK, D and stored state, with .nodeset on Q, Q_N, SB and RB, at gmin 1e-15 S; a storage node between 10% and 90% of VDD fails the run (design review R12) |
 | pin capacitance | charge from the CLK or D source over the swing, rising and falling |
+
+Before each setup or hold capture the cell runs one ordinary clock cycle,
+as it does in a clocked design. A first rising CLK edge writes the other bit,
+CLK stays high 5 ns and low 10 ns, and the captured edge follows. Where the
+slews are slow, the high phase grows to the CLK ramp plus the 3.03 ns
+settling time at 0.5 fF, and the low
+phase grows until a hold capture's D can arrive halfway through it and still
+finish its ramp before the earliest return that the search tries. For
+setup's long-setup reference, D moves halfway through the low phase, as it
+does in the timing runs. For hold, D takes the captured bit there and returns
+at the offset after the edge, and the reference returns it at the top of the
+search window. These captures run at a 10 ps time step. Near the setup,
+clock-to-Q moves little with the offset, so a small error in clock-to-Q moves
+the setup several times as far. In a probe at tt, not committed, a 50 ps
+step read the setup of D rising at 0.5 ns slews 10 ps short.
+
+| constraint slews | CLK high | CLK low |
+| --- | --- | --- |
+| tt: 0.01, 0.5 and 1.5 ns | 5 ns, 5.5 ns at a 1.5 ns CLK slew | 10 ns, 11.0 ns with both at 1.5 ns |
+| ss: 0.01, 2.5 and 5 ns | 5 to 11.4 ns | 10 to 34.4 ns |
+
+tests/test_characterise_runs.py (test_setup_after_a_clock_cycle) checks one
+entry with a second simulation, written apart from the characteriser. It
+searches the tt setup of D rising at 0.5 ns CLK and D slews with its own
+deck: straight ramps, 0.5 fF on Q and Q_N, a start from a stored 1 by .ic,
+CLK high 5 ns and low 10 ns, reltol 1e-4, a 10 ps step and 13 halvings. It
+requires the table entry within the specification's 5% or 2 ps of its
+result.
 
 A run that stops short of its end time, a missing measure, an unparsed line,
 a wrong level after an edge or a figure outside the writer's bounds fails
