@@ -137,7 +137,8 @@ Rows R14 to R18 come from a second review of the plan and the specification.
 Rows R19 to R22 come from a review of the plan's layout revision, rows R23 to
 R27 from a review of the loop's layout step, rows R28 to R31 from a review
 of the block-first order, and rows R32 to R35 from a review of the plan's
-revision for the buffer cells and the CI budget.
+revision for the buffer cells and the CI budget. Row R36 comes from a check
+of the Liberty setup tables against captures after a clock cycle.
 A row whose test is not built yet says so and names the part that will carry
 it, and signoff/pending lists that part.
 
@@ -579,3 +580,9 @@ it, and signoff/pending lists that part.
        with resistors, the step bench's kit cells are all listed, saff_energy
        takes no kit cell from signoff's own netlist, and an extraction with no
        resistor is refused. saff_d_to_q in CI. buffer_delay is not built yet.
+   * - R36
+     - From the operating point, the tt setup of D rising at 0.5 ns slews read
+       34.5 ps against 70.3 ps after a clock cycle.
+     - high
+     - Setup and hold captures follow a cycle writing the other bit.
+     - tests/test_characterise_runs.py (test_setup_after_a_clock_cycle)

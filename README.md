@@ -905,7 +905,7 @@ against 1055 ps). Load Q lightly when you time a path from Q_N.
 ### Datasheet
 
 From `python -m lullclock.datasheet lullclock__saff_1` on the lib/ files
-that `make views` wrote in commit 6c96ad4, beside the kit's Liberty at the
+of commit 5ef4266, beside the kit's Liberty at the
 same corner. Clock-to-Q is at a CLK slew of 0.05 ns with 9 fF on Q, and
 setup, hold and widths at the tables' smallest slews, 0.01 ns.
 
@@ -913,10 +913,10 @@ setup, hold and widths at the tables' smallest slews, 0.01 ns.
 | --- | --- | --- | --- | --- |
 | tt | clock-to-Q, Q rising | 402.0 | 342.6 | ps |
 | tt | clock-to-Q, Q falling | 462.3 | 318.7 | ps |
-| tt | setup, D rising | -10.3 | 50.8 | ps |
-| tt | setup, D falling | 25.7 | 103.3 | ps |
-| tt | hold, D rising | 135.8 | -28.5 | ps |
-| tt | hold, D falling | 182.4 | -46.8 | ps |
+| tt | setup, D rising | -7.0 | 50.8 | ps |
+| tt | setup, D falling | 22.5 | 103.3 | ps |
+| tt | hold, D rising | 140.5 | -28.5 | ps |
+| tt | hold, D falling | 185.1 | -46.8 | ps |
 | tt | minimum CLK high | 1122.9 | 168.7 | ps |
 | tt | minimum CLK low | 339.7 | 208.2 | ps |
 | tt | CLK capacitance | 2.6 | 1.8 | fF |
@@ -924,10 +924,10 @@ setup, hold and widths at the tables' smallest slews, 0.01 ns.
 | tt | mean leakage | 17.1 | 8.4 | pW |
 | ss | clock-to-Q, Q rising | 632.6 | 681.8 | ps |
 | ss | clock-to-Q, Q falling | 820.6 | 610.2 | ps |
-| ss | setup, D rising | -18.6 | 122.8 | ps |
-| ss | setup, D falling | 24.2 | 260.2 | ps |
-| ss | hold, D rising | 257.0 | -67.6 | ps |
-| ss | hold, D falling | 310.3 | -96.9 | ps |
+| ss | setup, D rising | -11.3 | 122.8 | ps |
+| ss | setup, D falling | 28.6 | 260.2 | ps |
+| ss | hold, D rising | 257.8 | -67.6 | ps |
+| ss | hold, D falling | 307.7 | -96.9 | ps |
 | ss | minimum CLK high | 2141.8 | 375.2 | ps |
 | ss | minimum CLK low | 516.6 | 454.3 | ps |
 | ss | CLK capacitance | 2.6 | 1.7 | fF |
