@@ -942,18 +942,16 @@ its widths.
 
 ### Characterisation time
 
-On two cores the characterise stage of the CI run of commit f64ca26 below
-took 486 s for the four cells at both corners. In a run of the uncommitted
-tree before inv_1 took its final widths, `taskset -c 2,3 make lib JOBS=2`
-took 413.7 s, of which the three cells took 39 s before the flip-flop's
-sessions began. With the flip-flop alone the stage took 447 s on commit
-d838067 and 328 s on commit 7f18c97. On two other cores (`taskset -c 4,5`,
-`--jobs 2`), while other runs used the rest of the machine, the
-characterisation of commit 0e3973c took 354 s and wrote libraries byte-
-identical to the committed ones. `make lib verilog JOBS=6` on commit
-c9d5ca7, whose decks write out the kit's model section in place of a `.lib`
-line, took 148 s on six cores and also wrote byte-identical libraries and
-Verilog.
+On two cores the characterise stage of the CI run of commit d238643 below
+took 1059 s for the four cells at both corners, against 486 s on commit
+f64ca26, whose setup and hold captures started from the operating point.
+Each setup and hold capture now runs a first clock cycle at a 10 ps time
+step, and at ss the slow constraint slews stretch that cycle. In that run
+the flip-flop's two tt sessions took 351 s and 344 s and its two ss sessions
+633 s and 649 s. `make block-compare` on the same sources, on four of this
+machine's cores (`taskset -c 2-5`) while the CI run used two others,
+characterised all four cells again in 623 s and wrote libraries
+byte-identical to the committed ones.
 
 ## Routed block
 
@@ -1040,7 +1038,7 @@ start values synchronously, as lullclock_demo loads its LFSR's seed.
 
 ### Results
 
-From the block run of `make block-compare` on commit 29457ed, on four of this
+From the block run of `make block-compare` on commit d238643, on four of this
 machine's cores (`taskset -c 2-5`). The flow's time on two cores is in the CI
 section.
 
@@ -1052,9 +1050,9 @@ section.
 | flip-flops | 23, all lullclock__saff_1 |
 | lullclock inverters and buffers | 24 buf_1, 5 clkbuf_1, 3 inv_1 |
 | worst setup slack at tt | 6.304 ns |
-| worst hold slack at tt | 0.133 ns |
+| worst hold slack at tt | 0.139 ns |
 | hold buffers inserted | 0 |
-| flow time | 110 s on four cores, from an empty work folder |
+| flow time | 75 s on four cores, from an empty work folder, as block/flow.sh counts it |
 
 Of the 24 buf_1, one is the wrapper's, 22 buffer the ports and one came from
 placement repair. Of the 5 clkbuf_1, two are the wrapper's chain and three
@@ -1072,7 +1070,7 @@ commit. It is a comparison, not a gate, and CI does not run it. On commit
 edfxtp_1, the counter's enable folded into the flip-flop.
 
 The report gives area, flip-flops, slack, hold buffers and power for both
-blocks. On commit 29457ed the lullclock block took 1039.8 um2 of cells
+blocks. On commit d238643 the lullclock block took 1039.8 um2 of cells
 against 1047.2 um2, and drew 170.76 uW against 172.71 uW. Power is
 OpenSTA's at 0.1 transitions per clock period on each input but the clock.
 Read it with these in mind:
@@ -1111,13 +1109,14 @@ of the clock group was 34.43 uW, 1% apart.
   pass ended with no violation.
 - The counter's low bit feeds its own Q_N back through a mux2 while its Q
   drives 9.2 fF, a mux2, a half adder and a port buffer. The Q_N tables hold
-  Q at 0.5 fF (see Q_N above), so the flow times CLK to Q_N rising at 570 ps,
-  the table's figure at that path's 0.147 ns clock slew and 2.6 fF. ngspice on
-  the extracted cell, with the characteriser's timing bench, gives 571 ps
-  with Q at 0.5 fF and 751 ps with Q at 9.2 fF, so the flow's figure is 24%
-  short. The path has 9.26 ns of slack here. These two ngspice figures come
-  from a probe run at tt that is not committed; design review R17 and its
-  test cover the same error at Q's largest load.
+  Q at 0.5 fF (see Q_N above), so in the block of commit d238643 the flow
+  times CLK to Q_N rising at 646 ps, the table's figure at that path's
+  0.588 ns clock slew and 3.1 fF. ngspice on the extracted cell, with the
+  characteriser's timing bench, gives 646 ps with Q at 0.5 fF and 828 ps with
+  Q at 9.2 fF, so the flow's figure is 22% short. The path has 9.196 ns of
+  slack. These two ngspice figures come from a probe run at tt that is not
+  committed; design review R17 and its test cover the same error at Q's
+  largest load.
 
 ## Sign-off
 
@@ -1169,25 +1168,25 @@ them, routes lullclock_demo with `make block`, and runs sign-off whole. Its
 stage times on this machine, on two cores, beside the plan's budget for each
 stage (design review R34):
 
-| stage | commit b92bd0a, four cells | commit f64ca26, four cells | commit 4cb92ea, the flip-flop | budget on 2 cores |
-| --- | --- | --- | --- | --- |
-| install | 64 s | 53 s | 48 s | 60 s |
-| build (schematic, layout, LEF) | 14 s | 11 s | 4 s | 30 s for 13 cells |
-| test (`make test`) | 367 s, 744 tests | 372 s, 741 tests | 352 s, 605 tests | 360 s |
-| characterise (`make lib verilog`, tt and ss) | 494 s | 486 s | 359 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
-| block (`make block`, the flow and the master count) | 103 s | 108 s | 125 s | 180 s with 13 cells |
-| signoff, without the faults | 389 s | 426 s | 330 s | 500 s, 300 s more for 12 cells |
-| shift register at 2 corners | inside signoff's spec check | inside signoff's spec check | not built | 60 s |
-| buffers bench | not built | not built | not built | 180 s |
-| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 561 s | 573 s | 536 s | 600 s |
-| total | 1992 s | 2029 s | 1754 s | 3050 s |
+| stage | commit d238643, clocked captures | commit b92bd0a, four cells | commit f64ca26, four cells | commit 4cb92ea, the flip-flop | budget on 2 cores |
+| --- | --- | --- | --- | --- | --- |
+| install | 51 s | 64 s | 53 s | 48 s | 60 s |
+| build (schematic, layout, LEF) | 12 s | 14 s | 11 s | 4 s | 30 s for 13 cells |
+| test (`make test`) | 336 s, 823 tests | 367 s, 744 tests | 372 s, 741 tests | 352 s, 605 tests | 360 s |
+| characterise (`make lib verilog`, tt and ss) | 1059 s | 494 s | 486 s | 359 s | 480 s for the flip-flop, 300 s more for 12 buffer cells |
+| block (`make block`, the flow and the master count) | 67 s | 103 s | 108 s | 125 s | 180 s with 13 cells |
+| signoff, without the faults | 252 s | 389 s | 426 s | 330 s | 500 s, 300 s more for 12 cells |
+| shift register at 2 corners | inside signoff's spec check | inside signoff's spec check | inside signoff's spec check | not built | 60 s |
+| buffers bench | not built | not built | not built | not built | 180 s |
+| faults, inside signoff (`make check-loop` on a clean and a patched copy) | 450 s | 561 s | 573 s | 536 s | 600 s |
+| total | 2227 s | 1992 s | 2029 s | 1754 s | 3050 s |
 
 Each column is one run of `.ci/run` on a clean clone with HOME empty,
 limited to two of this machine's eight cores with `taskset -c 0,1`, while
 the other cores stood nearly idle or ran other work on their own cores. Each
 ended SIGNOFF OPEN, every failure on a row of signoff/pending. The signoff
 row is signoff's whole time less its faults check, which .ci/run prints
-apart (950 s, 999 s and 866 s whole).
+apart (702 s, 950 s, 999 s and 866 s whole).
 
 Commits f64ca26 and b92bd0a add lullclock__inv_1, buf_1 and clkbuf_1 to
 every stage. Their install builds lclayout's environment beside the
@@ -1200,9 +1199,13 @@ the shift register takes 56 s and 58 s at both corners on two cores
 (`signoff sim signoff/lullclock.toml shift_register`, with `taskset -c 0,1`).
 The unit tests took 367 s and 372 s against their 360 s budget, and the
 install 64 s in one run against 60 s. signoff/pending holds both rows
-(plan:ci:test_time and plan:ci:install_time). Every other stage is within
-its budget, the characterisation at 486 s and 494 s against the 480 s of
-the flip-flop plus its share of the buffer cells' 300 s.
+(plan:ci:test_time and plan:ci:install_time). Commit d238643 runs every
+setup and hold capture after a clock cycle at a 10 ps step (see Liberty and
+Verilog), and its characterisation took 1059 s against the 480 s of the
+flip-flop plus its share of the buffer cells' 300 s, where commits b92bd0a
+and f64ca26 took 494 s and 486 s. signoff/pending holds that row too
+(plan:ci:characterise_time). In the same run the install took 51 s and the
+unit tests 336 s, within their budgets.
 
 In the block stage of commit d838067 the flow itself took 98 s by its own
 stage times and 151 s from the start of block/flow.sh to its end. Two runs
@@ -1219,9 +1222,10 @@ of tests, 425 s of characterisation, 2060 s of signoff, 1511 s of faults),
 2447 s on commit 1e5c0bd and 2254 s on commit 06eb2c9. Times on this
 machine vary by up to half from run to run.
 
-At 1992 s and 2029 s CI is about 26 minutes inside its 60-minute limit on
-two cores, and at 1754 s and 1812 s the runs with the flip-flop alone were
-about 30. The
+At 2227 s on commit d238643 CI is about 23 minutes inside its 60-minute
+limit on two cores. At 1992 s and 2029 s the runs before the clocked
+captures were about 26 minutes inside, and at 1754 s and 1812 s the runs
+with the flip-flop alone about 30. The
 faster step bench cut the faults stage from 1511 s and 1530 s in the last
 two runs before it to 406 s to 530 s, and the unit tests from 675 s and
 593 s to 288 s to 336 s, since their longest fixtures run the step bench.
