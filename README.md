@@ -826,20 +826,20 @@ bounded by counts, never by time.
 | leakage | one operating point of eight copies, one for each CLK, D and stored state, with .nodeset on Q, Q_N, SB and RB, at gmin 1e-15 S; a storage node between 10% and 90% of VDD fails the run (design review R12) |
 | pin capacitance | charge from the CLK or D source over the swing, rising and falling |
 
-Before each setup or hold capture the cell runs one ordinary clock cycle,
-as it does in a clocked design. A first rising CLK edge writes the other bit,
+Before each setup or hold capture the cell runs one ordinary clock cycle, as
+it does in a clocked design. A first rising CLK edge writes the other bit,
 CLK stays high 5 ns and low 10 ns, and the captured edge follows. Where the
 slews are slow, the high phase grows to the CLK ramp plus the 3.03 ns
-settling time at 0.5 fF, and the low
-phase grows until a hold capture's D can arrive halfway through it and still
-finish its ramp before the earliest return that the search tries. For
-setup's long-setup reference, D moves halfway through the low phase, as it
-does in the timing runs. For hold, D takes the captured bit there and returns
-at the offset after the edge, and the reference returns it at the top of the
-search window. These captures run at a 10 ps time step. Near the setup,
-clock-to-Q moves little with the offset, so a small error in clock-to-Q moves
-the setup several times as far. In a probe at tt, not committed, a 50 ps
-step read the setup of D rising at 0.5 ns slews 10 ps short.
+settling time at 0.5 fF, and the low phase grows until a hold capture's D
+can arrive halfway through it and still finish its ramp before the earliest
+return that the search tries. For setup's long-setup reference, D moves
+halfway through the low phase, as it does in the timing runs. For hold, D
+takes the captured bit there and returns at the offset after the edge, and
+the reference returns it at the top of the search window. These captures run
+at a 10 ps time step. Near the setup, clock-to-Q moves little with the
+offset, so a small error in clock-to-Q moves the setup several times as far.
+In a probe at tt, not committed, a 50 ps step read the setup of D rising at
+0.5 ns slews 10 ps short.
 
 | constraint slews | CLK high | CLK low |
 | --- | --- | --- |
@@ -904,10 +904,10 @@ against 1055 ps). Load Q lightly when you time a path from Q_N.
 
 ### Datasheet
 
-From `python -m lullclock.datasheet lullclock__saff_1` on the lib/ files
-of commit 5ef4266, beside the kit's Liberty at the
-same corner. Clock-to-Q is at a CLK slew of 0.05 ns with 9 fF on Q, and
-setup, hold and widths at the tables' smallest slews, 0.01 ns.
+From `python -m lullclock.datasheet lullclock__saff_1` on the lib/ files of
+commit 5ef4266, beside the kit's Liberty at the same corner. Clock-to-Q is at
+a CLK slew of 0.05 ns with 9 fF on Q, and setup, hold and widths at the
+tables' smallest slews, 0.01 ns.
 
 | corner | figure | lullclock__saff_1 | sky130_fd_sc_hd__dfxtp_1 | unit |
 | --- | --- | --- | --- | --- |
