@@ -459,11 +459,15 @@ class Search:
     def step(self):
         return CAPTURE_STEP if self.clocked else MAX_STEP
 
+    @property
+    def spread(self):
+        """Half the two ramps, the least offset at which the D and CLK ramps do not overlap"""
+        return (self.clock_ramp + self.data_ramp) / 2
+
     def window(self):
         """Offsets or widths searched, in s"""
         if self.clocked:
-            spread = (self.clock_ramp + self.data_ramp) / 2
-            return -spread - SEARCH_MARGIN[0], spread + SEARCH_MARGIN[1]
+            return -self.spread - SEARCH_MARGIN[0], self.spread + SEARCH_MARGIN[1]
         return PULSE_FLOOR, self.clock_ramp + settle(self.load)
 
     @property
@@ -474,13 +478,14 @@ class Search:
         ramp when the earliest return that the window tries begins. That also starts
         every D move after CLK has fallen.
         """
-        spread = (self.clock_ramp + self.data_ramp) / 2
-        return max(CYCLE_LOW, 2 * (self.data_ramp + spread + SEARCH_MARGIN[0] + RAMP_GAP))
+        return max(CYCLE_LOW, 2 * (self.data_ramp + self.spread + SEARCH_MARGIN[0] + RAMP_GAP))
 
     @property
     def arrival(self):
-        """D moves this long before the captured edge for setup's long-setup reference, and takes the
-        captured bit then for hold: halfway through the low phase, as in the timing runs"""
+        """Lead of D's move before the captured edge: halfway through the low phase, as in the timing runs
+
+        Setup's long-setup reference moves D here, and hold's D takes the captured bit here.
+        """
         return self.low_phase / 2
 
     def reference(self):
