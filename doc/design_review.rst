@@ -339,8 +339,8 @@ it, and signoff/pending lists that part.
      - signoff's saff_area row, which fails and stands on signoff/pending.
    * - R17
      - INV2 drives Q_N from Q itself, so Q_N switches only after Q's whole load has
-       moved. A CLK to Q_N table taken with Q lightly loaded is optimistic when Q
-       drives a long net.
+       moved. A CLK to Q_N table taken with Q lightly loaded is optimistic as soon
+       as Q drives a gate.
      - medium
      - Characterise CLK to Q_N with Q at a stated load, 0.5 fF, and measure once
        how far the table is off at Q's smallest and largest loads.

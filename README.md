@@ -71,6 +71,9 @@ deck.
 | lullclock__buf_1 | 160.9, 141.5 ps | 227.3, 218.7 ps | 166.7 and 237.4 ps (X rising) |
 | lullclock__clkbuf_1 | 152.1, 150.4 ps | 229.6, 229.4 ps | 166.4 and 237.1 ps (X rising) |
 
+On the same bench each of the three draws more energy per output transition
+than its kit counterpart, so buffer_energy is not met (signoff/pending).
+
 The clock buffer's rise and fall differ by 1.1% of their mean at tt and
 0.1% at ss, against the specification's 10%. The kit's clkbuf_1 has the
 same widths as its buf_1 and differs by 30% at tt on this deck. With the
@@ -895,12 +898,15 @@ where every delay is positive, and `make verilog` refuses a negative one.
 
 ### Q_N
 
-INV2 drives Q_N from Q, so Q_N moves only after Q's whole load has. The
-Q_N tables hold Q at 0.5 fF. test_q_n_table_off_at_q_smallest_and_largest_loads
-measures the tt table at a CLK slew of 0.053 ns and 9 fF on Q_N: with Q at
-0.5 fF the table matches ngspice within 0.1%, and with Q at 61.8 fF it is 63.8% short for Q_N
-rising (691 ps against 1908 ps) and 62.3% short for Q_N falling (398 ps
-against 1055 ps). Load Q lightly when you time a path from Q_N.
+INV2 drives Q_N from Q, so Q_N moves only after Q's whole load has.
+test_q_n_table_off_at_q_smallest_and_largest_loads measures the tt table at a
+CLK slew of 0.053 ns and 9 fF on Q_N: with Q at 0.5 fF the table matches
+ngspice within 0.1%, and with Q at 61.8 fF it is 63.8% short for Q_N rising
+(691 ps against 1908 ps) and 62.3% short for Q_N falling (398 ps against
+1055 ps). The Q_N tables hold only with Q at 0.5 fF. Any gate on Q
+makes CLK to Q_N later than they say, beyond the specification's 5% already
+with one gate input, so time a path from Q_N with Q unloaded, or add margin
+for Q's load.
 
 ### Datasheet
 
@@ -1108,15 +1114,14 @@ of the clock group was 34.43 uW, 1% apart.
 - The detailed router reached every lullclock__saff_1 pin, and its last
   pass ended with no violation.
 - The counter's low bit feeds its own Q_N back through a mux2 while its Q
-  drives 9.2 fF, a mux2, a half adder and a port buffer. The Q_N tables hold
-  Q at 0.5 fF (see Q_N above), so in the block of commit d238643 the flow
-  times CLK to Q_N rising at 646 ps, the table's figure at that path's
-  0.588 ns clock slew and 3.1 fF. ngspice on the extracted cell, with the
-  characteriser's timing bench, gives 646 ps with Q at 0.5 fF and 828 ps with
-  Q at 9.2 fF, so the flow's figure is 22% short. The path has 9.196 ns of
-  slack. These two ngspice figures come from a probe run at tt that is not
-  committed; design review R17 and its test cover the same error at Q's
-  largest load.
+  drives 9.2 fF, a mux2, a half adder and a port buffer. In the block of
+  commit d238643 the flow times CLK to Q_N rising at 646 ps, the table's
+  figure at that path's 0.588 ns clock slew and 3.1 fF. ngspice on the
+  extracted cell, with the characteriser's timing bench, gives 646 ps with Q
+  at 0.5 fF and 828 ps with Q at 9.2 fF, so the flow's figure is 22% short,
+  as Q_N above warns. The path has 9.196 ns of slack. These two ngspice
+  figures come from a probe run at tt that is not committed; design review
+  R17 and its test cover the same error at Q's largest load.
 
 ## Sign-off
 
